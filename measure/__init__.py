@@ -1,0 +1,1 @@
+from .wave import WaveError, read_wave
