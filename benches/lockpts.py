@@ -1,0 +1,62 @@
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import orpid_bench as bench
+from measure.lock import judge_lock
+
+STOP = 10e-9
+JUDGE = 3e-9
+
+
+def lock_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
+    folder = corner.dir / f"lock_{fin / 1e9:g}GHz"
+    wave = "wave.txt"
+    text = bench.deck(corner, bench.testbench(corner, fin, amplitude), bench.transient_control(corner, STOP, wave))
+    log = bench.run(folder, text)
+    extremes = bench.vce_extremes(log, bench.npn_devices(corner))
+    time, vin, vout, vcore = bench.read(folder / wave, STOP)
+    lock = judge_lock(time, vin, vout, vcore, fin, STOP - JUDGE, STOP)
+    return {
+        "fin": fin,
+        "locked": lock.locked,
+        "lock": lock,
+        "swing": bench.swing_pp(time, vout, STOP - JUDGE, STOP),
+        "extremes": extremes,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fin", type=float, nargs="*", default=[74e9, 78.5e9, 83e9])
+    parser.add_argument("--process")
+    parser.add_argument("--vdd")
+    parser.add_argument("--temp")
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args()
+    corner = bench.Corner(args.process, args.vdd, args.temp)
+
+    with ThreadPoolExecutor(args.jobs) as pool:
+        points = list(pool.map(lambda fin: lock_point(corner, fin), args.fin))
+
+    for point in points:
+        lock = point["lock"]
+        print(f"# {point['fin'] / 1e9:g} GHz: locked {int(lock.locked)}, drift {lock.drift_deg:.2f} deg, "
+              f"slips {lock.slips}, envelope {lock.envelope_ratio:.3f}, core {lock.amplitude * 1e3:.0f} mV, "
+              f"swing {point['swing'] * 1e3:.0f} mVpp", file=sys.stderr)
+    extremes = {}
+    for point in points:
+        for path, (high, low) in point["extremes"].items():
+            previous = extremes.get(path, (high, low))
+            extremes[path] = (max(previous[0], high), min(previous[1], low))
+    figures = {
+        "points_held": sum(point["locked"] for point in points),
+        "swing_mvpp": min(point["swing"] for point in points) * 1e3,
+        "vce_max_v": max(high for high, _ in extremes.values()),
+    }
+    figures.update(bench.tail_figures(extremes))
+    bench.report(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,247 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.netlist import find_devices  # noqa: E402
+from measure.wave import read_wave  # noqa: E402
+
+KIT_MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+CELLS = ["orpid_core", "orpid_tank", "orpid_outbuf"]
+TOP_NETS = ["vcc", "0", "inp", "inn", "ibias", "outp", "outn"]
+
+# Available power 0 dBm from 100 ohm differential: 0.894 V open-circuit, split over both sides.
+SOURCE_AMPLITUDE = 0.4472
+
+# Seeded noise current across the tank, one draw per picosecond. From the tank noise bench:
+# 6 uA rms at 1 ps has the same density as the tank's own 250 ohm loss, so the core starts
+# from the noise it would really see.
+NOISE_SIGMA = 6e-6
+NOISE_STEP = 1e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner from signoff's environment, or one given by hand for make targets."""
+
+    def __init__(self, process=None, vdd=None, temp=None):
+        env = os.environ
+        self.signoff = "SIGNOFF_HEADER" in env and process is None
+        if self.signoff:
+            self.name = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.dir = Path(env["SIGNOFF_DIR"])
+            self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.name = f"{process}_{vdd}V_{temp}C"
+            self.vdd = float(vdd)
+            self.temp = float(temp)
+            self.dir = ROOT / "build" / "bench" / self.name
+            self.header = kit_header(process, self.vdd, self.temp)
+            self.cells = "".join(inline_includes(ROOT / "spice" / f"{cell}.sp") for cell in CELLS)
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+    @property
+    def ibias(self):
+        # PTAT reference, 100 uA at 27 C
+        return 100e-6 * (self.temp + 273.15) / 300.15
+
+
+def kit_header(process, vdd, temp):
+    corner = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
+    models = os.path.expandvars(KIT_MODELS)
+    return "\n".join([
+        f"* {process}, {vdd} V, {temp} C",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{corner}",
+        f".lib {models}/cornerCAP.lib cap_{corner}",
+        f".lib {models}/cornerHBT.lib hbt_{corner}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        ".option seed=1",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        "",
+    ])
+
+
+def inline_includes(path):
+    text = []
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".include"):
+            text.append(inline_includes(Path(path).parent / line.split()[1].strip("'\"")))
+        else:
+            text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def write_spiceinit(folder):
+    osdi = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi}/{name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def netlist_text(corner):
+    return corner.cells + (ROOT / "spice" / "orpid.sp").read_text() + (ROOT / "benches" / "cml_latch.sp").read_text()
+
+
+def npn_devices(corner):
+    return find_devices(netlist_text(corner), "orpid", "x1", TOP_NETS, "npn13G2")
+
+
+def vector(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None):
+    """The bench circuit around orpid: source, bias sink, latch load and tank noise."""
+    vdd = corner.vdd
+    if supply is None and ramp is None:
+        supply_lines = [f"VSUP vcc 0 {vdd}"]
+    elif ramp is not None:
+        supply_lines = [f"VSUP vcc 0 pwl(0 0 {ramp} {vdd})"]
+    else:
+        supply_lines = [f"VSUP vsup 0 {supply}", "RSUP vsup vcc 0.5"]
+    return "\n".join([
+        "* SUPPLY",
+        *supply_lines,
+        "",
+        "* INPUT, 100 ohm differential source",
+        f"VIP sinp 0 sin(0 {amplitude} {fin})",
+        f"VIN sinn 0 sin(0 {-amplitude} {fin})",
+        "RSP sinp inp 50",
+        "RSN sinn inn 50",
+        "",
+        "* IBIAS SINK, a real NMOS mirror with a PTAT reference",
+        f"IREF 0 nref {corner.ibias:.6e}",
+        "XMR nref nref 0 0 sg13_lv_nmos w=20u l=1u ng=4",
+        "XMS ibias nref 0 0 sg13_lv_nmos w=20u l=1u ng=4",
+        "",
+        "* DEVICE UNDER TEST",
+        "X1 vcc 0 inp inn ibias outp outn orpid",
+        "",
+        "* LATCH LOAD ON ITS OWN SUPPLY",
+        f"VLATCH vddl 0 {vdd}",
+        "XLATCH vddl 0 outp outn dl dlb ql qlb cml_latch",
+        f"RDL vddl dl 1k",
+        f"RDLB vddl dlb 1k",
+        "IDL dl 0 0.3m",
+        "",
+        "* TANK NOISE",
+        f"INOISE x1.cp x1.cn dc 0 trrandom(2 {NOISE_STEP} 0 {NOISE_SIGMA} 0)",
+        "",
+    ])
+
+
+def deck(corner, body, control):
+    return "\n".join([
+        "orpid bench",
+        corner.header,
+        netlist_text(corner),
+        body,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def transient_control(corner, stop, wave, step=0.25e-12, extra=()):
+    """Run the transient, write the judged waveforms and print each npn's extreme Vce."""
+    devices = npn_devices(corner)
+    nodes = {"inp", "inn", "x1.cp", "x1.cn", "outp", "outn"}
+    for device in devices:
+        nodes.update(n for n in (device.nodes[0], device.nodes[2]) if n != "0")
+    lines = [
+        "save " + " ".join(sorted(nodes) + list(extra)),
+        f"tran {step} {stop} 0 {step}",
+        "let vin = v(inp)-v(inn)",
+        "let vcore = v(x1.cp)-v(x1.cn)",
+        "let vout = v(outp)-v(outn)",
+        f"wrdata {wave} vin vout vcore",
+    ]
+    for device in devices:
+        collector, base, emitter = device.nodes[:3]
+        lines.append(f"let vce = {vector(collector)}-{vector(emitter)}")
+        lines.append("let hi = vecmax(vce)")
+        lines.append("let lo = vecmin(vce)")
+        lines.append(f'echo "VCE {device.path} $&hi $&lo"')
+    return lines
+
+
+def run(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / "bench.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "bench.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} in {folder}")
+    # Progress lines share a line with messages, so look anywhere in the line.
+    for line in log.splitlines():
+        lowered = line.lower()
+        if "error" in lowered or "timestep too small" in lowered or "singular matrix" in lowered:
+            raise BenchError(f"{folder}: {line.strip()[-200:]}")
+    return log
+
+
+def vce_extremes(log, devices):
+    """{path: (highest, lowest)} from the VCE lines; every npn must report."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("VCE "):
+            words = line.split()
+            if len(words) != 4:
+                raise BenchError(f"unparsed line: {line!r}")
+            found[words[1]] = (float(words[2]), float(words[3]))
+    missing = [d.path for d in devices if d.path not in found]
+    if missing:
+        raise BenchError(f"no Vce for {', '.join(missing)}")
+    return found
+
+
+def tail_figures(extremes):
+    """Least Vce of every tail-like device: the divider tail, its dummy, the injection pair and the output tail."""
+    groups = {
+        "tail_vce_min_v": ["x1.xcore.xdiv.xqt"],
+        "dummy_vce_min_v": ["x1.xcore.xdiv.xqd"],
+        "injbuf_vce_min_v": ["x1.xcore.xinj.xqip", "x1.xcore.xinj.xqin"],
+        "outbuf_tail_vce_min_v": [p for p in extremes if p.startswith("x1.xout.") and "tail" in p],
+    }
+    figures = {}
+    for name, paths in groups.items():
+        if not paths or any(p not in extremes for p in paths):
+            raise BenchError(f"no device for {name}")
+        figures[name] = min(extremes[p][1] for p in paths)
+    return figures
+
+
+def read(wave, stop):
+    return read_wave(wave, ("vin", "vout", "vcore"), t_end=stop)
+
+
+def swing_pp(time, signal, start, stop):
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise BenchError("no samples in the swing window")
+    return float(np.max(signal[window]) - np.min(signal[window]))
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

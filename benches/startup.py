@@ -1,0 +1,39 @@
+import argparse
+
+import orpid_bench as bench
+from measure.startup import frequency, settle_time
+from measure.wave import read_wave
+
+STOP = 40e-9
+RAMP = 2e-9
+FINAL = (30e-9, 40e-9)
+SILENT = 5e-3  # V differential; a core under this never started
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--process")
+    parser.add_argument("--vdd")
+    parser.add_argument("--temp")
+    args = parser.parse_args()
+    corner = bench.Corner(args.process, args.vdd, args.temp)
+
+    folder = corner.dir / "startup"
+    wave = "wave.txt"
+    body = bench.testbench(corner, 78.5e9, amplitude=0, ramp=RAMP)
+    log = bench.run(folder, bench.deck(corner, body, bench.transient_control(corner, STOP, wave)))
+    extremes = bench.vce_extremes(log, bench.npn_devices(corner))
+    time, vout, vcore = read_wave(folder / wave, ("vout", "vcore"), t_end=STOP)
+
+    # Start-up is read on the core, because the limiting output buffer settles long before it.
+    t90, final = settle_time(time, vcore, *FINAL, floor=SILENT)
+    bench.report({
+        "t90_ns": t90 * 1e9,
+        "core_amplitude_mv": final * 1e3,
+        "f2_ghz": 2 * frequency(time, vout, *FINAL) / 1e9,
+        "vce_max_v": max(high for high, _ in extremes.values()),
+    })
+
+
+if __name__ == "__main__":
+    main()

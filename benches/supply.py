@@ -1,0 +1,67 @@
+import argparse
+
+import orpid_bench as bench
+
+TAIL_BASE = "x1.xcore.xdiv.inj"
+QUIET_RAIL = "x1.xcore.vq"
+TROUGH = 0.025  # ripple trough below the corner's supply
+NOMINAL = 1.8
+
+
+def bias_currents(corner):
+    return {
+        "divider tail": "@q.x1.xcore.xdiv.xqt.qnpn13g2[ic]",
+        "dummy tail": "@q.x1.xcore.xdiv.xqd.qnpn13g2[ic]",
+        "injection p": "@q.x1.xcore.xinj.xqip.qnpn13g2[ic]",
+        "injection n": "@q.x1.xcore.xinj.xqin.qnpn13g2[ic]",
+        "base-bias sink": "@q.x1.xcore.xqob.qnpn13g2[ic]",
+        **{f"output {d.path}": f"@q.{d.path}.qnpn13g2[ic]" for d in bench.npn_devices(corner)
+           if d.path.startswith("x1.xout.") and "tail" in d.path},
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--process")
+    parser.add_argument("--vdd")
+    parser.add_argument("--temp")
+    args = parser.parse_args()
+    corner = bench.Corner(args.process, args.vdd, args.temp)
+    currents = bias_currents(corner)
+
+    body = bench.testbench(corner, 78.5e9, amplitude=0).replace(
+        f"VSUP vcc 0 {corner.vdd}", f"VSUP vcc 0 dc {corner.vdd - TROUGH} ac 1")
+    control = ["save all " + " ".join(currents.values()), "op"]
+    control += [f'echo "TROUGH {i} $&{v}"' for i, v in enumerate(currents.values())]
+    control += [f"alter vsup dc = {NOMINAL}", "op"]
+    control += [f'echo "NOMINAL {i} $&{v}"' for i, v in enumerate(currents.values())]
+    control += [
+        f"alter vsup dc = {corner.vdd}",
+        "ac lin 2 100e6 80e9",
+        f"let tail = db(v({TAIL_BASE}))",
+        f"let rail = db(v({QUIET_RAIL}))",
+        'echo "AC $&tail[0] $&tail[1] $&rail[0]"',
+    ]
+    log = bench.run(corner.dir / "supply", bench.deck(corner, body, control))
+
+    values = {"TROUGH": {}, "NOMINAL": {}}
+    ac = None
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] in values:
+            values[words[0]][int(words[1])] = float(words[2])
+        elif words and words[0] == "AC":
+            ac = [float(w) for w in words[1:4]]
+    if ac is None or any(len(v) != len(currents) for v in values.values()):
+        raise bench.BenchError("the operating points or the AC run printed nothing")
+    shifts = [abs(values["TROUGH"][i] / values["NOMINAL"][i] - 1) * 100 for i in range(len(currents))]
+    bench.report({
+        "bias_shift_pct": max(shifts),
+        "vcc_to_tail_100mhz_db": ac[0],
+        "vcc_to_tail_80ghz_db": ac[1],
+        "vcc_to_rail_100mhz_db": ac[2],
+    })
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,53 @@
+import numpy as np
+
+from .wave import check_span
+
+
+def envelope(time, signal, window):
+    """Half the peak-to-peak of signal in consecutive windows: (window centres, amplitudes)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = np.arange(time[0], time[-1] - window / 2, window)
+    if len(edges) < 2:
+        raise ValueError("record shorter than two envelope windows")
+    centres, amplitudes = [], []
+    for start in edges:
+        inside = (time >= start) & (time < start + window)
+        if inside.sum() < 4:
+            raise ValueError(f"too few samples in the window at {start:.3e} s")
+        centres.append(start + window / 2)
+        amplitudes.append((signal[inside].max() - signal[inside].min()) / 2)
+    return np.array(centres), np.array(amplitudes)
+
+
+def settle_time(time, signal, final_start, final_stop, window=100e-12, share=0.9, floor=0.0):
+    """Time from 0 until the envelope reaches share of its final value and stays there.
+
+    The final value is the mean envelope over [final_start, final_stop]. A final value at or
+    under floor means that the signal never grew, which is an error, not a figure.
+    """
+    check_span(time, final_start, final_stop)
+    centres, amplitudes = envelope(time, signal, window)
+    final = amplitudes[(centres >= final_start) & (centres <= final_stop)].mean()
+    if not final > floor:
+        raise ValueError(f"final amplitude {final:.3e} is not above {floor:.3e}")
+    below = np.nonzero(amplitudes < share * final)[0]
+    if len(below) == 0:
+        return 0.0, final
+    last = below[-1]
+    if last + 1 >= len(centres):
+        raise ValueError("the envelope is still under its settled share at the end")
+    return centres[last] + window / 2, final
+
+
+def frequency(time, signal, start, stop, step=0.1e-12):
+    """Mean frequency from rising zero crossings of the signal less its mean."""
+    check_span(time, start, stop)
+    grid = np.arange(start, stop, step)
+    values = np.interp(grid, time, signal)
+    values = values - values.mean()
+    rising = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    if len(rising) < 3:
+        raise ValueError("fewer than three rising crossings")
+    crossings = grid[rising] - values[rising] * step / (values[rising + 1] - values[rising])
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])

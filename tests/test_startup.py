@@ -1,0 +1,42 @@
+import numpy as np
+import pytest
+
+from measure.startup import frequency, settle_time
+
+STEP = 0.5e-12
+
+
+def growing(tau, delay=2e-9, f=40e9, final=0.3, stop=20e-9):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    amplitude = final * (1 - np.exp(-np.clip(time - delay, 0, None) / tau))
+    return time, amplitude * np.sin(2 * np.pi * f * time)
+
+
+def test_settle_time_of_a_known_envelope():
+    time, signal = growing(tau=1e-9)
+    t90, final = settle_time(time, signal, 15e-9, 20e-9)
+    assert final == pytest.approx(0.3, rel=0.02)
+    assert t90 == pytest.approx(2e-9 + np.log(10) * 1e-9, abs=0.15e-9)
+
+
+def test_slower_growth_reads_later():
+    fast, _ = settle_time(*growing(tau=0.5e-9), 15e-9, 20e-9)
+    slow, _ = settle_time(*growing(tau=1e-9), 15e-9, 20e-9)
+    assert slow == pytest.approx(2 * fast - 2e-9, abs=0.2e-9)
+
+
+def test_silent_core_is_an_error():
+    time = np.arange(0, 20e-9 + STEP / 2, STEP)
+    with pytest.raises(ValueError):
+        settle_time(time, 1e-6 * np.sin(2 * np.pi * 40e9 * time), 15e-9, 20e-9, floor=1e-3)
+
+
+def test_frequency_of_a_tone():
+    time, signal = growing(tau=0.1e-9, f=39.3e9)
+    assert frequency(time, signal, 10e-9, 20e-9) == pytest.approx(39.3e9, rel=1e-4)
+
+
+def test_window_outside_the_record_fails():
+    time, signal = growing(tau=0.1e-9)
+    with pytest.raises(ValueError):
+        frequency(time, signal, 10e-9, 30e-9)
