@@ -19,10 +19,10 @@ TOP_NETS = ["vcc", "0", "inp", "inn", "ibias", "outp", "outn"]
 # Available power 0 dBm from 100 ohm differential: 0.894 V open-circuit, split over both sides.
 SOURCE_AMPLITUDE = 0.4472
 
-# Seeded noise current across the tank, one draw per picosecond. From the tank noise bench:
-# 6 uA rms at 1 ps has the same density as the tank's own 250 ohm loss, so the core starts
-# from the noise it would really see.
-NOISE_SIGMA = 6e-6
+# Seeded noise current across the tank, one draw per picosecond. The tank noise bench gives
+# 8.3 uA at tt: the same density, over the tank's own |Z|^2, as the 281 uV rms that .noise finds
+# on the tank, so the core starts from the noise it would really see.
+NOISE_SIGMA = 8.3e-6
 NOISE_STEP = 1e-12
 
 

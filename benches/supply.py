@@ -1,8 +1,11 @@
 import argparse
 
-import orpid_bench as bench
+import numpy as np
 
-TAIL_BASE = "x1.xcore.xdiv.inj"
+import orpid_bench as bench
+from measure.wave import read_wave
+
+TAIL_BASE = "x1.xcore.inj"
 QUIET_RAIL = "x1.xcore.vq"
 TROUGH = 0.025  # ripple trough below the corner's supply
 NOMINAL = 1.8
@@ -14,7 +17,6 @@ def bias_currents(corner):
         "dummy tail": "@q.x1.xcore.xdiv.xqd.qnpn13g2[ic]",
         "injection p": "@q.x1.xcore.xinj.xqip.qnpn13g2[ic]",
         "injection n": "@q.x1.xcore.xinj.xqin.qnpn13g2[ic]",
-        "base-bias sink": "@q.x1.xcore.xqob.qnpn13g2[ic]",
         **{f"output {d.path}": f"@q.{d.path}.qnpn13g2[ic]" for d in bench.npn_devices(corner)
            if d.path.startswith("x1.xout.") and "tail" in d.path},
     }
@@ -37,23 +39,23 @@ def main():
     control += [f'echo "NOMINAL {i} $&{v}"' for i, v in enumerate(currents.values())]
     control += [
         f"alter vsup dc = {corner.vdd}",
-        "ac lin 2 100e6 80e9",
-        f"let tail = db(v({TAIL_BASE}))",
-        f"let rail = db(v({QUIET_RAIL}))",
-        'echo "AC $&tail[0] $&tail[1] $&rail[0]"',
+        "ac lin 801 100e6 80.1e9",
+        f"let tail_db = db(v({TAIL_BASE}))",
+        f"let rail_db = db(v({QUIET_RAIL}))",
+        "wrdata ac.txt tail_db rail_db",
     ]
     log = bench.run(corner.dir / "supply", bench.deck(corner, body, control))
 
     values = {"TROUGH": {}, "NOMINAL": {}}
-    ac = None
     for line in log.splitlines():
         words = line.split()
         if words and words[0] in values:
             values[words[0]][int(words[1])] = float(words[2])
-        elif words and words[0] == "AC":
-            ac = [float(w) for w in words[1:4]]
-    if ac is None or any(len(v) != len(currents) for v in values.values()):
-        raise bench.BenchError("the operating points or the AC run printed nothing")
+    if any(len(v) != len(currents) for v in values.values()):
+        raise bench.BenchError("an operating point printed too few currents")
+    frequency, tail, rail = read_wave(corner.dir / "supply" / "ac.txt", ("tail_db", "rail_db"), scale="frequency")
+    ac = [float(np.interp(100e6, frequency, tail)), float(np.interp(80e9, frequency, tail)),
+          float(np.interp(100e6, frequency, rail))]
     shifts = [abs(values["TROUGH"][i] / values["NOMINAL"][i] - 1) * 100 for i in range(len(currents))]
     bench.report({
         "bias_shift_pct": max(shifts),

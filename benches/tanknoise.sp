@@ -4,7 +4,7 @@ orpid tank noise
 * put across the tank, as a Gaussian current redrawn every picosecond.
 .include spice/orpid.sp
 
-VSUP vcc 0 0
+VSUP vcc 0 dc 0 ac 1
 RSP inp 0 50
 RSN inn 0 50
 RIB ibias 0 1meg
@@ -12,6 +12,10 @@ X1 vcc 0 inp inn ibias outp outn orpid
 IAC x1.cp x1.cn dc 0 ac 1
 
 .control
+* The noise run finds no operating point of its own with the supply at zero, so one is
+* solved first with a raised gmin and reused.
+option gmin=1e-9
+op
 ac lin 2000 1e9 200e9
 let z2 = mag(v(x1.cp)-v(x1.cn))^2
 let zint = mean(z2)*199e9

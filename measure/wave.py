@@ -13,7 +13,7 @@ class WaveError(ValueError):
     pass
 
 
-def read_wave(path, names=(), t_end=None):
+def read_wave(path, names=(), t_end=None, scale="time"):
     path = Path(path)
     if isinstance(names, str):
         names = (names,)
@@ -38,8 +38,8 @@ def read_wave(path, names=(), t_end=None):
 
     # HEADER
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise WaveError(f"{path}:1: the header must name the vectors, starting with time")
+    if not header or header[0] != scale:
+        raise WaveError(f"{path}:1: the header must name the vectors, starting with {scale}")
     columns = []
     for name in names:
         hits = [index for index, field in enumerate(header) if field == name]

@@ -6,17 +6,15 @@
 
 XBIAS VCC GND IBIAS TB VQ orpid_bias
 XINJ GND INP INN TB VQ INJ DUM orpid_injbuf
-XDIV VCC GND CP CN SP SN TB INJ DUM orpid_divider
+XDIV VCC GND CP CN SP SN TB VQ INJ DUM orpid_divider
 
 * OUTPUT BUFFER BASE-BIAS SINK
-XROB OBB COB GND rppd w=1u l=11.4u      ; 3 kohm, keeps the sink under 1.5 V collector to emitter
-XQOB COB TB EOB GND npn13G2 Nx=1        ; 0.1 mA into the buffer's base feed
-XREOB EOB GND GND rppd w=1u l=4.16u     ; 1.15 kohm
+* A resistor, not an npn sink: an npn here sees the whole supply while the bias is off at
+* power-up. With the buffer's 1.76 kohm from VCC it sets the bases 0.11 VCC below the supply.
+XROB OBB GND GND rppd w=1u l=53.5u      ; 14 kohm, 0.11 mA at 1.8 V
 
 * WIRE LOADS
 XWTB TB GND cparasitic c=2f
 XWVQ VQ GND cparasitic c=2f
-XWEOB EOB GND cparasitic c=2f
-XWCOB COB GND cparasitic c=2f
 
 .ends orpid_core

@@ -1,4 +1,4 @@
-.subckt orpid_divider VCC GND CP CN SP SN VB INJ DUM
+.subckt orpid_divider VCC GND CP CN SP SN VB VQ INJ DUM
 
 * SWITCHING PAIR
 XQ1 CP CN E GND npn13G2 Nx=4            ; tail peaks reach 9 mA, ikf is 2.25 mA per Nx
@@ -12,19 +12,23 @@ XRET ET GND GND rppd w=10u l=0.5u       ; 20 ohm, sets the mean against the mirr
 XCET ET GND cap_cmim w=25u l=25u        ; 0.94 pF, bypasses the degeneration at 80 GHz
 
 * DUMMY TAIL
-* Loads the buffer's other collector exactly as the tail loads the first one. Its collector
-* resistor holds it near the tail's own Vce, under 1.5 V at 2 V supply.
+* Loads the buffer's other collector exactly as the tail loads the first one. It hangs from
+* the quiet rail, so its collector never sits at VCC while the bias is still off at power-up.
 XQD DC DUM ED GND npn13G2 Nx=4
-XRDC VCC DC GND rppd w=1u l=1.2u        ; 380 ohm, drops about 0.9 V at 2.4 mA
-XCDC DC GND cap_cmim w=25u l=25u        ; 0.94 pF, stops the dummy amplifying the 80 GHz drive
+XRDC VQ DC GND rppd w=3u l=0.9u         ; 100 ohm, with XCDC keeps 80 GHz off the quiet rail
+XCDC DC GND cap_cmim w=25u l=25u        ; 0.94 pF
 XRD VB DUM GND rppd w=1u l=3.7u
 XRED ED GND GND rppd w=10u l=0.5u
 XCED ED GND cap_cmim w=25u l=25u
 
-* RESONATOR ON THE SECONDARY
-XCSP SP GND cap_cmim w=8.9u l=4.5u      ; 60 fF each side, 30 fF differential
-XCSN SN GND cap_cmim w=8.9u l=4.5u
-XRS SP SN GND rppd w=2u l=1.27u         ; 200 ohm, holds k.Qs under 1 for a single phase zero
+* RESONATOR
+* MIM on both windings holds the pair's junction share of the tank capacitance near half, so
+* the HBT corners move the tank less. The low impedance keeps the core swing near 0.15 V a side.
+XCPP CP GND cap_cmim w=6u l=6u          ; 55 fF each side of the primary
+XCPN CN GND cap_cmim w=6u l=6u
+XCSP SP GND cap_cmim w=8.9u l=8.9u      ; 120 fF each side of the secondary
+XCSN SN GND cap_cmim w=8.9u l=8.9u
+XRS SP SN GND rppd w=4u l=1.27u         ; 100 ohm, holds k.Qs under 1 for a single phase zero
 
 * WIRE LOADS
 XWE E GND cparasitic c=2f

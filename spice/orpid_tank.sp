@@ -1,18 +1,18 @@
 .subckt orpid_tank CP CN CT SP SN ST
 
-* PRIMARY, 370 pH differential
+* PRIMARY, 172 pH differential
 * Each centre-tapped winding is two halves coupled by 0.6, so the common mode at 2f sees
 * only (1 - 0.6) of a half. Halves are oriented so that differential current enters every dot.
-LPA CP PA 115.6p
-RPA PA CT 3.87         ; Q = 12 at 40 GHz
-RPB CT PB 3.87
-LPB PB CN 115.6p
+LPA CP PA 53.8p
+RPA PA CT 1.80         ; Q = 12 at 40 GHz
+RPB CT PB 1.80
+LPB PB CN 53.8p
 
-* SECONDARY, 300 pH differential
-LSA SP SA 93.75p
-RSA SA ST 3.14         ; Q = 12 at 40 GHz
-RSB ST SB 3.14
-LSB SB SN 93.75p
+* SECONDARY, 140 pH differential
+LSA SP SA 43.6p
+RSA SA ST 1.46         ; Q = 12 at 40 GHz
+RSB ST SB 1.46
+LSB SB SN 43.6p
 
 * HALF COUPLING
 KPP LPA LPB 0.6
