@@ -74,3 +74,24 @@ Tank moved down 9% at slow_hot
   windings halved, so the junction share is about half. The lower tank impedance also brings
   the core swing down towards the planned weak oscillation and the tail's peak Vce with it.
   Every inductance was then scaled by 0.93 to centre the corners.
+
+Lower lock edge at tt above 70 GHz
+----------------------------------
+
+- **Seen:** the whole signoff run of the first cut bisected the lower edge at tt to 72.1 GHz,
+  against at most 70 GHz. The upper edge is 93.9 GHz.
+- **Cause:** the lock range at tt is about 22 GHz wide, and its lower end is tied to the 83 GHz
+  point at slow_hot, where the tank sits 9% lower.
+- **Attempts**, each run as lockpts in scratch at 7 ns:
+
+  1. Windings 7% larger (L x 1.0 of the halved tank): 70 GHz held at tt, but 83 GHz lost at
+     slow_hot (14 slips).
+  2. Windings x 0.93 with the secondary resistor lowered to 70 ohm for a flatter phase: 70 GHz
+     still lost at tt (25 slips), 83 GHz held at slow_hot.
+  3. Windings x 0.93 with the injection caps raised from 0.3 to 0.45 pF: the edge stays between
+     71 and 72 GHz at tt, and 83 GHz holds at slow_hot. The injection strength does not set
+     this edge.
+
+- **Status:** unmet and pending. The lock range must widen, not move. The tank's second mode sits
+  out of band (k = 0.55 against a loaded secondary Q near 3), so the phase is not flattened in
+  band. A lower k with both modes inside the band is the next tank iteration.
