@@ -29,12 +29,8 @@ def lock_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--fin", type=float, nargs="*", default=[74e9, 78.5e9, 83e9])
-    parser.add_argument("--process")
-    parser.add_argument("--vdd")
-    parser.add_argument("--temp")
     parser.add_argument("--jobs", type=int, default=1)
-    args = parser.parse_args()
-    corner = bench.Corner(args.process, args.vdd, args.temp)
+    args, corner = bench.corner_from_arguments(parser)
 
     with ThreadPoolExecutor(args.jobs) as pool:
         points = list(pool.map(lambda fin: lock_point(corner, fin), args.fin))

@@ -30,11 +30,7 @@ def edge(corner, inside, outside):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--process")
-    parser.add_argument("--vdd")
-    parser.add_argument("--temp")
-    args = parser.parse_args()
-    corner = bench.Corner(args.process, args.vdd, args.temp)
+    _, corner = bench.corner_from_arguments(parser)
 
     # Brackets start near the expected edges, so few runs are spent far away.
     with ThreadPoolExecutor(2) as pool:

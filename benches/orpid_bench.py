@@ -58,6 +58,15 @@ class Corner:
         return 100e-6 * (self.temp + 273.15) / 300.15
 
 
+def corner_from_arguments(parser):
+    """Add the hand-given corner options to parser, parse, and return (arguments, corner)."""
+    parser.add_argument("--process")
+    parser.add_argument("--vdd")
+    parser.add_argument("--temp")
+    arguments = parser.parse_args()
+    return arguments, Corner(arguments.process, arguments.vdd, arguments.temp)
+
+
 def kit_header(process, vdd, temp):
     corner = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
     models = os.path.expandvars(KIT_MODELS)

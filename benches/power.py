@@ -28,11 +28,7 @@ def currents(corner, amplitude, name):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--process")
-    parser.add_argument("--vdd")
-    parser.add_argument("--temp")
-    args = parser.parse_args()
-    corner = bench.Corner(args.process, args.vdd, args.temp)
+    _, corner = bench.corner_from_arguments(parser)
 
     folder, supply, tail = currents(corner, bench.SOURCE_AMPLITUDE, "locked")
     time, vin, vout, vcore = bench.read(folder / "wave.txt", STOP)

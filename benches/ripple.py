@@ -31,11 +31,7 @@ def ripple_point(corner, fin):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--fin", type=float, nargs="*", default=[76e9, 81e9])
-    parser.add_argument("--process")
-    parser.add_argument("--vdd")
-    parser.add_argument("--temp")
-    args = parser.parse_args()
-    corner = bench.Corner(args.process, args.vdd, args.temp)
+    args, corner = bench.corner_from_arguments(parser)
 
     points = [ripple_point(corner, fin) for fin in args.fin]
     extremes = {}

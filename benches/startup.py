@@ -12,11 +12,7 @@ SILENT = 5e-3  # V differential; a core under this never started
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--process")
-    parser.add_argument("--vdd")
-    parser.add_argument("--temp")
-    args = parser.parse_args()
-    corner = bench.Corner(args.process, args.vdd, args.temp)
+    _, corner = bench.corner_from_arguments(parser)
 
     folder = corner.dir / "startup"
     wave = "wave.txt"

@@ -24,11 +24,7 @@ def bias_currents(corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--process")
-    parser.add_argument("--vdd")
-    parser.add_argument("--temp")
-    args = parser.parse_args()
-    corner = bench.Corner(args.process, args.vdd, args.temp)
+    _, corner = bench.corner_from_arguments(parser)
     currents = bias_currents(corner)
 
     body = bench.testbench(corner, 78.5e9, amplitude=0).replace(

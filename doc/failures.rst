@@ -95,3 +95,48 @@ Lower lock edge at tt above 70 GHz
 - **Status:** unmet and pending. The lock range must widen, not move. The tank's second mode sits
   out of band (k = 0.55 against a loaded secondary Q near 3), so the phase is not flattened in
   band. A lower k with both modes inside the band is the next tank iteration.
+
+Ripple spur over -40 dBc
+------------------------
+
+- **Seen:** the first whole signoff run gave -35.0 dBc at tt and -29.8 dBc at slow_cold, with
+  lock held at 76 and 81 GHz at every corner.
+- **Cause:** the spur is mostly amplitude modulation of the limiting output buffer, whose swing
+  follows its tail current. The shared base line TB carries 3.7 mV of the 31.8 mV fundamental
+  at tt (AC run of the supply bench), because the helper loop has no gain left at 100 MHz. AC
+  runs with the helper's drain fed from a clean supply, with an ideal IBIAS sink, or with
+  2 um PMOS mirrors each moved it by 25% or less. At slow_cold the turn-round PMOS also leaves
+  saturation at the ripple trough (bias headroom row).
+- **Attempts**, each a 40 ns ripple run at 76 GHz, tt, in scratch:
+
+  1. A 1 kohm and 5 pF filter at the output tail's base: -40.2 dBc. The larger feed resistor
+     costs the tail about 10% of its current through the base current, which slow_cold's swing
+     margin cannot spare.
+  2. The same with the helper drain capacitor raised from 4 to 16 pF: -41.7 dBc.
+  3. Kept in the sources: the 330 ohm feed with 15 pF at the output tail's base, the same corner
+     frequency with no change of bias. Its figures are those of the whole run named in the
+     README.
+
+- **Status:** see the pending list. A quieter base line (cascoded turn-round, more loop gain at
+  100 MHz) is the fix at the cause, together with the PMOS headroom at slow_cold.
+
+Bias currents move with the supply at slow_cold
+-----------------------------------------------
+
+- **Seen:** the supply bench's operating points at slow_cold move the bias currents by 19.3%
+  between 1.8 V and the 1.595 V ripple trough, against 2%.
+- **Cause:** the 1.09 kohm reference resistor lifts the helper's gate by about 0.1 V, so the
+  turn-round PMOS has 0.05 to 0.1 V left at the trough and runs in triode. The loads run at a
+  higher current density than the reference and amplify its change by 1.4 to 1.9.
+- **Status:** unmet and pending. A smaller reference resistor with the load resistors scaled to
+  it, and a wider helper, are the next step.
+
+Free-running frequency too high at fast_cold
+--------------------------------------------
+
+- **Seen:** the start-up bench reads 93.3 GHz (twice the free-running frequency) at fast_cold,
+  against at most 89 GHz. tt reads 85.8 GHz.
+- **Cause:** the tank's phase zero sits above the centre of the lock range, and the fast corner
+  moves it up by about 9%. The second tank mode is out of band (k = 0.55), so the phase is not
+  flat around the zero.
+- **Status:** unmet and pending, with the tank iteration of the lower lock edge.

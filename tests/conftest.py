@@ -7,3 +7,4 @@ CASES = ROOT / "tests" / "cases"
 for folder in (ROOT, CASES):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
+

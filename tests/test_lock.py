@@ -1,9 +1,8 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from helpers import figures, run_module
 
 from generate import CORE_LEVEL, FIN, beating, divider, phase_steps, time_grid
 from measure.lock import demodulate, judge_lock, lock_file
@@ -15,17 +14,7 @@ FIGURES = {"locked", "drift_deg", "slips", "envelope_ratio", "amplitude", "purit
 
 
 def run_lock(*arguments):
-    command = [sys.executable, "-m", "measure.lock", *map(str, arguments)]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unexpected line {line!r}"
-        values[name] = float(value)
-    return values
+    return run_module("measure.lock", *arguments)
 
 
 def judge(time, waves, start, stop):

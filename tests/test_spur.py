@@ -1,9 +1,8 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from helpers import figures, run_module
 
 from generate import CARRIER, RIPPLE, phase_modulated, sidebands, time_grid
 from measure.spur import measure_spur
@@ -15,17 +14,7 @@ START, STOP = 10e-9, 40e-9
 
 
 def run_spur(*arguments):
-    command = [sys.executable, "-m", "measure.spur", *map(str, arguments)]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unexpected line {line!r}"
-        values[name] = float(value)
-    return values
+    return run_module("measure.spur", *arguments)
 
 
 @pytest.fixture(scope="module")
