@@ -113,9 +113,17 @@ Ripple spur over -40 dBc
      costs the tail about 10% of its current through the base current, which slow_cold's swing
      margin cannot spare.
   2. The same with the helper drain capacitor raised from 4 to 16 pF: -41.7 dBc.
-  3. Kept in the sources: the 330 ohm feed with 15 pF at the output tail's base, the same corner
-     frequency with no change of bias. Its figures are those of the whole run named in the
-     README.
+  3. The 330 ohm feed with 15 pF at the output tail's base, the same corner frequency with no
+     change of bias, in a whole clean-clone CI run: -40.9 dBc at tt, -39.8 at slow_hot and
+     fast_cold, -35.6 at slow_cold. The capacitor loads the base line at power-up, so the
+     helper drives its reference collector up and the reference npn13G2 reached 1.59 V
+     collector to emitter during the supply ramp at slow_cold (vce_max_startup failed at
+     three corners) and start-up slowed to 16.9 ns.
+  4. The same with 5 pF: -37.4 dBc at tt and -32.5 dBc at slow_cold, with the reference
+     npn13G2 at 1.48 V during the ramp at slow_cold.
+
+  The capacitor was taken out again, because the start-up row is binding and the spur stays
+  unmet with it.
 
 - **Status:** see the pending list. A quieter base line (cascoded turn-round, more loop gain at
   100 MHz) is the fix at the cause, together with the PMOS headroom at slow_cold.

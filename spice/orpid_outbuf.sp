@@ -21,11 +21,7 @@ XRLP VCC OUTP GND rsil w=2u l=27u       ; 98 ohm, 0.2 V drop at balance
 XRLN VCC OUTN GND rsil w=2u l=27u
 
 * TAIL
-* The output swing follows this tail's current, so supply ripple on the shared base line
-* would show as amplitude sidebands. The RC keeps the 330 ohm feed, whose base-current drop
-* already sets the tail current.
 XRTB TB tail_base GND rppd w=1u l=1u    ; 330 ohm, keeps the pair's second harmonic off the bias line
-XCTB tail_base GND cap_cmim w=100u l=100u ; 15 pF, with XRTB filters the base line's 100 MHz ripple by 10 dB
 XQTAIL E tail_base ET GND npn13G2 Nx=4  ; 4 mA
 XRET ET GND GND rppd w=40u l=0.685u     ; 6.2 ohm, 4 mA from the shared base line at 27 C
 
