@@ -49,7 +49,38 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the whole `signoff run signoff/orpid.toml` of this first cut, as
+run by `.ci/run` on a clean clone of the commit that took the output tail's base filter out
+again, whose last line was `SIGNOFF OPEN`. All are
+schematic figures with estimated wire loads: no layout is drawn yet, so nothing is extracted, and
+the model is not built. Rows marked pending stand in `signoff/pending` with their reason.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| Lock points held, 74 / 78.5 / 83 GHz | 3 | 3 | 3 | 3 | 3 | met |
+| Lock points held, 10 mismatch samples at tt | 3 | 3 in every sample | | | | met |
+| Lower lock edge (GHz) | at most 70 | 72.1 | | | | pending |
+| Upper lock edge (GHz) | at least 89 | 93.9 | | | | met |
+| Output swing (mVpp) | at least 400 | 681 | 694 | 423 | 641 | met |
+| Output swing over mismatch, least (mVpp) | at least 400 | 624 | | | | met |
+| Highest Vce, locked (V) | at most 1.5 | 1.19 | 1.13 | 1.34 | 1.23 | met |
+| Highest Vce, with ripple (V) | at most 1.5 | 1.19 | 1.14 | 1.34 | 1.26 | met |
+| Highest Vce, supply ramp (V) | at most 1.5 | 1.27 | 1.23 | 1.35 | 1.37 | met |
+| Ripple spur, worse sideband (dBc) | at most -40 | -35.0 | -37.0 | -29.8 | -34.6 | pending |
+| Lock held under ripple, 76 / 81 GHz | 2 | 2 | 2 | 2 | 2 | met |
+| Start-up to 90% of the core amplitude (ns) | at most 20 | 5.8 | 5.9 | 8.3 | 5.5 | met |
+| Twice the free-running frequency (GHz) | 70 to 89 | 85.8 | 78.9 | 81.3 | 93.3 | pending |
+| Power (mW) | at most 45 | 36.0 | | | | met |
+| Helper-loop phase margin (deg) | at least 60 | 70.1 | 75.2 | 76.1 | 67.9 | met |
+| Bias shift at the ripple trough (%, own row) | at most 2 | | | 19.3 | | pending |
+| Tank noise current from .noise (uA, own row) | 4.15 to 16.6 | 8.3 | | | | met |
+| Model rows and goals | | | | | | pending, no model |
+
+Stretch rows, which gate nothing: the ripple spur at tt is -35.0 dBc against -50 dBc, and the
+model's lock at -6 dBm has no figure yet. The planted fault (the helper's drain capacitor on the
+base line) fails the helper-loop row at every corner, as it must.
+
+The tail draws 3.78 mA on average while locked at 78.5 GHz and 3.17 mA free-running, at tt.
 
 ## Running it
 
@@ -78,4 +109,19 @@ make test
 It runs the unit tests of the measurement code, prints `signoff/pending`, and then
 `signoff run signoff/orpid.toml`, whole.
 
-RUN_TIMES
+## Run times
+
+These measured figures replace the plan's estimates. Each ngspice run uses one thread.
+
+| What was timed | Result |
+|---|---|
+| One 10 ns lockpts run at tt, 78.5 GHz | 79 s of CPU (1 min 46 s wall on a core shared with a CI run) |
+| Whole `.ci/run` on a clean clone, this 8-core machine pinned to 6 cores | 28.1 min wall, 154 CPU-minutes |
+| Whole `signoff run` in the work tree on all 8 cores | 23.4 min wall, 156 CPU-minutes |
+| Whole `signoff run -j 2` on a clean clone pinned to 2 cores | 77.3 min wall, 151 CPU-minutes |
+
+The `-j 2` run was made on the commit before the last circuit change (a 15 pF capacitor at the
+output tail's base, since taken out), so its verdict differs, but its work is the same. A 2-core
+CI machine therefore needs about 80 minutes, under the 120-minute limit. The lock benches
+dominate: 14 lockpts runs of three points each (four corners and ten mismatch samples), eight
+40 ns ripple runs and the lock-range bisection.
