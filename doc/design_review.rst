@@ -109,14 +109,14 @@ Second reading of the plan
        runs out of supply.
      - serious
      - Fixed. The gate stack is a density-matched diode NMOS, a diode npn13G2 and 100 ohm, so
-       VQ tracks a VBE (0.73 to 0.87 V).
+       VQ tracks a VBE (0.73 to 0.87 V over the corners in the bias block's scratch runs).
      - lockpts at slow_cold and slow_hot (run); supply bench VCC to VQ (run, -34 dB at slow_cold,
        -29 dB at tt).
    * - SR2
      - A two-peak tank free-runs at a peak, not at the centre.
      - serious
-     - Still open. The secondary is loaded by 100 ohm, but k.Qs is about 1.6, so a second mode
-       stays near 63 to 76 GHz.
+     - Still open. The secondary is loaded by 100 ohm, but k.Qs is about 1.6 by hand, above the
+       bound of 1 for a single phase zero.
      - startup (run): one mode inside 70 to 89 GHz at tt, slow_hot and slow_cold, 93.3 GHz at
        fast_cold (pending).
    * - SR3
