@@ -35,8 +35,7 @@ class Corner:
 
     def __init__(self, process=None, vdd=None, temp=None):
         env = os.environ
-        self.signoff = "SIGNOFF_HEADER" in env and process is None
-        if self.signoff:
+        if "SIGNOFF_HEADER" in env and process is None:
             self.name = env["SIGNOFF_CORNER"]
             self.vdd = float(env["SIGNOFF_VDD"])
             self.temp = float(env["SIGNOFF_TEMP"])
@@ -143,8 +142,8 @@ def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None):
         "* LATCH LOAD ON ITS OWN SUPPLY",
         f"VLATCH vddl 0 {vdd}",
         "XLATCH vddl 0 outp outn dl dlb ql qlb cml_latch",
-        f"RDL vddl dl 1k",
-        f"RDLB vddl dlb 1k",
+        "RDL vddl dl 1k",
+        "RDLB vddl dlb 1k",
         "IDL dl 0 0.3m",
         "",
         "* TANK NOISE",
