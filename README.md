@@ -116,7 +116,8 @@ These measured figures replace the plan's estimates. Each ngspice run uses one t
 | What was timed | Result |
 |---|---|
 | One 10 ns lockpts run at tt, 78.5 GHz | 79 s of CPU (1 min 46 s wall on a core shared with a CI run) |
-| Whole `.ci/run` on a clean clone, this 8-core machine pinned to 6 cores | 28.1 min wall, 154 CPU-minutes |
+| Whole `.ci/run` on a clean clone, all 8 cores of this machine | 21.3 min wall, 146 CPU-minutes |
+| Whole `.ci/run` on a clean clone, pinned to 6 cores | 28.1 min wall, 154 CPU-minutes |
 | Whole `signoff run` in the work tree on all 8 cores | 23.4 min wall, 156 CPU-minutes |
 | Whole `signoff run -j 2` on a clean clone pinned to 2 cores | 77.3 min wall, 151 CPU-minutes |
 
