@@ -7,8 +7,10 @@ and the run that covers each. A second reading of the plan gave the cases SR1 to
 reviewer then read the as-built first cut (its changed sizes and budgets) against the
 specification and the plan, which gave AB1 to AB8.
 
-"Run" means that the named bench or test was run in the first cut's whole ``signoff run`` or in the
-scratch runs named in the design failures note. "Not yet" means that nothing has shown the case.
+"Run" means that the named bench or test was run in the CI run of the first cut (``.ci/run`` on a
+clean clone, which runs the unit tests and ``signoff run`` whole); a figure from a scratch run or
+from the bias block's own scratch runs says so. Both kinds of run are described in the design
+failures note. "Not yet" means that nothing has shown the case.
 
 First review of the plan
 ------------------------
@@ -44,8 +46,8 @@ First review of the plan
      - Ripple on the injection collector reaches the tail base.
      - serious
      - Injection buffer on the quiet rail VQ.
-     - supply bench AC from VCC (run, -16.9 dB to the tail base at 100 MHz at slow_cold and
-       -19.0 dB at tt, through the base line TB, not VQ); ripple at every corner (run, unmet,
+     - supply bench AC from VCC (run, -16.9 dB to the tail base at 100 MHz at slow_cold, and
+       -19.0 dB at tt in a scratch run, through the base line TB, not VQ); ripple at every corner (run, unmet,
        pending).
    * - DR5
      - A single kick dies before the bias settles, so start-up shows nothing.
@@ -109,9 +111,9 @@ Second reading of the plan
        runs out of supply.
      - serious
      - Fixed. The gate stack is a density-matched diode NMOS, a diode npn13G2 and 100 ohm, so
-       VQ tracks a VBE (0.73 to 0.87 V over the corners in the bias block's scratch runs).
-     - lockpts at slow_cold and slow_hot (run); supply bench VCC to VQ (run, -34 dB at slow_cold,
-       -29 dB at tt).
+       VQ tracks a VBE (0.73 to 0.87 V over the corners in the bias block's own scratch runs).
+     - lockpts at slow_cold and slow_hot (run); supply bench VCC to VQ (run, -34 dB at slow_cold;
+       -29 dB at tt in a scratch run).
    * - SR2
      - A two-peak tank free-runs at a peak, not at the centre.
      - serious
@@ -186,5 +188,6 @@ Review of the as-built first cut
    * - AB8
      - The quiet rail carries about twice its ripple budget through the follower's Cgd.
      - minor
-     - None yet. VQ carries 1.1 mV at tt, and the tail base's ripple comes through TB.
+     - None yet. VQ carries 1.1 mV at tt in a scratch AC run, and the tail base's ripple comes
+       through TB.
      - supply bench (run).

@@ -2,7 +2,17 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that
-stands in the sources now. Runs named here are the scratch and bench runs of this first cut.
+stands in the sources now. Two kinds of run made the figures below:
+
+- **The CI run** is ``.ci/run`` on a clean clone of the first cut as committed, which runs
+  ``signoff run signoff/orpid.toml`` whole (last line ``SIGNOFF OPEN``). The first whole run in
+  the work tree, on the same circuits, gave the same figures.
+- **Scratch runs** are single benches started by hand from a copy of the sources with the change
+  under test, at the corner named (``python3 benches/lockpts.py --process ss --vdd 1.62 --temp
+  125`` and the like, lockpts shortened to 7 ns where an entry says so), and, for the tank's
+  first sizing, bare ngspice decks of the core with ideal bias sources that are not kept.
+
+The first six entries come from scratch runs.
 
 First tank far above its band
 -----------------------------
@@ -66,7 +76,7 @@ Injection buffer saturated at slow_hot
 Tank moved down 9% at slow_hot
 ------------------------------
 
-- **Seen:** at slow_hot the core free-ran at 37.3 GHz against 41 GHz at tt, so 83 GHz was out
+- **Seen:** in scratch lockpts runs, at slow_hot the core free-ran at 37.3 GHz against 41 GHz at tt, so 83 GHz was out
   of lock while tt held 66 to 95 GHz.
 - **Cause:** the primary's capacitance was almost all junction and diffusion capacitance of
   the HBTs, which rises by up to 17% at the slow HBT corner and further when hot.
@@ -78,7 +88,7 @@ Tank moved down 9% at slow_hot
 Lower lock edge at tt above 70 GHz
 ----------------------------------
 
-- **Seen:** the whole signoff run of the first cut bisected the lower edge at tt to 72.1 GHz,
+- **Seen:** the CI run bisected the lower edge at tt to 72.1 GHz,
   against at most 70 GHz. The upper edge is 93.9 GHz.
 - **Cause:** the lock range at tt is about 22 GHz wide, and its lower end is tied to the 83 GHz
   point at slow_hot, where the tank sits 9% lower.
@@ -99,7 +109,7 @@ Lower lock edge at tt above 70 GHz
 Ripple spur over -40 dBc
 ------------------------
 
-- **Seen:** the first whole signoff run gave -35.0 dBc at tt and -29.8 dBc at slow_cold, with
+- **Seen:** the CI run gave -35.0 dBc at tt and -29.8 dBc at slow_cold, with
   lock held at 76 and 81 GHz at every corner.
 - **Cause:** the spur is mostly amplitude modulation of the limiting output buffer, whose swing
   follows its tail current. The shared base line TB carries 3.7 mV of the 31.8 mV fundamental
@@ -131,7 +141,7 @@ Ripple spur over -40 dBc
 Bias currents move with the supply at slow_cold
 -----------------------------------------------
 
-- **Seen:** the supply bench's operating points at slow_cold move the bias currents by 19.3%
+- **Seen:** in the CI run, the supply bench's operating points at slow_cold move the bias currents by 19.3%
   between 1.8 V and the 1.595 V ripple trough, against 2%.
 - **Cause:** the 1.09 kohm reference resistor lifts the helper's gate by about 0.1 V, so the
   turn-round PMOS has 0.05 to 0.1 V left at the trough and runs in triode. The loads run at a
@@ -142,7 +152,7 @@ Bias currents move with the supply at slow_cold
 Free-running frequency too high at fast_cold
 --------------------------------------------
 
-- **Seen:** the start-up bench reads 93.3 GHz (twice the free-running frequency) at fast_cold,
+- **Seen:** in the CI run, the start-up bench reads 93.3 GHz (twice the free-running frequency) at fast_cold,
   against at most 89 GHz. tt reads 85.8 GHz.
 - **Cause:** the tank's phase zero sits above the centre of the lock range, and the fast corner
   moves it up by about 9%. The second tank mode is out of band (k = 0.55), so the phase is not
