@@ -40,11 +40,7 @@ def main():
         print(f"# {point['fin'] / 1e9:g} GHz: locked {int(lock.locked)}, drift {lock.drift_deg:.2f} deg, "
               f"slips {lock.slips}, envelope {lock.envelope_ratio:.3f}, core {lock.amplitude * 1e3:.0f} mV, "
               f"swing {point['swing'] * 1e3:.0f} mVpp", file=sys.stderr)
-    extremes = {}
-    for point in points:
-        for path, (high, low) in point["extremes"].items():
-            previous = extremes.get(path, (high, low))
-            extremes[path] = (max(previous[0], high), min(previous[1], low))
+    extremes = bench.merge_extremes(point["extremes"] for point in points)
     figures = {
         "points_held": sum(point["locked"] for point in points),
         "swing_mvpp": min(point["swing"] for point in points) * 1e3,

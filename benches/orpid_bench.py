@@ -14,6 +14,7 @@ from measure.wave import read_wave  # noqa: E402
 KIT_MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["orpid_core", "orpid_tank", "orpid_outbuf"]
+PROCESS_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}  # res, cap and hbt follow the process by hand
 TOP_NETS = ["vcc", "0", "inp", "inn", "ibias", "outp", "outn"]
 
 # Available power 0 dBm from 100 ohm differential: 0.894 V open-circuit, split over both sides.
@@ -59,15 +60,18 @@ class Corner:
 
 def corner_from_arguments(parser):
     """Add the hand-given corner options to parser, parse, and return (arguments, corner)."""
-    parser.add_argument("--process")
-    parser.add_argument("--vdd")
-    parser.add_argument("--temp")
+    parser.add_argument("--process", choices=sorted(PROCESS_CORNERS))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
     arguments = parser.parse_args()
+    given = [arguments.process, arguments.vdd, arguments.temp]
+    if "SIGNOFF_HEADER" not in os.environ and None in given:
+        parser.error("outside signoff, give the corner as --process, --vdd and --temp")
     return arguments, Corner(arguments.process, arguments.vdd, arguments.temp)
 
 
 def kit_header(process, vdd, temp):
-    corner = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
+    corner = PROCESS_CORNERS[process]
     models = os.path.expandvars(KIT_MODELS)
     return "\n".join([
         f"* {process}, {vdd} V, {temp} C",
@@ -221,6 +225,16 @@ def vce_extremes(log, devices):
     if missing:
         raise BenchError(f"no Vce for {', '.join(missing)}")
     return found
+
+
+def merge_extremes(runs):
+    """Highest and lowest Vce of each npn over several runs' {path: (highest, lowest)}."""
+    merged = {}
+    for extremes in runs:
+        for path, (high, low) in extremes.items():
+            previous = merged.get(path, (high, low))
+            merged[path] = (max(previous[0], high), min(previous[1], low))
+    return merged
 
 
 def tail_figures(extremes):

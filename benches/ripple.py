@@ -3,10 +3,9 @@ import sys
 
 import orpid_bench as bench
 from measure.lock import judge_lock
-from measure.spur import measure_spur
+from measure.spur import measure_spur, spur_window
 
-STOP = 40e-9
-SETTLE = 10e-9  # the spur window holds three whole ripple periods after this
+SETTLE = 10e-9
 
 
 def supply(vdd):
@@ -17,12 +16,15 @@ def supply(vdd):
 def ripple_point(corner, fin):
     folder = corner.dir / f"ripple_{fin / 1e9:g}GHz"
     wave = "wave.txt"
+
+    # Three ripple periods after settling where the carrier falls on a whole bin, else more
+    stop = SETTLE + spur_window(fin / 2)
     body = bench.testbench(corner, fin, supply=supply(corner.vdd))
-    log = bench.run(folder, bench.deck(corner, body, bench.transient_control(corner, STOP, wave)))
+    log = bench.run(folder, bench.deck(corner, body, bench.transient_control(corner, stop, wave)))
     extremes = bench.vce_extremes(log, bench.npn_devices(corner))
-    time, vin, vout, vcore = bench.read(folder / wave, STOP)
-    lock = judge_lock(time, vin, vout, vcore, fin, SETTLE, STOP)
-    spur = measure_spur(time, vout, fin / 2, SETTLE, STOP)
+    time, vin, vout, vcore = bench.read(folder / wave, stop)
+    lock = judge_lock(time, vin, vout, vcore, fin, SETTLE, stop)
+    spur = measure_spur(time, vout, fin / 2, SETTLE, stop)
     print(f"# {fin / 1e9:g} GHz: locked {int(lock.locked)}, drift {lock.drift_deg:.2f} deg, slips {lock.slips}, "
           f"spur lower {spur.lower_dbc:.1f} dBc, upper {spur.upper_dbc:.1f} dBc", file=sys.stderr)
     return lock.locked, spur.spur_dbc, extremes
@@ -34,11 +36,7 @@ def main():
     args, corner = bench.corner_from_arguments(parser)
 
     points = [ripple_point(corner, fin) for fin in args.fin]
-    extremes = {}
-    for _, _, found in points:
-        for path, (high, low) in found.items():
-            previous = extremes.get(path, (high, low))
-            extremes[path] = (max(previous[0], high), min(previous[1], low))
+    extremes = bench.merge_extremes(found for _, _, found in points)
     figures = {
         "spur_dbc": max(spur for _, spur, _ in points),
         "points_held": sum(locked for locked, _, _ in points),

@@ -70,6 +70,19 @@ def measure_spur(time, signal, carrier, start, stop, offset=OFFSET):
     return SpurResult(spur_dbc=max(lower, upper), lower_dbc=lower, upper_dbc=upper)
 
 
+def spur_window(carrier, offset=OFFSET, longest=20):
+    """Shortest window, in seconds, of whole carrier and offset periods with the sidebands clear of the carrier."""
+    if not carrier > offset > 0:
+        raise ValueError(f"carrier {carrier:.6g} Hz and offset {offset:.6g} Hz do not fit")
+    for periods in range(MIN_OFFSET_BINS, longest + 1):
+        bins = carrier * periods / offset
+        if abs(bins - round(bins)) <= BIN_TOLERANCE:
+            return periods / offset
+    raise ValueError(
+        f"no window of up to {longest} periods of {offset:.6g} Hz holds whole periods of {carrier:.6g} Hz"
+    )
+
+
 def spur_file(path, carrier, start, stop, signal_name="vout", offset=OFFSET):
     time, signal = read_wave(path, (signal_name,), t_end=stop)
     return measure_spur(time, signal, carrier, start, stop, offset)

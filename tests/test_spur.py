@@ -5,7 +5,7 @@ import pytest
 from helpers import figures, run_module
 
 from generate import CARRIER, RIPPLE, phase_modulated, sidebands, time_grid
-from measure.spur import measure_spur
+from measure.spur import measure_spur, spur_window
 from measure.wave import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,3 +131,29 @@ def test_window_checks(time):
         measure_spur(time, signal, CARRIER, START, 45e-9)
     with pytest.raises(ValueError, match="no carrier"):
         measure_spur(time, np.zeros_like(time), CARRIER, START, STOP)
+
+
+# WINDOW FROM THE CARRIER
+
+@pytest.mark.parametrize(
+    "carrier, expected",
+    [(CARRIER, 30e-9), (39.25e9, 40e-9), (40.5e9, 30e-9), (37.01e9, 100e-9)],
+)
+def test_window_from_carrier(carrier, expected):
+    assert spur_window(carrier) == pytest.approx(expected, rel=1e-12)
+
+
+def test_carrier_off_bin_reads_in_its_own_window():
+    # An input of 78.5 GHz puts the carrier on a half bin of a 30 ns window.
+    carrier = 39.25e9
+    stop = START + spur_window(carrier)
+    time = time_grid(0.0, stop, 1e-12)
+    result = measure_spur(time, phase_modulated(time, carrier=carrier), carrier, START, stop)
+    assert result.lower_dbc == pytest.approx(-40.0, abs=1.0)
+    assert result.upper_dbc == pytest.approx(-40.0, abs=1.0)
+
+
+@pytest.mark.parametrize("carrier, offset", [(39.2512345e9, RIPPLE), (50e6, RIPPLE)])
+def test_window_from_carrier_fails_when_none_fits(carrier, offset):
+    with pytest.raises(ValueError):
+        spur_window(carrier, offset)
