@@ -4,9 +4,15 @@ VCC ?= 1.8
 TEMP ?= 27
 PYTHON ?= python3
 
-CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP)
+SEED ?= 1
+CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP) --seed $(SEED) \
+	$(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP)) $(if $(HBT),--hbt $(HBT))
 
-.PHONY: setup test unit signoff lock ripple startup lockrange layout pex model sweep clean
+# Crossings of process, supply, temperature and passives that the signed corners leave out
+CROSSED = "ss 1.62 -40 --res bcs --cap bcs" "ff 1.62 125" "tt 1.8 27 --hbt wcs --res bcs --cap bcs" \
+	"tt 1.8 27 --hbt bcs --res wcs --cap wcs"
+
+.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex model sweep clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -32,6 +38,27 @@ startup:
 
 lockrange:
 	$(PYTHON) benches/lockrange.py $(CORNER_ARGS)
+
+# Every block's shortest benches at each crossing, one log a crossing in build/crossed
+crossed:
+	mkdir -p build/crossed
+	for crossing in $(CROSSED); do \
+		set -- $$crossing; process=$$1 vdd=$$2 temp=$$3; shift 3; \
+		arguments="--process $$process --vdd $$vdd --temp $$temp $$*"; \
+		log=build/crossed/$$(echo $$arguments | tr -d ' -' ).log; \
+		{ echo "# $$arguments" && \
+		  $(PYTHON) benches/supply.py $$arguments && \
+		  $(PYTHON) benches/lockpts.py $$arguments --jobs 3 && \
+		  $(PYTHON) benches/startup.py $$arguments; } > $$log 2>&1; \
+		echo "$$arguments: exit $$?, see $$log"; \
+	done
+
+# Start-up with three seeds, ten times the tank noise, no noise and a slow IBIAS, at one corner
+startup-checks:
+	for seed in 1 2 3; do $(PYTHON) benches/startup.py $(CORNER_ARGS) --seed $$seed || exit 1; done
+	$(PYTHON) benches/startup.py $(CORNER_ARGS) --noise 10
+	! $(PYTHON) benches/startup.py $(CORNER_ARGS) --noise 0  # a silent core must print no figure
+	$(PYTHON) benches/startup.py $(CORNER_ARGS) --ibias-rc 8e-9
 
 layout pex model sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2

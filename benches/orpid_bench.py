@@ -14,7 +14,8 @@ from measure.wave import read_wave  # noqa: E402
 KIT_MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["orpid_core", "orpid_tank", "orpid_outbuf"]
-PROCESS_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}  # res, cap and hbt follow the process by hand
+PROCESS_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}  # res, cap and hbt follow the process unless crossed
+PASSIVES = ("res", "cap", "hbt")
 TOP_NETS = ["vcc", "0", "inp", "inn", "ibias", "outp", "outn"]
 
 # Available power 0 dBm from 100 ohm differential: 0.894 V open-circuit, split over both sides.
@@ -34,7 +35,7 @@ class BenchError(RuntimeError):
 class Corner:
     """The corner from signoff's environment, or one given by hand for make targets."""
 
-    def __init__(self, process=None, vdd=None, temp=None):
+    def __init__(self, process=None, vdd=None, temp=None, passives=None, seed=1):
         env = os.environ
         if "SIGNOFF_HEADER" in env and process is None:
             self.name = env["SIGNOFF_CORNER"]
@@ -44,11 +45,13 @@ class Corner:
             self.header = Path(env["SIGNOFF_HEADER"]).read_text()
             self.cells = Path(env["SIGNOFF_NETLIST"]).read_text()
         else:
-            self.name = f"{process}_{vdd}V_{temp}C"
+            passives = {kind: PROCESS_CORNERS[process] for kind in PASSIVES} | (passives or {})
+            crossed = "".join(f"_{kind}_{value}" for kind, value in passives.items() if value != PROCESS_CORNERS[process])
+            self.name = f"{process}_{vdd}V_{temp}C{crossed}" + (f"_seed{seed}" if seed != 1 else "")
             self.vdd = float(vdd)
             self.temp = float(temp)
             self.dir = ROOT / "build" / "bench" / self.name
-            self.header = kit_header(process, self.vdd, self.temp)
+            self.header = kit_header(process, self.vdd, self.temp, passives, seed)
             self.cells = "".join(inline_includes(ROOT / "spice" / f"{cell}.sp") for cell in CELLS)
         self.dir.mkdir(parents=True, exist_ok=True)
 
@@ -63,25 +66,29 @@ def corner_from_arguments(parser):
     parser.add_argument("--process", choices=sorted(PROCESS_CORNERS))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    for kind in PASSIVES:
+        parser.add_argument(f"--{kind}", choices=sorted(set(PROCESS_CORNERS.values())),
+                            help=f"{kind} corner when crossed against the process")
+    parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args()
     given = [arguments.process, arguments.vdd, arguments.temp]
     if "SIGNOFF_HEADER" not in os.environ and None in given:
         parser.error("outside signoff, give the corner as --process, --vdd and --temp")
-    return arguments, Corner(arguments.process, arguments.vdd, arguments.temp)
+    passives = {kind: getattr(arguments, kind) for kind in PASSIVES if getattr(arguments, kind)}
+    return arguments, Corner(arguments.process, arguments.vdd, arguments.temp, passives, arguments.seed)
 
 
-def kit_header(process, vdd, temp):
-    corner = PROCESS_CORNERS[process]
+def kit_header(process, vdd, temp, passives, seed=1):
     models = os.path.expandvars(KIT_MODELS)
     return "\n".join([
-        f"* {process}, {vdd} V, {temp} C",
+        f"* {process}, {vdd} V, {temp} C, " + ", ".join(f"{kind} {value}" for kind, value in passives.items()),
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{corner}",
-        f".lib {models}/cornerCAP.lib cap_{corner}",
-        f".lib {models}/cornerHBT.lib hbt_{corner}",
+        f".lib {models}/cornerRES.lib res_{passives['res']}",
+        f".lib {models}/cornerCAP.lib cap_{passives['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{passives['hbt']}",
         f".lib {models}/cornerDIO.lib dio_{process}",
-        ".option seed=1",
+        f".option seed={seed}",
         f".temp {temp}",
         f".param vdd={vdd}",
         "",
@@ -116,7 +123,7 @@ def vector(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None):
+def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None, noise=1.0, ibias_rc=None):
     """The bench circuit around orpid: source, bias sink, latch load and tank noise."""
     vdd = corner.vdd
     if supply is None and ramp is None:
@@ -138,7 +145,7 @@ def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None):
         "* IBIAS SINK, a real NMOS mirror with a PTAT reference",
         f"IREF 0 nref {corner.ibias:.6e}",
         "XMR nref nref 0 0 sg13_lv_nmos w=20u l=1u ng=4",
-        "XMS ibias nref 0 0 sg13_lv_nmos w=20u l=1u ng=4",
+        *sink_lines(ibias_rc),
         "",
         "* DEVICE UNDER TEST",
         "X1 vcc 0 inp inn ibias outp outn orpid",
@@ -151,9 +158,20 @@ def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None):
         "IDL dl 0 0.3m",
         "",
         "* TANK NOISE",
-        f"INOISE x1.cp x1.cn dc 0 trrandom(2 {NOISE_STEP} 0 {NOISE_SIGMA} 0)",
+        *([f"INOISE x1.cp x1.cn dc 0 trrandom(2 {NOISE_STEP} 0 {noise * NOISE_SIGMA:.6e} 0)"] if noise else []),
         "",
     ])
+
+
+def sink_lines(time_constant):
+    if time_constant is None:
+        return ["XMS ibias nref 0 0 sg13_lv_nmos w=20u l=1u ng=4"]
+    # A slow bias source for the start-up check: the sink's gate follows through an RC.
+    return [
+        "XMS ibias nref_slow 0 0 sg13_lv_nmos w=20u l=1u ng=4",
+        "RREF_SLOW nref nref_slow 10k",
+        f"CREF_SLOW nref_slow 0 {time_constant / 10e3:.6e}",
+    ]
 
 
 def deck(corner, body, control):

@@ -12,11 +12,14 @@ SILENT = 5e-3  # V differential; a core under this never started
 
 def main():
     parser = argparse.ArgumentParser()
-    _, corner = bench.corner_from_arguments(parser)
+    parser.add_argument("--noise", type=float, default=1.0, help="tank noise as a multiple of the sized current")
+    parser.add_argument("--ibias-rc", type=float, help="time constant of a slow IBIAS sink (s)")
+    args, corner = bench.corner_from_arguments(parser)
 
-    folder = corner.dir / "startup"
+    variant = "" if args.noise == 1.0 and args.ibias_rc is None else f"_noise{args.noise:g}_rc{args.ibias_rc or 0:g}"
+    folder = corner.dir / f"startup{variant}"
     wave = "wave.txt"
-    body = bench.testbench(corner, 78.5e9, amplitude=0, ramp=RAMP)
+    body = bench.testbench(corner, 78.5e9, amplitude=0, ramp=RAMP, noise=args.noise, ibias_rc=args.ibias_rc)
     log = bench.run(folder, bench.deck(corner, body, bench.transient_control(corner, STOP, wave)))
     extremes = bench.vce_extremes(log, bench.npn_devices(corner))
     time, vout, vcore = read_wave(folder / wave, ("vout", "vcore"), t_end=STOP)
