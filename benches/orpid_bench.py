@@ -78,7 +78,8 @@ def corner_from_arguments(parser):
     return arguments, Corner(arguments.process, arguments.vdd, arguments.temp, passives, arguments.seed)
 
 
-def kit_header(process, vdd, temp, passives, seed=1):
+def kit_header(process, vdd, temp, passives=None, seed=1):
+    passives = {kind: PROCESS_CORNERS[process] for kind in PASSIVES} | (passives or {})
     models = os.path.expandvars(KIT_MODELS)
     return "\n".join([
         f"* {process}, {vdd} V, {temp} C, " + ", ".join(f"{kind} {value}" for kind, value in passives.items()),
