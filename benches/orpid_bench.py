@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.netlist import find_devices  # noqa: E402
+from measure.netlist import belongs_to, devices_of, find_devices, npn_collector_probes  # noqa: E402
 from measure.wave import read_wave  # noqa: E402
 
 KIT_MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -223,20 +223,39 @@ def vce_extremes(log, devices):
     return found
 
 
+TAIL_DEVICES = {
+    "tail_vce_min_v": ["x1.xcore.xdiv.xqt"],
+    "dummy_vce_min_v": ["x1.xcore.xdiv.xqd"],
+    "injbuf_vce_min_v": ["x1.xcore.xinj.xqip", "x1.xcore.xinj.xqin"],
+}
+
+
 def tail_figures(extremes):
-    """Least Vce of every tail-like device: the divider tail, its dummy, the injection pair and the output tail."""
-    groups = {
-        "tail_vce_min_v": ["x1.xcore.xdiv.xqt"],
-        "dummy_vce_min_v": ["x1.xcore.xdiv.xqd"],
-        "injbuf_vce_min_v": ["x1.xcore.xinj.xqip", "x1.xcore.xinj.xqin"],
-        "outbuf_tail_vce_min_v": [p for p in extremes if p.startswith("x1.xout.") and "tail" in p],
-    }
+    """Least Vce of every tail-like device: the divider tail, its dummy, the injection pair and the output tail.
+
+    extremes is keyed by the netlist's own device paths, so a flat extraction and split devices are found by
+    their schematic instance.
+    """
+    groups = dict(TAIL_DEVICES)
+    groups["outbuf_tail_vce_min_v"] = sorted({p for p in extremes if belongs_to(p, "x1.xout") and "tail" in p})
     figures = {}
-    for name, paths in groups.items():
-        if not paths or any(p not in extremes for p in paths):
+    for name, instances in groups.items():
+        if not instances:
             raise BenchError(f"no device for {name}")
-        figures[name] = min(extremes[p][1] for p in paths)
+        lows = []
+        for instance in instances:
+            found = [low for path, (_, low) in extremes.items() if belongs_to(path, instance)]
+            if not found:
+                raise BenchError(f"no device {instance} for {name}")
+            lows += found
+        figures[name] = min(lows)
     return figures
+
+
+def collector_current(corner, instance):
+    """(expression, probes) for the collector current of a schematic npn instance, summed over its parts."""
+    probes = npn_collector_probes(devices_of(npn_devices(corner), instance))
+    return " + ".join(probes), probes
 
 
 def read(wave, stop):

@@ -9,7 +9,7 @@ from measure.wave import read_wave
 STOP = 10e-9
 MEAN = (7e-9, 10e-9)
 FIN = 78.5e9
-TAIL = "@q.x1.xcore.xdiv.xqt.qnpn13g2[ic]"
+TAIL = "x1.xcore.xdiv.xqt"
 
 
 def mean(time, signal, start, stop):
@@ -19,8 +19,9 @@ def mean(time, signal, start, stop):
 
 def currents(corner, amplitude, name):
     folder = corner.dir / name
-    control = bench.transient_control(corner, STOP, "wave.txt", extra=["vsup#branch", TAIL])
-    control += ["let isup = -i(vsup)", f"let itail = {TAIL}", "wrdata currents.txt isup itail"]
+    tail, probes = bench.collector_current(corner, TAIL)
+    control = bench.transient_control(corner, STOP, "wave.txt", extra=["vsup#branch", *probes])
+    control += ["let isup = -i(vsup)", f"let itail = {tail}", "wrdata currents.txt isup itail"]
     bench.run(folder, bench.deck(corner, bench.testbench(corner, FIN, amplitude), control))
     time, supply, tail = read_wave(folder / "currents.txt", ("isup", "itail"), t_end=STOP)
     return folder, mean(time, supply, *MEAN), mean(time, tail, *MEAN)

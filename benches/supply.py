@@ -12,14 +12,23 @@ NOMINAL = 1.8
 
 
 def bias_currents(corner):
-    return {
-        "divider tail": "@q.x1.xcore.xdiv.xqt.qnpn13g2[ic]",
-        "dummy tail": "@q.x1.xcore.xdiv.xqd.qnpn13g2[ic]",
-        "injection p": "@q.x1.xcore.xinj.xqip.qnpn13g2[ic]",
-        "injection n": "@q.x1.xcore.xinj.xqin.qnpn13g2[ic]",
-        **{f"output {d.path}": f"@q.{d.path}.qnpn13g2[ic]" for d in bench.npn_devices(corner)
-           if d.path.startswith("x1.xout.") and "tail" in d.path},
+    # A split device is listed part by part. Each part carries its share of the current, so the largest
+    # relative shift is that of the whole device.
+    devices = bench.npn_devices(corner)
+    probed = {
+        "divider tail": "x1.xcore.xdiv.xqt",
+        "dummy tail": "x1.xcore.xdiv.xqd",
+        "injection p": "x1.xcore.xinj.xqip",
+        "injection n": "x1.xcore.xinj.xqin",
+        **{f"output {d.path}": d.path for d in devices
+           if bench.belongs_to(d.path, "x1.xout") and "tail" in d.path},
     }
+    currents = {}
+    for name, instance in probed.items():
+        parts = bench.devices_of(devices, instance)
+        for part, probe in zip(parts, bench.npn_collector_probes(parts)):
+            currents.setdefault(name if len(parts) == 1 else f"{name} {part.path}", probe)
+    return currents
 
 
 def main():

@@ -78,3 +78,27 @@ def find_devices(text, top, instance, nets, kind):
 
     walk(top, instance.lower(), dict(zip(ports, [n.lower() for n in nets])))
     return found
+
+
+def flat_name(path):
+    """A path as a flat extraction spells it: x1.xcore.xdiv.xqt becomes x1_xcore_xdiv_xqt."""
+    return path.lower().replace(".", "_")
+
+
+def belongs_to(path, instance):
+    """Whether device `path` is the schematic instance `instance`, its flat copy, or one of its split parts."""
+    name, key = flat_name(path), flat_name(instance)
+    return name == key or name.startswith(key + "_")
+
+
+def devices_of(devices, instance):
+    """Every device drawn for `instance`; an instance with none is an error."""
+    found = [d for d in devices if belongs_to(d.path, instance)]
+    if not found:
+        raise NetlistError(f"no device for {instance}")
+    return found
+
+
+def npn_collector_probes(devices):
+    """ngspice vectors of the collector currents of npn13G2 devices."""
+    return [f"@q.{d.path}.qnpn13g2[ic]" for d in devices]

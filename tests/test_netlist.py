@@ -1,6 +1,6 @@
 import pytest
 
-from measure.netlist import NetlistError, find_devices
+from measure.netlist import NetlistError, belongs_to, devices_of, find_devices, npn_collector_probes
 
 NETLIST = """
 .subckt leaf C B E
@@ -34,3 +34,23 @@ def test_port_count_mismatch_fails():
 def test_unclosed_subcircuit_fails():
     with pytest.raises(NetlistError):
         find_devices(".subckt a X\nXQ X X X X npn13G2\n", "a", "x1", ["n"], "npn13G2")
+
+
+def test_instance_prefix_covers_flat_and_split_names():
+    assert belongs_to("x1.xcore.xdiv.xqt", "x1.xcore.xdiv.xqt")
+    assert belongs_to("x1.xcore.xdiv_xqt", "x1.xcore.xdiv.xqt")
+    assert belongs_to("x1.xcore.xdiv.xqt_2", "x1.xcore.xdiv.xqt")
+    assert not belongs_to("x1.xcore.xdiv.xqtail", "x1.xcore.xdiv.xqt")
+    assert not belongs_to("x1.xcore.xdiv.xq", "x1.xcore.xdiv.xqt")
+
+
+def test_missing_instance_fails():
+    devices = find_devices(NETLIST, "mid", "x1", ["vcc", "0", "inp"], "npn13G2")
+    assert [d.path for d in devices_of(devices, "x1.xa.xq1")] == ["x1.xa.xq1"]
+    with pytest.raises(NetlistError):
+        devices_of(devices, "x1.xc.xq1")
+
+
+def test_collector_probes_follow_the_paths():
+    devices = find_devices(NETLIST, "mid", "x1", ["vcc", "0", "inp"], "npn13G2")
+    assert npn_collector_probes(devices_of(devices, "x1.xq2")) == ["@q.x1.xq2.qnpn13g2[ic]"]
