@@ -14,7 +14,9 @@ def lock_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
     wave = "wave.txt"
     text = bench.deck(corner, bench.testbench(corner, fin, amplitude), bench.transient_control(corner, STOP, wave))
     log = bench.run(folder, text)
-    extremes = bench.vce_extremes(log, bench.npn_devices(corner))
+    devices = bench.npn_devices(corner)
+    extremes = bench.vce_extremes(log, devices)
+    peaks = bench.peak_currents(log, devices)
     time, vin, vout, vcore = bench.read(folder / wave, STOP)
     lock = judge_lock(time, vin, vout, vcore, fin, STOP - JUDGE, STOP)
     return {
@@ -23,6 +25,7 @@ def lock_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
         "lock": lock,
         "swing": bench.swing_pp(time, vout, STOP - JUDGE, STOP),
         "extremes": extremes,
+        "ikf_ratio": bench.ikf_ratio(peaks, devices),
     }
 
 
@@ -45,6 +48,7 @@ def main():
         "points_held": sum(point["locked"] for point in points),
         "swing_mvpp": min(point["swing"] for point in points) * 1e3,
         "vce_max_v": max(high for high, _ in extremes.values()),
+        "ikf_ratio_max": max(point["ikf_ratio"] for point in points),
     }
     figures.update(bench.tail_figures(extremes))
     bench.report(figures)

@@ -24,6 +24,7 @@ SOURCE_AMPLITUDE = 0.4472
 # Seeded noise current across the tank, one draw per picosecond. The tank noise bench gives
 # 8.3 uA at tt: the same density, over the tank's own |Z|^2, as the 281 uV rms that .noise finds
 # on the tank, so the core starts from the noise it would really see.
+IKF_PER_EMITTER = 2.25e-3  # npn13G2 model card, 9 mA at Nx = 4
 NOISE_SIGMA = 8.3e-6
 NOISE_STEP = 1e-12
 
@@ -197,8 +198,9 @@ def transient_control(corner, stop, wave, step=0.25e-12, extra=()):
     nodes = {"inp", "inn", "x1.cp", "x1.cn", "outp", "outn"}
     for device in devices:
         nodes.update(n for n in (device.nodes[0], device.nodes[2]) if n != "0")
+    probes = npn_collector_probes(devices)
     lines = [
-        "save " + " ".join(sorted(nodes) + list(extra)),
+        "save " + " ".join(sorted(nodes) + probes + list(extra)),
         f"tran {step} {stop} 0 {step}",
         "let vin = v(inp)-v(inn)",
         "let vcore = v(x1.cp)-v(x1.cn)",
@@ -211,6 +213,9 @@ def transient_control(corner, stop, wave, step=0.25e-12, extra=()):
         lines.append("let hi = vecmax(vce)")
         lines.append("let lo = vecmin(vce)")
         lines.append(f'echo "VCE {device.path} $&hi $&lo"')
+    for device, probe in zip(devices, probes):
+        lines.append(f"let peak = vecmax({probe})")
+        lines.append(f'echo "IC {device.path} $&peak"')
     return lines
 
 
@@ -244,6 +249,32 @@ def vce_extremes(log, devices):
     if missing:
         raise BenchError(f"no Vce for {', '.join(missing)}")
     return found
+
+
+def peak_currents(log, devices):
+    """{path: highest collector current} from the IC lines; every npn must report."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("IC "):
+            words = line.split()
+            if len(words) != 3:
+                raise BenchError(f"unparsed line: {line!r}")
+            found[words[1]] = float(words[2])
+    missing = [d.path for d in devices if d.path not in found]
+    if missing:
+        raise BenchError(f"no collector current for {', '.join(missing)}")
+    return found
+
+
+def ikf_ratio(peaks, devices, near=0.7):
+    """Highest peak collector current over ikf; devices that run near ikf are listed on stderr."""
+    ratios = {d.path: peaks[d.path] / (IKF_PER_EMITTER * d.emitters) for d in devices}
+    for path, ratio in sorted(ratios.items()):
+        if ratio >= near:
+            device = next(d for d in devices if d.path == path)
+            print(f"# {path}: peak collector current {peaks[path] * 1e3:.2f} mA, ikf "
+                  f"{IKF_PER_EMITTER * device.emitters * 1e3:.2f} mA", file=sys.stderr)
+    return max(ratios.values())
 
 
 def merge_extremes(runs):

@@ -1,13 +1,14 @@
 import argparse
 
 import orpid_bench as bench
-from measure.startup import frequency, settle_time
+from measure.startup import frequency, mean_settle_time, settle_time
 from measure.wave import read_wave
 
 STOP = 40e-9
 RAMP = 2e-9
 FINAL = (30e-9, 40e-9)
 SILENT = 5e-3  # V differential; a core under this never started
+TAIL = "x1.xcore.xdiv.xqt"
 
 
 def main():
@@ -20,14 +21,19 @@ def main():
     folder = corner.dir / f"startup{variant}"
     wave = "wave.txt"
     body = bench.testbench(corner, 78.5e9, amplitude=0, ramp=RAMP, noise=args.noise, ibias_rc=args.ibias_rc)
-    log = bench.run(folder, bench.deck(corner, body, bench.transient_control(corner, STOP, wave)))
+    tail, _ = bench.collector_current(corner, TAIL)
+    control = bench.transient_control(corner, STOP, wave)
+    control += [f"let itail = {tail}", "wrdata tail.txt itail"]
+    log = bench.run(folder, bench.deck(corner, body, control))
     extremes = bench.vce_extremes(log, bench.npn_devices(corner))
     time, vout, vcore = read_wave(folder / wave, ("vout", "vcore"), t_end=STOP)
+    tail_time, itail = read_wave(folder / "tail.txt", ("itail",), t_end=STOP)
 
     # Start-up is read on the core, because the limiting output buffer settles long before it.
     t90, final = settle_time(time, vcore, *FINAL, floor=SILENT)
     bench.report({
         "t90_ns": t90 * 1e9,
+        "tail_t90_ns": mean_settle_time(tail_time, itail, *FINAL) * 1e9,
         "core_amplitude_mv": final * 1e3,
         "f2_ghz": 2 * frequency(time, vout, *FINAL) / 1e9,
         "vce_max_v": max(high for high, _ in extremes.values()),

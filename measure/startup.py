@@ -51,3 +51,23 @@ def frequency(time, signal, start, stop, step=0.1e-12):
         raise ValueError("fewer than three rising crossings")
     crossings = grid[rising] - values[rising] * step / (values[rising + 1] - values[rising])
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def mean_settle_time(time, signal, final_start, final_stop, window=100e-12, share=0.9):
+    """Time from 0 until the windowed mean of a rising signal reaches share of its final mean and stays there."""
+    check_span(time, final_start, final_stop)
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = np.arange(time[0], time[-1] - window / 2, window)
+    grid = np.linspace(0, window, 64, endpoint=False)
+    means = np.array([np.interp(start + grid, time, signal).mean() for start in edges])
+    centres = edges + window / 2
+    final = means[(centres >= final_start) & (centres <= final_stop)].mean()
+    if not final > 0:
+        raise ValueError(f"final mean {final:.3e} is not positive")
+    below = np.nonzero(means < share * final)[0]
+    if len(below) == 0:
+        return 0.0
+    if below[-1] + 1 >= len(centres):
+        raise ValueError("the mean is still under its settled share at the end")
+    return centres[below[-1]] + window / 2

@@ -54,3 +54,8 @@ def test_missing_instance_fails():
 def test_collector_probes_follow_the_paths():
     devices = find_devices(NETLIST, "mid", "x1", ["vcc", "0", "inp"], "npn13G2")
     assert npn_collector_probes(devices_of(devices, "x1.xq2")) == ["@q.x1.xq2.qnpn13g2[ic]"]
+
+
+def test_emitter_count_is_read_per_device():
+    devices = find_devices(NETLIST, "mid", "x1", ["vcc", "0", "inp"], "npn13G2")
+    assert {d.path: d.emitters for d in devices} == {"x1.xa.xq1": 4, "x1.xb.xq1": 4, "x1.xq2": 1}

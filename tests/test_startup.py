@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.startup import frequency, settle_time
+from measure.startup import frequency, mean_settle_time, settle_time
 
 STEP = 0.5e-12
 
@@ -40,3 +40,27 @@ def test_window_outside_the_record_fails():
     time, signal = growing(tau=0.1e-9)
     with pytest.raises(ValueError):
         frequency(time, signal, 10e-9, 30e-9)
+
+
+# BIAS SETTLING
+
+def rising_current(tau, delay=2e-9, final=2.4e-3, stop=20e-9):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    mean = final * (1 - np.exp(-np.clip(time - delay, 0, None) / tau))
+    return time, mean * (1 + 0.8 * np.sin(2 * np.pi * 80e9 * time))
+
+
+@pytest.mark.parametrize("tau", [1e-9, 2e-9])
+def test_mean_settle_time_of_a_known_rise(tau):
+    time, current = rising_current(tau)
+    assert mean_settle_time(time, current, 15e-9, 20e-9) == pytest.approx(2e-9 + np.log(10) * tau, abs=0.15e-9)
+
+
+def test_mean_that_never_rises_is_an_error():
+    time = np.arange(0, 20e-9 + STEP / 2, STEP)
+    with pytest.raises(ValueError):
+        mean_settle_time(time, np.zeros_like(time), 15e-9, 20e-9)
+    time, current = rising_current(1e-9)
+    current[time > 19.5e-9] *= 0.5
+    with pytest.raises(ValueError, match="still under"):
+        mean_settle_time(time, current, 15e-9, 20e-9)
