@@ -21,12 +21,19 @@ TOP_NETS = ["vcc", "0", "inp", "inn", "ibias", "outp", "outn"]
 # Available power 0 dBm from 100 ohm differential: 0.894 V open-circuit, split over both sides.
 SOURCE_AMPLITUDE = 0.4472
 
-# Seeded noise current across the tank, one draw per picosecond. The tank noise bench gives
-# 8.3 uA at tt: the same density, over the tank's own |Z|^2, as the 281 uV rms that .noise finds
-# on the tank, so the core starts from the noise it would really see.
 IKF_PER_EMITTER = 2.25e-3  # npn13G2 model card, 9 mA at Nx = 4
+
+# Seeded noise current across the tank. The tank noise bench gives 8.3 uA for one draw per
+# picosecond: the same density, over the tank's own |Z|^2, as the 281 uV rms that .noise finds
+# on the tank. Each draw is held for 4 ps with sigma scaled to keep that density, because a
+# breakpoint every picosecond set the transient's step and doubled its cost.
 NOISE_SIGMA = 8.3e-6
-NOISE_STEP = 1e-12
+NOISE_STEP = 4e-12
+NOISE_DRAW = NOISE_SIGMA * (1e-12 / NOISE_STEP) ** 0.5
+
+# Largest transient step, twice the first cut's, which moved the lock edges and the spur by
+# less than their resolution at tt
+STEP = 0.5e-12
 
 
 class BenchError(RuntimeError):
@@ -160,7 +167,7 @@ def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None, n
         "IDL dl 0 0.3m",
         "",
         "* TANK NOISE",
-        *([f"INOISE x1.cp x1.cn dc 0 trrandom(2 {NOISE_STEP} 0 {noise * NOISE_SIGMA:.6e} 0)"] if noise else []),
+        *([f"INOISE x1.cp x1.cn dc 0 trrandom(2 {NOISE_STEP} 0 {noise * NOISE_DRAW:.6e} 0)"] if noise else []),
         "",
     ])
 
@@ -192,7 +199,7 @@ def deck(corner, body, control):
     ])
 
 
-def transient_control(corner, stop, wave, step=0.25e-12, extra=()):
+def transient_control(corner, stop, wave, step=STEP, extra=()):
     """Run the transient, write the judged waveforms and print each npn's extreme Vce."""
     devices = npn_devices(corner)
     nodes = {"inp", "inn", "x1.cp", "x1.cn", "outp", "outn"}

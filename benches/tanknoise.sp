@@ -1,7 +1,7 @@
 orpid tank noise
 * Supply off, so the transistors only load the tank. Ratio of the tank's own integrated
 * noise to the integral of |Z|^2 gives the white current density that the transient benches
-* put across the tank, as a Gaussian current redrawn every picosecond.
+* put across the tank, as the sigma of a Gaussian current redrawn every picosecond.
 .include spice/orpid.sp
 
 VSUP vcc 0 dc 0 ac 1
