@@ -3,10 +3,11 @@ CORNER ?= tt
 VCC ?= 1.8
 TEMP ?= 27
 PYTHON ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP)
 
-.PHONY: setup test unit signoff lock ripple startup lockrange layout pex model sweep clean
+.PHONY: setup test unit signoff lock ripple startup lockrange layout pex picture model sweep clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,7 +34,16 @@ startup:
 lockrange:
 	$(PYTHON) benches/lockrange.py $(CORNER_ARGS)
 
-layout pex model sweep:
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=build/gds/orpid_core.gds -r layout/orpid_core.py
+
+pex: layout
+	signoff extract signoff/orpid_core.toml orpid_core
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/orpid_core.gds doc/orpid_core.png
+
+model sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
