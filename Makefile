@@ -38,7 +38,8 @@ layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=build/gds/orpid_core.gds -r layout/orpid_core.py
 
 pex: layout
-	signoff extract signoff/orpid_core.toml orpid_core
+	signoff extract signoff/orpid_core.toml -D merged= orpid_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/orpid_core.spice build/extracted/orpid_core.merged.spice
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/orpid_core.gds doc/orpid_core.png

@@ -183,3 +183,228 @@ class Npn:
         self.base = shifted(NPN_BASE, self.x, self.y)
         self.emitter = shifted(NPN_EMITTER, self.x, self.y)
         self.outline = shifted(NPN_OUTLINE, self.x, self.y)
+
+
+# WIRING
+TRACK_WIDTH = 1.0  # Metal3 tracks
+TRACK_PITCH = 2.0
+LINK_WIDTH = 1.0  # Metal4 links and spines
+RUN_WIDTH = {"Metal1": 0.5, "Metal2": 0.6, "Metal4": 1.0}
+SPACING = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24, "TopMetal1": 1.64}
+
+
+class Track:
+    """A horizontal Metal3 track of one net in a channel, drawn once its extent is known."""
+
+    def __init__(self, net, y, width):
+        self.net, self.y, self.width = net, snap(y), width
+        self.low, self.high = None, None
+
+    @property
+    def bottom(self):
+        return snap(self.y - self.width / 2)
+
+    @property
+    def top(self):
+        return snap(self.y + self.width / 2)
+
+    def extend(self, x1, x2):
+        self.low = x1 if self.low is None else min(self.low, x1)
+        self.high = x2 if self.high is None else max(self.high, x2)
+
+
+class Channel:
+    """Tracks listed from the top down, the first one's top edge at `top`."""
+
+    def __init__(self, name, top, nets, widths=None):
+        widths = widths or {}
+        self.name = name
+        self.tracks = {}
+        y = top
+        for net in nets:
+            width = widths.get(net, TRACK_WIDTH)
+            self.tracks[net] = Track(net, y - width / 2, width)
+            y -= width + TRACK_PITCH - TRACK_WIDTH
+        self.top, self.bottom = top, snap(y + TRACK_PITCH - TRACK_WIDTH)
+
+    def __getitem__(self, net):
+        return self.tracks[net]
+
+
+class Router:
+    """Explicit vertical runs from device terminals to named tracks, and the checks on them."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.channels = []
+        self.shapes = []  # (layer, box, net) of every wire drawn here
+
+    def channel(self, name, top, nets, widths=None):
+        channel = Channel(name, top, nets, widths)
+        self.channels.append(channel)
+        return channel
+
+    def wire(self, layer, x1, y1, x2, y2, net):
+        box = self.drawing.box(layer, x1, y1, x2, y2)
+        self.shapes.append((layer, box, net))
+
+    def vias(self, lower, upper, x1, y1, x2, y2, net):
+        first, last = sorted((METALS.index(lower), METALS.index(upper)))
+        for index in range(first, last):
+            self.drawing.cuts(CUTS[METALS[index]], x1, y1, x2, y2)
+            for metal in METALS[index:index + 2]:
+                self.shapes.append((metal, pya.DBox(x1, y1, x2, y2), net))
+
+    def drop(self, net, layer, x1, x2, start, track):
+        """A vertical run on `layer` from height `start` onto `track`, with vias down or up to Metal3."""
+        end = track.bottom if start > track.y else track.top
+        self.wire(layer, x1, min(start, end), x2, max(start, end), net)
+        self.vias(layer, "Metal3", x1, track.bottom, x2, track.top, net)
+        track.extend(x1, x2)
+
+    def link(self, net, x, tracks, width=LINK_WIDTH):
+        """A vertical Metal4 joining tracks of one net."""
+        low = min(t.bottom for t in tracks)
+        high = max(t.top for t in tracks)
+        x1, x2 = snap(x - width / 2), snap(x + width / 2)
+        self.wire("Metal4", x1, low, x2, high, net)
+        for track in tracks:
+            self.vias("Metal3", "Metal4", x1, track.bottom, x2, track.top, net)
+            track.extend(x1, x2)
+
+    def finish(self):
+        for channel in self.channels:
+            for track in channel.tracks.values():
+                if track.low is None:
+                    raise ValueError(f"track {track.net} in channel {channel.name} is never used")
+                self.wire("Metal3", track.low, track.bottom, track.high, track.top, track.net)
+
+    def check(self):
+        """Different nets on one metal that touch or come closer than its spacing, as (layer, nets, box)."""
+        faults = []
+        for layer in METALS:
+            regions = {}
+            for shape_layer, box, net in self.shapes:
+                if shape_layer == layer:
+                    regions.setdefault(net, pya.Region())
+                    regions[net].insert(pya.Box.from_dbox(box.enlarged(SPACING[layer] / 2 - 0.001)
+                                                          .transformed(pya.DCplxTrans(1000))))
+            nets = sorted(regions)
+            for index, first in enumerate(nets):
+                for second in nets[index + 1:]:
+                    overlap = regions[first] & regions[second]
+                    if not overlap.is_empty():
+                        box = overlap.bbox()
+                        faults.append((layer, (first, second), (box.left / 1000, box.bottom / 1000)))
+        return faults
+
+
+# DEVICES
+def cell_boxes(layout, cell, layer_index):
+    """Boxes of one layer in a cell and its children, in um, without repeats."""
+    boxes = set()
+    iterator = cell.begin_shapes_rec(layer_index)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if not shape.is_text():
+            box = shape.bbox().transformed(iterator.trans())
+            boxes.add((box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu))
+        iterator.next()
+    return sorted(boxes)
+
+
+class Mos:
+    """A kit MOS PCell with its fingers tied by a poly bar below the channel.
+
+    strips are the source and drain Metal1 strips from left to right, gate the Metal1 bar over the poly bar.
+    """
+
+    def __init__(self, drawing, model, x, y, w, l, ng):
+        pcell = "pmos" if "pmos" in model else "nmos"
+        cell = drawing.pcell(pcell, model=model, w=w, l=l, ng=ng)
+        drawing.place(cell, x, y)
+        layout = drawing.layout
+        metal = cell_boxes(layout, cell, drawing.layer("Metal1"))
+        poly = cell_boxes(layout, cell, drawing.layer("GatPoly"))
+        active = cell_boxes(layout, cell, drawing.layer("Activ"))
+        self.height = max(b[3] for b in active)
+        strips = {}
+        for x1, y1, x2, y2 in metal:
+            if y2 - y1 > 0.5 * self.height:
+                strips[round(x1, 3)] = (x1, y1, x2, y2)
+        self.strips = [shifted(strips[key], x, y) for key in sorted(strips)]
+        fingers = sorted({(b[0], b[2]) for b in poly})
+        self.fingers = [(snap(a + x), snap(b + x)) for a, b in fingers]
+
+        # GATE BAR
+        bottom = min(b[1] for b in poly)
+        left, right = self.fingers[0][0], self.fingers[-1][1]
+        drawing.box("GatPoly", left, y + bottom - 0.4, right, y + bottom)
+        for a, b in self.fingers:
+            centre = (a + b) / 2
+            drawing.box("Cont", centre - 0.08, y - 0.46, centre + 0.08, y - 0.30)
+        self.gate = (left, snap(y - 0.51), right, snap(y - 0.25))
+        drawing.box("Metal1", *self.gate)
+        self.outline = (snap(x + min(b[0] for b in active)), snap(y + bottom - 0.4),
+                        snap(x + max(b[2] for b in active)), snap(y + self.height + 0.2))
+
+
+class Resistor:
+    """A kit rppd PCell turned to lie along x, body from x to x + l, y to y + w.
+
+    The two Metal1 terminals are returned as (x1, y1, x2, y2) in left and right.
+    """
+
+    def __init__(self, drawing, x, y, w, l):
+        cell = drawing.pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
+        drawing.place(cell, x + l, y, rotation=90)
+        self.left = (snap(x - 0.43), snap(y + 0.02), snap(x - 0.13), snap(y + w - 0.02))
+        self.right = (snap(x + l + 0.13), snap(y + 0.02), snap(x + l + 0.43), snap(y + w - 0.02))
+        self.outline = (snap(x - 0.63), snap(y - 0.2), snap(x + l + 0.63), snap(y + w + 0.2))
+
+    @staticmethod
+    def run(terminal, outward):
+        """x range of a 0.4 um Metal1 run from a terminal, widened away from the body."""
+        x1, _, x2, _ = terminal
+        return (snap(x1 - 0.1), x2) if outward < 0 else (x1, snap(x2 + 0.1))
+
+
+class Cap:
+    """A kit cap_cmim PCell with its MIM from (x, y) to (x + w, y + w).
+
+    Each plate leaves through a tab above or below; tab() returns the x range and start of its Metal4 run.
+    """
+
+    TAB = 2.0  # tab width
+    GAP = 1.0  # Metal5 gap between the bottom plate and the top plate's landing
+
+    def __init__(self, drawing, x, y, w):
+        self.drawing = drawing
+        cell = drawing.pcell("cmim", w=f"{w}u", l=f"{w}u")
+        drawing.place(cell, x, y)
+        self.plate = cell_boxes(drawing.layout, cell, drawing.layer("Metal5"))[0]
+        self.plate = shifted(self.plate, x, y)
+        self.top_plate = shifted(cell_boxes(drawing.layout, cell, drawing.layer("TopMetal1"))[0], x, y)
+        self.x, self.y, self.w = x, y, w
+        self.outline = self.plate
+
+    def tab(self, plate, centre, side):
+        """Tab of `plate` ("top" or "bottom") centred at x = centre, leaving on `side` (+1 up, -1 down)."""
+        drawing = self.drawing
+        x1, x2 = snap(centre - self.TAB / 2), snap(centre + self.TAB / 2)
+        edge = self.plate[3] if side > 0 else self.plate[1]
+        if plate == "bottom":
+            far = edge + side * (self.GAP + self.TAB)
+            drawing.box("Metal5", x1, edge, x2, far)
+            landing = (x1, min(far, far - side * self.TAB), x2, max(far, far - side * self.TAB))
+            drawing.cuts("Via4", *landing)
+            return x1, x2, landing[1] if side < 0 else landing[3]
+        near = edge + side * self.GAP
+        far = near + side * self.TAB
+        inner = self.top_plate[3] if side > 0 else self.top_plate[1]
+        drawing.box("TopMetal1", x1, min(inner, far), x2, max(inner, far))
+        landing = (x1, min(near, far), x2, max(near, far))
+        drawing.box("Metal5", *landing)
+        drawing.cuts("TopVia1", *landing)
+        drawing.cuts("Via4", *landing)
+        return x1, x2, landing[1] if side < 0 else landing[3]
