@@ -164,7 +164,7 @@ class Core:
     def tail(self, k1):
         row = self.y - 3.78
         self.y = row - 3.33 - GAP
-        k2 = self.channel("k2", ["INJ", "DUM", "ET", "ED", "VB", "DC", "VQ", "GND"])
+        k2 = self.channel("k2", ["INJ", "DUM", "ET", "ED", "DC", "VQ", "GND", "VB"])
         nets = {"A": ("E", "INJ", "ET"), "B": ("DC", "DUM", "ED")}
         self.npn_row(row, QUAD, nets, k1, k2)
         self.router.link("DC", ARRAY_RIGHT + 5.0, [k1["DC"], k2["DC"]])
@@ -208,7 +208,7 @@ class Core:
     def injection_pair(self, k3):
         row = self.y - 3.78
         self.y = row - 3.33 - GAP
-        k4 = self.channel("k4", ["BP", "BN", "EP", "EN", "VB", "INP", "INN", "GND"])
+        k4 = self.channel("k4", ["BP", "BN", "EP", "EN", "INP", "INN", "GND", "VB"])
         nets = {"A": ("xcp", "BP", "EP"), "B": ("xcn", "BN", "EN")}
         self.npn_row(row, QUAD, nets, k3, k4)
         w, l = INJECTION_LOAD
@@ -236,10 +236,10 @@ class Core:
     # BIAS
 
     def bias_references(self):
-        k6 = self.channel("k6", ["GND", "VCC", "helper_drain", "comp", "OBB", "VB", "ref", "stack_mid"])
+        k6 = self.channel("k6", ["VCC", "helper_drain", "comp", "OBB", "ref", "stack_mid", "GND", "VB"])
         row = self.y - 3.78
         self.y = row - 3.33 - GAP
-        k7 = self.channel("k7", ["VB", "ref_emitter", "stack_mid", "stack_low", "GND"])
+        k7 = self.channel("k7", ["ref_emitter", "stack_mid", "stack_low", "GND", "VB"])
         reference = Npn(self.drawing, CENTRE - 20.0, row)
         stack = Npn(self.drawing, CENTRE - 20.0 - PITCH - 3.0, row)
         for cell, (collector, base, emitter) in ((reference, ("ref", "VB", "ref_emitter")),
@@ -295,7 +295,7 @@ class Core:
         return k8
 
     def bias_loop(self):
-        k8b = self.channel("k8b", ["GND", "helper_drain", "VB", "quiet_gate", "comp"])
+        k8b = self.channel("k8b", ["helper_drain", "quiet_gate", "comp", "GND", "VB"])
         top = self.y - 3.0
         x = 12.0
         for w, net in ((HELPER_CAP, "helper_drain"), (LINE_CAP, "VB"), (GATE_CAP, "quiet_gate"),
@@ -325,7 +325,9 @@ class Core:
         self.bias_loop()
 
         # SPINES
-        spines = ["GND", "VB", "VQ", "ref", "VCC", "IBIAS", "quiet_gate", "helper_drain", "comp", "stack_mid"]
+        # The base line TB is the last track of every channel, next to GND, and the first spine, so
+        # the supply-borne nets (helper_drain, VQ, ref) do not run beside it.
+        spines = ["VB", "GND", "VQ", "ref", "VCC", "IBIAS", "quiet_gate", "helper_drain", "comp", "stack_mid"]
         x = self.right + 4.0
         for net in spines:
             tracks = [c.tracks[net] for c in self.router.channels if net in c.tracks]
