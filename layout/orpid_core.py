@@ -40,6 +40,8 @@ CENTRE = 80.0  # x of the matched arrays' axis
 TOP = 400.0
 GAP = 1.5  # device row to channel
 SPINE_PITCH = 2.5
+RF_TRACK_WIDTH = 0.5  # the 40 and 80 GHz nets, narrow to keep their capacitance down
+RF_NETS = {"CP", "CN", "SP", "SN", "INJ", "DUM", "xcp", "xcn", "BP", "BN", "INP", "INN"}
 
 # Interleaving of the Nx = 4 pairs. Each pattern is common-centroid about CENTRE.
 QUAD = "ABBABAAB"
@@ -61,7 +63,8 @@ class Core:
         self.right = 0.0
 
     def channel(self, name, nets):
-        channel = self.router.channel(name, self.y - GAP, nets)
+        widths = {net: RF_TRACK_WIDTH for net in nets if net in RF_NETS}
+        channel = self.router.channel(name, self.y - GAP, nets, widths)
         self.y = channel.bottom - GAP
         return channel
 
