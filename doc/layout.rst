@@ -1,0 +1,251 @@
+Drawn core
+==========
+
+The core (``orpid_core``: injection buffer, divider with its resonator capacitors, bias mirror and
+the output buffer's base-bias sink) is drawn by ``layout/orpid_core.py`` with klayout.db. Every
+npn13G2 is built from the kit's fixed Nx = 1 cell in ``sg13g2_pr.gds``. MOS, rppd and cap_cmim
+are the kit's PCells, so the script runs under ``klayout -zz`` with ``KLAYOUT_PATH`` set
+(``make layout``). The device sizes stand as named constants at the top of the script and must
+follow the block netlists in ``spice/``.
+
+.. image:: orpid_core.png
+   :width: 300
+
+The cell is 184 x 304 um (55,970 um²). Devices sit in rows, and between the rows run channels of
+horizontal Metal3 tracks, one track for each net that the rows beside it need. A device terminal
+reaches its track by a straight vertical run (Metal1 or Metal2 from transistors and resistors,
+Metal4 from capacitor plates) and a via stack. A net that lives in more than one channel is joined
+by a vertical Metal4 link: CP, CN and the dummy collector next to the arrays, the bias and supply
+nets in a spine field on the right. No net is routed by a tool. The script checks its own wires for
+shorts and spacing before it writes the GDS and stops with an error if it finds one.
+
+Floorplan
+---------
+
+From the top down:
+
+- resonator capacitors XCPP, XCSP, XCSN, XCPN and the secondary load XRS, mirrored about the
+  array axis
+- switching pair XQ1 and XQ2
+- tail XQT and its dummy XQD
+- tail passives: coupling capacitors, bypass and dummy capacitors, base feeds and degeneration,
+  tail side on the left and dummy side on the right
+- injection pair XQIP and XQIN, with the loads XRLP and XRLN at its ends
+- input capacitors, terminations and emitter resistors
+- bias references (XQREF, XQQD and the bias resistors, XROB included)
+- turn-round PMOS in one NWell with a tie beside every device, then the quiet-rail follower
+- helper capacitors and the helper XMH
+
+Matching
+--------
+
+The three Nx = 4 pairs share one column pitch of 6.7 um, at which the cells abut and their pSD
+rings merge. Each pair is interleaved ABBA BAAB about the same axis, so both devices of a pair
+have the same centroid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - A
+     - B
+   * - switching pair
+     - XQ1 (collector CP)
+     - XQ2 (collector CN)
+   * - tail
+     - XQT
+     - XQD
+   * - injection pair
+     - XQIP
+     - XQIN
+
+The dummy tail is placed in the tail's own row and loaded as the tail is. Its base feed,
+degeneration, bypass capacitor and coupling capacitor mirror the tail's about the axis, and its
+base and emitter tracks run beside the tail's. CP and CN each have one track next to the switching
+pair and one a pitch away (collectors of XQ1 near, bases of XQ2 far, and the reverse for CN), and
+their links sit at mirrored places. The extracted CP and CN carry 21.0 and 20.6 fF, INJ and DUM
+19.7 and 21.3 fF.
+
+The base line TB is the last track of every channel, next to GND, and the first spine. Beside the
+helper drain and the quiet rail it picked up 11 and 5 fF, and VCC to the tail base at 100 MHz was
+2.7 dB worse than on the schematic. It is now 1.7 dB worse (supply bench at tt on the extracted
+core).
+
+Ports
+-----
+
+Every port is labelled on its Metal3 track in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Track
+   * - CP, CN, SP, SN, GND
+     - channel under the resonator capacitors
+   * - TB
+     - VB track under the tail row
+   * - INP, INN
+     - channel under the injection pair
+   * - OBB
+     - channel over the bias references
+   * - VCC
+     - channel over the bias mirror
+   * - IBIAS
+     - channel under the bias mirror
+
+Split devices in LVS and extraction
+-----------------------------------
+
+We drew a small test cell (``tests/cases/npn_split``) with one Nx = 4 npn13G2 made of four kit
+cells in parallel, an rppd in its emitter and one more Nx = 1 device, inside a subcircuit of the
+schematic. Its results hold for the core as drawn:
+
+- The schematic keeps one Nx = 4 instance. LVS counts the emitters of parallel cells (netgen sees
+  ``npn13g2 emitters=4`` on both sides), so one Nx = 4 instance matches four drawn cells. Four
+  Nx = 1 instances in the schematic match too.
+- With one Nx = 4 instance, ``signoff extract`` writes one device with ``nx=4`` under the
+  schematic's path, with dots turned into underscores (``XTAIL_XQ``, in the core ``XDIV_XQT``).
+  With four Nx = 1 instances it writes ``X0`` to ``X3`` and the names are lost.
+- Resistors and capacitors are renumbered (``X0``...). Inner nets keep the schematic's names
+  (``xtail_eq``, ``xdiv_e``).
+- Magic writes one MOS for every PCell finger, 137 devices for the six MOS of the core.
+
+The benches find a probed npn by instance prefix (``measure.netlist.devices_of``): a device
+belongs to a schematic instance if its path, with dots read as underscores, is the instance or
+begins with it and an underscore. Split parts are summed in power and listed one by one in
+supply. An instance with no device stops the bench. ``tests/test_extracted.py`` draws and
+extracts the test cell and checks the lookup and the summed collector current in ngspice against
+the schematic, and ``tests/test_core_layout.py`` checks that every probed npn of the extracted
+core is found.
+
+Simulation cost
+---------------
+
+One 10 ns lockpts run at tt and 78.5 GHz, timed with ``/usr/bin/time`` while other workers shared
+the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - CPU (s)
+     - Swing (mVpp)
+   * - Schematic, Nx = 4 devices (two runs)
+     - 107.4, 106.2
+     - 771
+   * - Schematic, every Nx = 4 and Nx = 2 npn13G2 as Nx = 1 instances (two runs)
+     - 146.8, 146.3
+     - 773
+   * - Extracted core, one MOS per finger
+     - 516.8
+     - 916
+   * - Extracted core, fingers merged
+     - 122.4
+     - 916
+
+The extracted rows were run on the first drawn version of the core (before TB was moved beside GND
+and the RF tracks were narrowed), from a scratch copy whose schematic had its wire loads taken out
+and whose ``orpid_core`` was the extracted netlist. Finger by finger the extracted core costs almost
+five times the schematic, and merging the fingers back changes no figure. ``make pex`` therefore
+writes ``build/extracted/orpid_core.merged.spice`` (``layout/merge_fingers.py``), which
+``signoff/orpid_core.toml`` names as the core's own extraction. It holds all of Magic's
+capacitance and matches the schematic.
+
+Results
+-------
+
+Runs of ``signoff/orpid_core.toml`` on the current script:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - DRC
+     - no errors
+     - ``signoff run signoff/orpid_core.toml --only drc,pex,spec``
+   * - LVS
+     - fails: the schematic holds 20 cparasitic wire loads
+     - ``signoff run signoff/orpid_core.toml --only drc,lvs``
+   * - LVS with the wire loads taken out
+     - match
+     - the same, in a scratch copy whose four core netlists have no cparasitic lines
+   * - Extraction
+     - 802 fF of wiring, 220 coupling capacitors
+     - ``make pex``
+   * - Dummy-collector fault
+     - caught by LVS with the wire loads taken out
+     - ``signoff run signoff/orpid_core.toml --only faults``, same scratch copy
+
+Helper-loop phase margin on the core alone (``benches/core_loop.sp``, row core_bias_stability, at
+least 60 degrees). TB carries the output tail's base network and the tank is its winding
+resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Extracted (deg)
+     - 73.5
+     - 78.3
+     - 79.2
+     - 72.0
+   * - Unity gain (MHz)
+     - 144
+     - 114
+     - 131
+     - 171
+   * - Schematic (deg)
+     - 70.2
+     -
+     -
+     -
+
+Planted fault
+-------------
+
+``tests/faults/dummy_collector_open.patch`` leaves out the Metal4 link between the dummy's
+collector track and its load. The four cells of XQD stay strapped together but reach nothing else.
+The fault is listed with ``build = "make layout"`` and ``fails = "lvs"``. It can only show a change
+once LVS passes on the clean copy.
+
+Open items
+----------
+
+- The block netlists still carry their estimated wire loads (cparasitic), which LVS refuses as
+  ideal elements. They must come out of ``orpid_core.sp``, ``orpid_injbuf.sp``,
+  ``orpid_divider.sp`` and ``orpid_bias.sp`` now that the core is drawn. Until then the lvs and
+  faults checks of ``signoff/orpid_core.toml`` fail.
+- ``signoff/orpid_core.toml`` needs ``make pex`` before ``signoff run``, because its extraction
+  file is built.
+- ``signoff/orpid.toml`` does not yet name the layout, so its rows are still judged on the
+  schematic.
+- The layout has no density fill and is not checked for antennas.
+
+Failures met
+------------
+
+- **Seen:** DRC pSD.b (0.3 um notch) between npn13G2 cells at a 7.0 um pitch.
+  **Cause:** the cells' pSD rings came 0.3 um apart, under the 0.31 um rule.
+  **Fix:** the cells abut at 6.7 um, where the rings merge.
+- **Seen:** DRC LU.a on the turn-round PMOS.
+  **Cause:** one well tie at the end of the row left P+ more than 20 um from it.
+  **Fix:** a tie on each side of every PMOS. Two substrate ties along the 40 um fingers of XMH
+  hold LU.b in the same way.
+- **Seen:** LVS fails on ideal elements (XBIAS/XWIB and 19 more).
+  **Cause:** the schematic's estimated wire loads.
+  **Fix:** open, see above. ``signoff extract`` drops them from the match, which is why it reports
+  a match that the lvs check does not.
+- **Seen:** lockpts stopped with "no device for tail_vce_min_v" on the split-device scratch netlist.
+  **Cause:** the tail figures looked devices up by exact schematic path.
+  **Fix:** lookup by instance prefix, as above.
+- **Seen:** the fault patch no longer applied after the channels were reordered.
+  **Cause:** its context held the changed channel line.
+  **Fix:** the patch was made again, and ``tests/test_faults.py`` checks that every planted fault
+  still applies.
