@@ -100,6 +100,11 @@ the process, tt, ss or ff; VCC and TEMP default to 1.8 V and 27 C) and prints wh
 the output swing and the highest Vce. `make ripple`, `make startup` and `make lockrange` run those
 benches at one corner in the same way.
 
+`make layout` draws the core into `build/gds/orpid_core.gds` with KLayout and the kit's PCells,
+`make pex` extracts it through signoff and merges the MOS fingers, and `make picture` redraws
+`doc/orpid_core.png`. The drawn core and its sign-off configuration, `signoff/orpid_core.toml`, are
+described in `doc/layout.rst`.
+
 The test command, which `.ci/run` calls, is
 
 ```
