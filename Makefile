@@ -4,6 +4,7 @@ VCC ?= 1.8
 TEMP ?= 27
 PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
 CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP)
 

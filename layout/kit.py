@@ -41,10 +41,6 @@ CUT_RULES = {
     "Via4": (0.19, 0.29, 0.05, 0.05),
     "TopVia1": (0.42, 0.42, 0.1, 0.42),
 }
-CONTACT = (0.16, 0.20, 0.07, 0.05)  # size, space, Activ enclosure, Metal1 enclosure
-
-# Least metal width for each level, TopMetal1 included.
-METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
 
 
 def snap(value):
@@ -73,25 +69,14 @@ class Drawing:
 
     # SHAPES
 
-    def box(self, layer, x1, y1, x2, y2, cell=None):
-        cell = cell or self.top
+    def box(self, layer, x1, y1, x2, y2):
         box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        cell.shapes(self.layer(layer)).insert(box)
+        self.top.shapes(self.layer(layer)).insert(box)
         return box
 
-    def wire(self, metal, points, width, cell=None):
-        """A Manhattan wire through points, drawn as overlapping boxes with square ends."""
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            if xa != xb and ya != yb:
-                raise ValueError(f"{metal} wire bends off the grid at {(xa, ya)} to {(xb, yb)}")
-            self.box(metal, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half, cell)
-
-    def cuts(self, cut, x1, y1, x2, y2, cell=None, enclosure_lower=None, enclosure_upper=None):
+    def cuts(self, cut, x1, y1, x2, y2):
         """An array of cuts filling the rectangle shared by the two metals, which are drawn too."""
         size, space, lower, upper = CUT_RULES[cut]
-        lower = lower if enclosure_lower is None else enclosure_lower
-        upper = upper if enclosure_upper is None else enclosure_upper
         border = max(lower, upper)
         pitch = size + space
         columns = max(1, int((x2 - x1 - 2 * border - size) / pitch + 1e-9) + 1)
@@ -102,19 +87,13 @@ class Drawing:
             for row in range(rows):
                 x = x0 + column * pitch
                 y = y0 + row * pitch
-                self.box(cut, x, y, x + size, y + size, cell)
+                self.box(cut, x, y, x + size, y + size)
         xa, ya = x0, y0
         xb, yb = x0 + (columns - 1) * pitch + size, y0 + (rows - 1) * pitch + size
         bottom = [m for m, c in CUTS.items() if c == cut][0]
         top = METALS[METALS.index(bottom) + 1]
-        self.box(bottom, min(x1, xa - lower), min(y1, ya - lower), max(x2, xb + lower), max(y2, yb + lower), cell)
-        self.box(top, min(x1, xa - upper), min(y1, ya - upper), max(x2, xb + upper), max(y2, yb + upper), cell)
-
-    def stack(self, lower, upper, x1, y1, x2, y2, cell=None):
-        """Cuts from metal `lower` up to metal `upper` over one rectangle."""
-        first, last = METALS.index(lower), METALS.index(upper)
-        for index in range(min(first, last), max(first, last)):
-            self.cuts(CUTS[METALS[index]], x1, y1, x2, y2, cell)
+        self.box(bottom, min(x1, xa - lower), min(y1, ya - lower), max(x2, xb + lower), max(y2, yb + lower))
+        self.box(top, min(x1, xa - upper), min(y1, ya - upper), max(x2, xb + upper), max(y2, yb + upper))
 
     def label(self, metal, text, x1, y1, x2, y2):
         """A port of the top cell: pin shape and text on the metal's pin layer."""
@@ -147,10 +126,9 @@ class Drawing:
             self.pcells[key] = static
         return self.pcells[key]
 
-    def place(self, cell, x, y, rotation=0, mirror=False, parent=None):
-        parent = parent or self.top
-        transform = pya.DTrans(rotation // 90, mirror, snap(x), snap(y))
-        return parent.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    def place(self, cell, x, y, rotation=0):
+        transform = pya.DTrans(rotation // 90, False, snap(x), snap(y))
+        return self.top.insert(pya.DCellInstArray(cell.cell_index(), transform))
 
     def write(self, path):
         self.layout.cleanup()
@@ -189,7 +167,6 @@ class Npn:
 TRACK_WIDTH = 1.0  # Metal3 tracks
 TRACK_PITCH = 2.0
 LINK_WIDTH = 1.0  # Metal4 links and spines
-RUN_WIDTH = {"Metal1": 0.5, "Metal2": 0.6, "Metal4": 1.0}
 SPACING = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24, "TopMetal1": 1.64}
 
 
