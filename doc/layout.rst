@@ -11,7 +11,7 @@ follow the block netlists in ``spice/``.
 .. image:: orpid_core.png
    :width: 300
 
-The cell is 184 x 304 um (55,970 um²). Devices sit in rows, and between the rows run channels of
+The cell is 184 x 300 um (55,250 um²). Devices sit in rows, and between the rows run channels of
 horizontal Metal3 tracks, one track for each net that the rows beside it need. A device terminal
 reaches its track by a straight vertical run (Metal1 or Metal2 from transistors and resistors,
 Metal4 from capacitor plates) and a via stack. A net that lives in more than one channel is joined
@@ -64,7 +64,7 @@ degeneration, bypass capacitor and coupling capacitor mirror the tail's about th
 base and emitter tracks run beside the tail's. CP and CN each have one track next to the switching
 pair and one a pitch away (collectors of XQ1 near, bases of XQ2 far, and the reverse for CN), and
 their links sit at mirrored places. The extracted CP and CN carry 21.0 and 20.6 fF, INJ and DUM
-19.7 and 21.3 fF.
+19.7 and 22.1 fF.
 
 The base line TB is the last track of every channel, next to GND, and the first spine. Beside the
 helper drain and the quiet rail it picked up 11 and 5 fF, and VCC to the tail base at 100 MHz was
@@ -173,7 +173,7 @@ Runs of ``signoff/orpid_core.toml`` on the current script:
      - match
      - the same, in a scratch copy whose four core netlists have no cparasitic lines
    * - Extraction
-     - 802 fF of wiring, 220 coupling capacitors
+     - 808 fF of wiring, 219 coupling capacitors
      - ``make pex``
    * - Dummy-collector fault
      - caught by LVS with the wire loads taken out
@@ -194,13 +194,13 @@ resistance.
    * - Extracted (deg)
      - 73.5
      - 78.3
-     - 79.2
-     - 72.0
+     - 79.3
+     - 72.1
    * - Unity gain (MHz)
      - 144
      - 114
      - 131
-     - 171
+     - 170
    * - Schematic (deg)
      - 70.2
      -
@@ -245,6 +245,17 @@ Failures met
 - **Seen:** lockpts stopped with "no device for tail_vce_min_v" on the split-device scratch netlist.
   **Cause:** the tail figures looked devices up by exact schematic path.
   **Fix:** lookup by instance prefix, as above.
+- **Seen:** with every resistor drawn 1.6 times longer and every capacitor 1.25 times larger
+  (a scratch copy of the script), DRC found TopMetal1 and Metal1 spacing errors.
+  **Cause:** the bypass capacitors were placed from the tail bypass width instead of the dummy
+  capacitor's, and the injection loads, 10 um tall, reached into the channel below their row.
+  **Fix:** every row takes its height from its tallest device, and places each capacitor from its
+  own size. Both that copy and one with resistors 0.6 times and capacitors 0.8 times as large now
+  pass DRC.
+- **Seen:** in the smaller copy the script stopped on a Metal4 short between DC and ED.
+  **Cause:** the dummy's collector link crossed the run of the dummy bypass capacitor, whose track
+  lay below DC.
+  **Fix:** DC is now the third track of its channel, above ET and ED.
 - **Seen:** the fault patch no longer applied after the channels were reordered.
   **Cause:** its context held the changed channel line.
   **Fix:** the patch was made again, and ``tests/test_faults.py`` checks that every planted fault

@@ -138,8 +138,7 @@ class Core:
     # DIVIDER
 
     def resonator(self):
-        height = SECONDARY_CAP + 1.2
-        bottom = self.y - height
+        bottom = self.y - max(PRIMARY_CAP, SECONDARY_CAP, SECONDARY_LOAD[0]) - 1.2
         secondary_x = CENTRE - 4.0 - SECONDARY_CAP
         primary_x = secondary_x - 4.0 - PRIMARY_CAP
         self.y = bottom - 3.0 - GAP
@@ -167,7 +166,7 @@ class Core:
     def tail(self, k1):
         row = self.y - 3.78
         self.y = row - 3.33 - GAP
-        k2 = self.channel("k2", ["INJ", "DUM", "ET", "ED", "DC", "VQ", "GND", "VB"])
+        k2 = self.channel("k2", ["INJ", "DUM", "DC", "ET", "ED", "VQ", "GND", "VB"])
         nets = {"A": ("E", "INJ", "ET"), "B": ("DC", "DUM", "ED")}
         self.npn_row(row, QUAD, nets, k1, k2)
         self.router.link("DC", ARRAY_RIGHT + 5.0, [k1["DC"], k2["DC"]])
@@ -175,16 +174,15 @@ class Core:
 
     def tail_passives(self, k2):
         top = self.y - 3.0
-        bottom = top - TAIL_BYPASS - 1.2
+        bottom = top - max(TAIL_BYPASS, DUMMY_CAP, COUPLING_CAP, TAIL_DEGENERATION[0]) - 1.2
         self.y = bottom - 3.0 - GAP
         k3 = self.channel("k3", ["xcp", "xcn", "VQ"])
-        plate = top - 0.6 - TAIL_BYPASS
 
         # TAIL SIDE, LEFT
-        cet_x = CENTRE - TAIL_BYPASS / 2 - 3.0 - TAIL_BYPASS
+        cet_x = CENTRE - DUMMY_CAP / 2 - 3.0 - TAIL_BYPASS
         ccp_x = cet_x - 3.0 - COUPLING_CAP
-        self.cap(CENTRE - DUMMY_CAP / 2, plate, DUMMY_CAP, "DC", "GND", k2, k2, 1, 1)
-        self.cap(cet_x, plate, TAIL_BYPASS, "ET", "GND", k2, k2, 1, 1)
+        self.cap(CENTRE - DUMMY_CAP / 2, top - 0.6 - DUMMY_CAP, DUMMY_CAP, "DC", "GND", k2, k2, 1, 1)
+        self.cap(cet_x, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ET", "GND", k2, k2, 1, 1)
         self.cap(ccp_x, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcp", "INJ", k3, k2, -1, 1)
         w, l = TAIL_DEGENERATION
         ret_x = ccp_x - 3.0 - l
@@ -194,7 +192,8 @@ class Core:
         self.resistor(rt_x, top - 0.2 - w, TAIL_FEED, "VB", "INJ", k2, 1)
 
         # DUMMY SIDE, RIGHT
-        self.cap(2 * CENTRE - cet_x - TAIL_BYPASS, plate, TAIL_BYPASS, "ED", "GND", k2, k2, 1, 1, mirror=True)
+        self.cap(2 * CENTRE - cet_x - TAIL_BYPASS, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ED", "GND", k2, k2, 1, 1,
+                 mirror=True)
         self.cap(2 * CENTRE - ccp_x - COUPLING_CAP, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcn", "DUM", k3, k2, -1,
                  1, mirror=True)
         w, l = TAIL_DEGENERATION
@@ -209,20 +208,21 @@ class Core:
     # INJECTION BUFFER
 
     def injection_pair(self, k3):
-        row = self.y - 3.78
-        self.y = row - 3.33 - GAP
+        top = self.y
+        row = top - 3.78
+        w, l = INJECTION_LOAD
+        load_y = top - w
+        self.y = min(row - 3.33, load_y - 0.2) - GAP
         k4 = self.channel("k4", ["BP", "BN", "EP", "EN", "INP", "INN", "GND", "VB"])
         nets = {"A": ("xcp", "BP", "EP"), "B": ("xcn", "BN", "EN")}
         self.npn_row(row, QUAD, nets, k3, k4)
-        w, l = INJECTION_LOAD
-        load_y = row + 3.78 - w
         self.resistor(ARRAY_LEFT - 3.0 - l, load_y, INJECTION_LOAD, "VQ", "xcp", k3, 1)
         self.resistor(ARRAY_RIGHT + 3.0, load_y, INJECTION_LOAD, "xcn", "VQ", k3, 1)
         return k4
 
     def injection_passives(self, k4):
         top = self.y - 3.0
-        self.y = top - INPUT_CAP - 1.2 - GAP
+        self.y = top - max(INPUT_CAP + 1.2, INJECTION_DEGENERATION[0] + 0.4, TERMINATION[0] + 0.4) - GAP
         input_x = CENTRE - 2.0 - INPUT_CAP
         self.cap(input_x, top - 0.6 - INPUT_CAP, INPUT_CAP, "INP", "BP", k4, k4, 1, 1)
         self.cap(2 * CENTRE - input_x - INPUT_CAP, top - 0.6 - INPUT_CAP, INPUT_CAP, "INN", "BN", k4, k4, 1, 1,
@@ -307,7 +307,7 @@ class Core:
             x += w + 4.0
         helper_height = 40.0
         row = top - 0.4 - helper_height
-        self.y = min(top - HELPER_CAP - 1.2, row - 0.6) - GAP
+        self.y = min(top - max(HELPER_CAP, LINE_CAP, GATE_CAP, COMPENSATION) - 1.2, row - 0.6) - GAP
         k9 = self.channel("k9", ["ref", "GND"])
         self.mos(x, row, HELPER, ("VB", "helper_drain"), k8b, k9, "ref", (0.5,))
         # Two ties along the 40 um fingers keep every part of them within 20 um of one (LU.b).
