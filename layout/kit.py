@@ -191,16 +191,20 @@ class Track:
 
 
 class Channel:
-    """Tracks listed from the top down, the first one's top edge at `top`."""
+    """Tracks listed from the top down, the first one's top edge at `top`.
+
+    A second track of a net is listed as NET#NAME, and looked up by that key.
+    """
 
     def __init__(self, name, top, nets, widths=None):
         widths = widths or {}
         self.name = name
         self.tracks = {}
         y = top
-        for net in nets:
+        for key in nets:
+            net = key.split("#")[0]
             width = widths.get(net, TRACK_WIDTH)
-            self.tracks[net] = Track(net, y - width / 2, width)
+            self.tracks[key] = Track(net, y - width / 2, width)
             y -= width + TRACK_PITCH - TRACK_WIDTH
         self.top, self.bottom = top, snap(y + TRACK_PITCH - TRACK_WIDTH)
 

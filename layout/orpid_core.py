@@ -98,7 +98,7 @@ class Core:
         self.grow(device.outline)
         return device
 
-    def npn_row(self, y, pattern, nets, above, below, common_emitter=False):
+    def npn_row(self, y, pattern, nets, above, below):
         """One npn13G2 cell per letter at the array pitch; nets maps a letter to (collector, base, emitter)."""
         cells = []
         for index, key in enumerate(pattern):
@@ -110,8 +110,6 @@ class Core:
             self.router.drop(emitter, "Metal2", x + 0.25, x + 0.925, cell.y, below[emitter])
             cells.append(cell)
             self.grow(cell.outline)
-        if common_emitter:
-            self.drawing.box("Metal2", cells[0].emitter[0], cells[0].emitter[1], cells[-1].emitter[2], cells[0].emitter[3])
         return cells
 
     def tap(self, kind, x, y, net, channel, side):
@@ -142,7 +140,7 @@ class Core:
         secondary_x = CENTRE - 4.0 - SECONDARY_CAP
         primary_x = secondary_x - 4.0 - PRIMARY_CAP
         self.y = bottom - 3.0 - GAP
-        k0 = self.channel("k0", ["GND", "SP", "SN", "CN", "CP"])
+        k0 = self.channel("k0", ["GND", "SP", "SN", "GND#shield", "CN", "CP"])
         plate = bottom + 0.6
         self.cap(primary_x, plate, PRIMARY_CAP, "CP", "GND", k0, k0, -1, -1)
         self.cap(secondary_x, plate, SECONDARY_CAP, "SP", "GND", k0, k0, -1, -1)
@@ -156,9 +154,14 @@ class Core:
     def switching_pair(self, k0):
         row = self.y - 3.78
         self.y = row - 3.33 - GAP
-        k1 = self.channel("k1", ["CN", "CP", "E", "DC"])
+        k1 = self.channel("k1", ["CN", "CP", "GND#shield", "E", "DC"])
         nets = {"A": ("CP", "CN", "E"), "B": ("CN", "CP", "E")}
-        self.npn_row(row, QUAD, nets, k0, k1, common_emitter=True)
+        self.npn_row(row, QUAD, nets, k0, k1)
+
+        # A ground track beside CN above the pair and beside CP below it gives both nets the same
+        # neighbours. Without it CP alone ran beside the emitter node E.
+        for channel in (k0, k1):
+            channel["GND#shield"].extend(ARRAY_LEFT - 3.0, ARRAY_RIGHT + 3.0)
         self.router.link("CP", ARRAY_LEFT - 2.0, [k0["CP"], k1["CP"]])
         self.router.link("CN", ARRAY_RIGHT + 2.0, [k0["CN"], k1["CN"]])
         return k1
@@ -333,7 +336,7 @@ class Core:
         spines = ["VB", "GND", "VQ", "ref", "VCC", "IBIAS", "quiet_gate", "helper_drain", "comp", "stack_mid"]
         x = self.right + 4.0
         for net in spines:
-            tracks = [c.tracks[net] for c in self.router.channels if net in c.tracks]
+            tracks = [t for c in self.router.channels for t in c.tracks.values() if t.net == net]
             self.router.link(net, x, tracks)
             x += SPINE_PITCH
         self.router.finish()
