@@ -11,7 +11,7 @@ follow the block netlists in ``spice/``.
 .. image:: orpid_core.png
    :width: 300
 
-The cell is 184 x 300 um (55,250 um²). Devices sit in rows, and between the rows run channels of
+The cell is 184 x 304 um (55,990 um²). Devices sit in rows, and between the rows run channels of
 horizontal Metal3 tracks, one track for each net that the rows beside it need. A device terminal
 reaches its track by a straight vertical run (Metal1 or Metal2 from transistors and resistors,
 Metal4 from capacitor plates) and a via stack. A net that lives in more than one channel is joined
@@ -63,8 +63,31 @@ The dummy tail is placed in the tail's own row and loaded as the tail is. Its ba
 degeneration, bypass capacitor and coupling capacitor mirror the tail's about the axis, and its
 base and emitter tracks run beside the tail's. CP and CN each have one track next to the switching
 pair and one a pitch away (collectors of XQ1 near, bases of XQ2 far, and the reverse for CN), and
-their links sit at mirrored places. The extracted CP and CN carry 21.0 and 20.6 fF, INJ and DUM
-19.7 and 22.1 fF.
+their links sit at mirrored places. A ground track runs beside CN above the pair and beside CP
+below it, so both nets have the same neighbours. Without it CP alone ran beside the emitter node E
+and took 1.7 fF more from it.
+
+.. list-table:: Extracted wiring capacitance (fF)
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To GND
+     - To the other side
+     - To E
+   * - CP
+     - 21.4
+     - 14.5
+     - 4.0
+     - 2.8
+   * - CN
+     - 21.7
+     - 14.8
+     - 4.0
+     - 2.8
+
+INJ and DUM carry 19.7 and 22.1 fF, and the emitter node E 23.4 fF. The schematic estimated
+none on CP and CN inside the core, 5 fF on INJ and DUM and 2 fF on E.
 
 The base line TB is the last track of every channel, next to GND, and the first spine. Beside the
 helper drain and the quiet rail it picked up 11 and 5 fF, and VCC to the tail base at 100 MHz was
@@ -173,7 +196,7 @@ Runs of ``signoff/orpid_core.toml`` on the current script:
      - match
      - the same, in a scratch copy whose four core netlists have no cparasitic lines
    * - Extraction
-     - 808 fF of wiring, 219 coupling capacitors
+     - 812 fF of wiring, 217 coupling capacitors
      - ``make pex``
    * - Dummy-collector fault
      - caught by LVS with the wire loads taken out
