@@ -279,6 +279,9 @@ Failures met
   **Cause:** the dummy's collector link crossed the run of the dummy bypass capacitor, whose track
   lay below DC.
   **Fix:** DC is now the third track of its channel, above ET and ED.
+- **Seen:** CP took 4.6 fF from the emitter node E and CN 2.9 fF.
+  **Cause:** under the pair the CP track ran beside the E track.
+  **Fix:** the ground tracks described under Matching.
 - **Seen:** the fault patch no longer applied after the channels were reordered.
   **Cause:** its context held the changed channel line.
   **Fix:** the patch was made again, and ``tests/test_faults.py`` checks that every planted fault
