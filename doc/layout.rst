@@ -175,6 +175,48 @@ writes ``build/extracted/orpid_core.merged.spice`` (``layout/merge_fingers.py``)
 ``signoff/orpid_core.toml`` names as the core's own extraction. It holds all of Magic's
 capacitance and matches the schematic.
 
+Lock on the extracted core
+--------------------------
+
+We ran lockpts with the extracted core in place of the schematic one (fingers merged, wire loads
+taken out of the four core netlists, tank and output buffer as schematics). The slow_hot corner
+loses lock at 78.5 and 83 GHz, where the schematic holds all three points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core netlist
+     - Corner
+     - Points held
+     - Note
+   * - Schematic, wire loads taken out
+     - slow_hot
+     - 3
+     -
+   * - Extracted, first drawn version
+     - slow_hot
+     - 1 (74 GHz)
+     - 78.5 GHz slips 4 times, 83 GHz 30 times
+   * - Extracted, current version
+     - slow_hot
+     - 1 (74 GHz)
+     - 78.5 GHz slips 7 times, 83 GHz 30 times
+   * - Extracted, first drawn version
+     - fast_cold
+     - 3
+     - least swing 634 mVpp
+   * - Extracted, first drawn version
+     - tt, 78.5 GHz only
+     - 1 of 1
+     - swing 916 mVpp
+
+No single net explains it. At slow_hot and 78.5 GHz the schematic without wire loads still locks
+with lumped capacitors standing for the extracted CP and CN (14.5 fF each to GND and 4 fF between
+them), for E (21 fF) or for INJ and DUM (20 fF each). With all of these and 18 fF on each injection
+collector and 20 fF on BP and BN it no longer locks, as the extracted core does. The tank and the
+injection path must be retuned with these loads, or the arrays drawn more compactly (each net of a
+common-centroid pair now spans the 54 um array twice).
+
 Results
 -------
 
