@@ -214,8 +214,8 @@ No single net explains it. At slow_hot and 78.5 GHz the schematic without wire l
 with lumped capacitors standing for the extracted CP and CN (14.5 fF each to GND and 4 fF between
 them), for E (21 fF) or for INJ and DUM (20 fF each). With all of these and 18 fF on each injection
 collector and 20 fF on BP and BN it no longer locks, as the extracted core does. The tank and the
-injection path must be retuned with these loads, or the arrays drawn more compactly (each net of a
-common-centroid pair now spans the 54 um array twice).
+injection path must be retuned with these loads, or the arrays drawn more compactly. Each net of a
+common-centroid pair now runs the 54 um width of its array in one or two channels.
 
 Results
 -------
