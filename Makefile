@@ -3,6 +3,8 @@ CORNER ?= tt
 VCC ?= 1.8
 TEMP ?= 27
 PYTHON ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
 SEED ?= 1
 CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP) --seed $(SEED) \
@@ -12,7 +14,7 @@ CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP) --seed $(SEED) \
 CROSSED = "ss 1.62 -40 --res bcs --cap bcs" "ff 1.62 125" "tt 1.8 27 --hbt wcs --res bcs --cap bcs" \
 	"tt 1.8 27 --hbt bcs --res wcs --cap wcs"
 
-.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex model sweep clean
+.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model sweep clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -60,7 +62,17 @@ startup-checks:
 	! $(PYTHON) benches/startup.py $(CORNER_ARGS) --noise 0  # a silent core must print no figure
 	$(PYTHON) benches/startup.py $(CORNER_ARGS) --ibias-rc 8e-9
 
-layout pex model sweep:
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=build/gds/orpid_core.gds -r layout/orpid_core.py
+
+pex: layout
+	signoff extract signoff/orpid_core.toml -D merged= orpid_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/orpid_core.spice build/extracted/orpid_core.merged.spice
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/orpid_core.gds doc/orpid_core.png
+
+model sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
