@@ -1,0 +1,108 @@
+import math
+
+import numpy as np
+
+from .wave import check_span
+
+
+class TankError(ValueError):
+    pass
+
+
+def lock_phase_deg(k):
+    """Largest tank phase at which an injection ratio k still holds a divide-by-two lock."""
+    if not 0 < k < 2:
+        raise TankError(f"injection ratio {k!r} is outside 0 to 2")
+    return math.degrees(math.atan(k / math.sqrt(1 - k * k / 4)))
+
+
+def _sweep(frequency, phase_deg):
+    frequency = np.asarray(frequency, dtype=float)
+    phase = np.asarray(phase_deg, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != phase.shape:
+        raise TankError("frequency and phase must be one-dimensional and of equal length")
+    if len(frequency) < 3:
+        raise TankError(f"{len(frequency)} points, at least 3 are needed")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(phase))):
+        raise TankError("the sweep holds a value that is not a number")
+    if np.any(np.diff(frequency) <= 0):
+        raise TankError("frequency does not increase")
+    return frequency, phase
+
+
+def crossings(frequency, phase_deg, target_deg):
+    """Every frequency where the phase passes target_deg, as (frequency, falling) pairs."""
+    frequency, phase = _sweep(frequency, phase_deg)
+    offset = phase - target_deg
+    found = []
+    for index in np.flatnonzero(np.sign(offset[:-1]) != np.sign(offset[1:])):
+        if offset[index] == 0:
+            continue
+        step = offset[index + 1] - offset[index]
+        where = frequency[index] - offset[index] * (frequency[index + 1] - frequency[index]) / step
+        found.append((float(where), bool(step < 0)))
+    if offset[-1] == 0:
+        found.append((float(frequency[-1]), bool(offset[-2] > 0)))
+    return found
+
+
+def phase_zeros(frequency, phase_deg):
+    """Frequencies where an impedance phase falls through zero, which are the tank's resonances."""
+    return [where for where, falling in crossings(frequency, phase_deg, 0.0) if falling]
+
+
+def lock_band(frequency, phase_deg, limit_deg, centre=None):
+    """Band around a phase zero where |phase| stays within limit_deg: (low, zero, high).
+
+    The zero is the one nearest centre, or the only one. A band that runs off the sweep is an
+    error, not an edge.
+    """
+    frequency, phase = _sweep(frequency, phase_deg)
+    if not limit_deg > 0:
+        raise TankError(f"phase limit {limit_deg!r} must be positive")
+    zeros = phase_zeros(frequency, phase)
+    if not zeros:
+        raise TankError("the phase never falls through zero in the sweep")
+    if centre is None:
+        if len(zeros) > 1:
+            raise TankError(f"{len(zeros)} phase zeros and no centre to choose one")
+        zero = zeros[0]
+    else:
+        zero = min(zeros, key=lambda where: abs(where - centre))
+    below = [where for where, _ in crossings(frequency, np.abs(phase), limit_deg) if where < zero]
+    above = [where for where, _ in crossings(frequency, np.abs(phase), limit_deg) if where > zero]
+    if not below or not above:
+        raise TankError(f"the band around {zero:.6g} runs off the sweep")
+    return max(below), zero, min(above)
+
+
+def phase_at(frequency, phase_deg, where):
+    frequency, phase = _sweep(frequency, phase_deg)
+    if not frequency[0] <= where <= frequency[-1]:
+        raise TankError(f"{where:.6g} is outside the sweep")
+    return float(np.interp(where, frequency, phase))
+
+
+def injection_ratio(time, current, frequency, start, stop, samples=64):
+    """Amplitude of the current's component at frequency over its mean, on whole periods."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise TankError("time and current must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise TankError("the record holds a value that is not a number")
+    if not frequency > 0:
+        raise TankError(f"frequency {frequency!r} must be positive")
+    check_span(time, start, stop)
+
+    periods = int(math.floor((stop - start) * frequency + 1e-6))
+    if periods < 2:
+        raise TankError("the window holds fewer than two periods")
+    count = periods * samples
+    grid = stop - periods / frequency + np.arange(count) / (samples * frequency)
+    values = np.interp(grid, time, current)
+    mean = values.mean()
+    if not mean > 0:
+        raise TankError(f"mean current {mean:.3e} is not positive")
+    component = 2 * np.abs(np.mean(values * np.exp(-2j * np.pi * frequency * grid)))
+    return float(component / mean)
