@@ -11,7 +11,7 @@ from measure.tank import lock_band, lock_phase_deg, phase_at, phase_zeros
 from measure.wave import read_wave
 
 PAIR = "x1.xcore.xdiv.xq1"
-SWEEP = (25e9, 60e9, 1401)  # output frequency
+SWEEP = (20e9, 90e9, 2801)  # output frequency
 REPORTED = {"phase_37_deg": 37e9, "phase_39p25_deg": 39.25e9, "phase_41p5_deg": 41.5e9}
 CENTRE = 39.25e9
 
@@ -75,7 +75,10 @@ def tank_phase(corner):
         "",
     ])
     start, stop, points = SWEEP
+    # The copies, pinned on every terminal, make the first Newton step singular at some
+    # corners, so the operating point goes straight to gmin stepping.
     control = [
+        "option noopiter",
         "save x1.cp x1.cn vac#branch vbb#branch",
         f"ac lin {points} {start} {stop}",
         "let z = v(x1.cp)-v(x1.cn)",

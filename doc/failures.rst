@@ -158,3 +158,25 @@ Free-running frequency too high at fast_cold
   moves it up by about 9%. The second tank mode is out of band (k = 0.55), so the phase is not
   flat around the zero.
 - **Status:** unmet and pending, with the tank iteration of the lower lock edge.
+
+Flat-phase tank lost 83 GHz at slow_hot
+---------------------------------------
+
+- **Seen:** a tank with both windings tuned to 39.75 GHz and k.Qs under 1 (primary 200 pH with
+  86 fF MIM a side, secondary 160 pH with 195 fF a side, k = 0.4, 70 ohm secondary load) held
+  68 and 91 GHz at tt and 74 GHz at fast_cold, but lost 83 GHz at slow_hot (22 slips). The core
+  free-ran there at 37.7 GHz and beat against the input. Each was a single-point lockpts run by
+  hand.
+- **Cause:** the injection bench gives K = 0.76 at 83 GHz at slow_hot against 1.19 at tt, and the
+  upper edge is the weaker side of the range. The AC phase at 83 GHz was only -15 degrees at
+  slow_hot, while 91 GHz held at tt with -21 degrees, so the tank phase at the operating point
+  does not predict this edge with the lock phase limit of the measured K.
+- **Attempts**, each lockpts at 83 GHz, slow_hot:
+
+  1. The same tank with every inductance scaled by 0.93: 10 slips.
+  2. The same tank with the injection coupling caps raised from 0.3 to 0.45 pF: 24 slips.
+  3. k = 0.5 with k.Qs = 1 (90 ohm load, 54 and 155 fF MIM a side), tank zero at 80.5 GHz at
+     tt: 30 slips, while 68 GHz held at tt.
+
+- **Status:** unmet. The first-cut tank stands in the sources, because it holds every lock point
+  at every corner.

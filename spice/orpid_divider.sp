@@ -15,20 +15,21 @@ XCET ET GND cap_cmim w=25u l=25u        ; 0.94 pF, bypasses the degeneration at 
 * Loads the buffer's other collector exactly as the tail loads the first one. It hangs from
 * the quiet rail, so its collector never sits at VCC while the bias is still off at power-up.
 XQD DC DUM ED GND npn13G2 Nx=4
-XRDC VQ DC GND rppd w=3u l=0.9u         ; 100 ohm, with XCDC keeps 80 GHz off the quiet rail
+XRDC VQ DC GND rppd w=6u l=0.88u        ; 50 ohm, with XCDC keeps 80 GHz off the quiet rail and the dummy out of saturation hot
 XCDC DC GND cap_cmim w=25u l=25u        ; 0.94 pF
 XRD VB DUM GND rppd w=1u l=3.7u
 XRED ED GND GND rppd w=10u l=0.5u
 XCED ED GND cap_cmim w=25u l=25u
 
 * RESONATOR
-* MIM on both windings holds the pair's junction share of the tank capacitance near half, so
-* the HBT corners move the tank less. The low impedance keeps the core swing near 0.15 V a side.
-XCPP CP GND cap_cmim w=6u l=6u          ; 55 fF each side of the primary
-XCPN CN GND cap_cmim w=6u l=6u
-XCSP SP GND cap_cmim w=8.9u l=8.9u      ; 120 fF each side of the secondary
-XCSN SN GND cap_cmim w=8.9u l=8.9u
-XRS SP SN GND rppd w=4u l=1.27u         ; 100 ohm, holds k.Qs under 1 for a single phase zero
+* MIM on both windings holds the pair's junction share of the tank capacitance under half, so
+* the HBT corners move the tank less. Each winding resonates alone near 42.5 GHz, and the
+* coupling pulls the single phase zero down to about 42 GHz at tt.
+XCPP CP GND cap_cmim w=7.57u l=7.57u    ; 86 fF each side of the primary
+XCPN CN GND cap_cmim w=7.57u l=7.57u
+XCSP SP GND cap_cmim w=11.4u l=11.4u    ; 195 fF each side of the secondary
+XCSN SN GND cap_cmim w=11.4u l=11.4u
+XRS SP SN GND rppd w=4u l=0.81u         ; 70 ohm, secondary Q near 2 so that k.Qs stays under 1
 
 * WIRE LOADS
 XWE E GND cparasitic c=2f
