@@ -112,6 +112,7 @@ def main():
           f"|Z| {np.interp(zero, frequency, magnitude):.1f} ohm at the zero", file=sys.stderr)
 
     figures = {name: phase_at(frequency, phase, where) for name, where in REPORTED.items()}
+    figures.update(ratios)
     figures.update({
         "k_min": k,
         "lock_phase_deg": limit,

@@ -162,21 +162,26 @@ Free-running frequency too high at fast_cold
 Flat-phase tank lost 83 GHz at slow_hot
 ---------------------------------------
 
-- **Seen:** a tank with both windings tuned to 39.75 GHz and k.Qs under 1 (primary 200 pH with
-  86 fF MIM a side, secondary 160 pH with 195 fF a side, k = 0.4, 70 ohm secondary load) held
+- **Seen:** the first tank with k.Qs under 1 (windings resonating alone at 39.75 GHz, primary
+  200 pH with 86 fF MIM a side, secondary 160 pH with 195 fF a side, k = 0.4, 70 ohm load) held
   68 and 91 GHz at tt and 74 GHz at fast_cold, but lost 83 GHz at slow_hot (22 slips). The core
-  free-ran there at 37.7 GHz and beat against the input. Each was a single-point lockpts run by
-  hand.
-- **Cause:** the injection bench gives K = 0.76 at 83 GHz at slow_hot against 1.19 at tt, and the
-  upper edge is the weaker side of the range. The AC phase at 83 GHz was only -15 degrees at
-  slow_hot, while 91 GHz held at tt with -21 degrees, so the tank phase at the operating point
-  does not predict this edge with the lock phase limit of the measured K.
+  ran on at 37.7 GHz and beat against the input. Each was a single-point lockpts run by hand.
+- **Cause:** the lock window is not symmetric in tank phase. Against the tankphase AC sweep, the
+  first-cut tank held lock down to +44 degrees at tt (72.1 GHz) and +50 degrees at fast_cold
+  (74 GHz), but only to -22 degrees at tt (93.9 GHz) and -11 degrees at slow_hot (83 GHz). The
+  new tank put 83 GHz at -15 degrees at slow_hot. The injection bench gives K = 0.76 there
+  (1.19 at tt), so the atan(K / sqrt(1 - K^2/4)) limit of 40 degrees does not describe the
+  upper edge.
 - **Attempts**, each lockpts at 83 GHz, slow_hot:
 
-  1. The same tank with every inductance scaled by 0.93: 10 slips.
-  2. The same tank with the injection coupling caps raised from 0.3 to 0.45 pF: 24 slips.
-  3. k = 0.5 with k.Qs = 1 (90 ohm load, 54 and 155 fF MIM a side), tank zero at 80.5 GHz at
-     tt: 30 slips, while 68 GHz held at tt.
+  1. Every inductance scaled by 0.93: 10 slips.
+  2. Injection coupling caps raised from 0.3 to 0.45 pF: 24 slips.
+  3. k = 0.5 with k.Qs = 1 (90 ohm load, 54 and 155 fF MIM a side), phase zero at 80.5 GHz at
+     tt: 30 slips, while 68 GHz still held at tt.
+  4. The first tank with every inductance scaled by 0.873, so that both windings resonate alone
+     near 42.5 GHz: held (0.5 degrees drift), and 68 and 91 GHz held at tt and 74 GHz at
+     fast_cold.
 
-- **Status:** unmet. The first-cut tank stands in the sources, because it holds every lock point
-  at every corner.
+- **Fix:** attempt 4 stands in the sources. Its windings are within 1.5% of the first cut's, so
+  the change against the first cut is k (0.55 to 0.4), the secondary load (100 to 70 ohm) and
+  the MIM (55 to 86 fF and 120 to 195 fF a side).
