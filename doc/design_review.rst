@@ -117,10 +117,10 @@ Second reading of the plan
    * - SR2
      - A two-peak tank free-runs at a peak, not at the centre.
      - serious
-     - Still open. The secondary is loaded by 100 ohm, but k.Qs is about 1.6 by hand, above the
-       bound of 1 for a single phase zero.
-     - startup (run): one mode inside 70 to 89 GHz at tt, slow_hot and slow_cold, 93.3 GHz at
-       fast_cold (pending).
+     - Tank changed to k = 0.4 with a 70 ohm secondary load, k.Qs about 0.8 by hand, one phase
+       zero at every corner. The free-running frequency still sits above the lock centre.
+     - tankphase at every corner (scratch, phase_zeros = 1); startup by hand (scratch, 74.5 GHz at
+       slow_hot, 95.4 GHz at fast_cold, still pending).
    * - SR3
      - asin(K) is too loose a phase limit and can hide an in-band gap.
      - serious
@@ -166,14 +166,15 @@ Review of the as-built first cut
    * - AB4
      - With k = 0.55 the second tank mode is out of band, so the phase is not flattened in band.
      - serious
-     - Open, with SR2. A lower k with both modes in band is the next tank iteration.
-     - startup at fast_cold (run, 93.3 GHz); a tank AC run (not yet).
+     - Tank changed with SR2. Lock reaches 67.1 to 102.0 GHz at tt and 66.2 to 83.0 GHz at
+       slow_hot.
+     - lockrange by hand at tt, slow_hot and fast_cold (scratch); tankphase at every corner.
    * - AB5
      - Injection pair and dummy near saturation at slow_hot.
      - serious
-     - None yet. The runs give a least Vce of 0.24 V for the injection pair and 0.23 V for the
-       dummy at slow_hot, with lock held.
-     - lockpts at slow_hot (run).
+     - Dummy collector resistor 100 to 50 ohm, least Vce 0.39 V at slow_hot. The injection pair
+       is unchanged at 0.24 V, and K at slow_hot is 0.76 to 0.84 against 1.18 to 1.22 at tt.
+     - lockpts and injection at slow_hot (scratch).
    * - AB6
      - Tail, pair and output pair run at or above ikf hot.
      - serious

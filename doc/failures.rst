@@ -105,6 +105,9 @@ Lower lock edge at tt above 70 GHz
 - **Status:** unmet and pending. The lock range must widen, not move. The tank's second mode sits
   out of band (k = 0.55 against a loaded secondary Q near 3), so the phase is not flattened in
   band. A lower k with both modes inside the band is the next tank iteration.
+- **Fix:** the tank with one phase zero (k = 0.4, 70 ohm secondary load) reaches 67.1 GHz at tt
+  in a lockrange run by hand, with the upper edge at 102.0 GHz. The pending row waits for a
+  whole run.
 
 Ripple spur over -40 dBc
 ------------------------
@@ -157,7 +160,9 @@ Free-running frequency too high at fast_cold
 - **Cause:** the tank's phase zero sits above the centre of the lock range, and the fast corner
   moves it up by about 9%. The second tank mode is out of band (k = 0.55), so the phase is not
   flat around the zero.
-- **Status:** unmet and pending, with the tank iteration of the lower lock edge.
+- **Status:** unmet and pending. With the single-zero tank the startup bench, run by hand, reads
+  95.4 GHz at fast_cold and 74.5 GHz at slow_hot. Lock is centred where the tank phase is about
+  +15 degrees, below the zero, so the tank had to sit high to hold 83 GHz at slow_hot.
 
 Flat-phase tank lost 83 GHz at slow_hot
 ---------------------------------------
