@@ -161,8 +161,9 @@ Free-running frequency too high at fast_cold
   moves it up by about 9%. The second tank mode is out of band (k = 0.55), so the phase is not
   flat around the zero.
 - **Status:** unmet and pending. With the single-zero tank the startup bench, run by hand, reads
-  95.4 GHz at fast_cold and 74.5 GHz at slow_hot. Lock is centred where the tank phase is about
-  +15 degrees, below the zero, so the tank had to sit high to hold 83 GHz at slow_hot.
+  95.4 GHz at fast_cold and 74.5 GHz at slow_hot, a spread of 0.89 to 1.14 of tt. The range at
+  slow_hot is only 8.4 GHz either side of f2, because K falls hot, so f2 there cannot go lower
+  while 83 GHz must hold.
 
 Flat-phase tank lost 83 GHz at slow_hot
 ---------------------------------------
