@@ -105,6 +105,9 @@ Lower lock edge at tt above 70 GHz
 - **Status:** unmet and pending. The lock range must widen, not move. The tank's second mode sits
   out of band (k = 0.55 against a loaded secondary Q near 3), so the phase is not flattened in
   band. A lower k with both modes inside the band is the next tank iteration.
+- **Fix:** the tank with one phase zero (k = 0.4, 70 ohm secondary load) reaches 67.1 GHz at tt
+  in a lockrange run by hand, with the upper edge at 102.0 GHz. The pending row waits for a
+  whole run.
 
 Ripple spur over -40 dBc
 ------------------------
@@ -157,4 +160,34 @@ Free-running frequency too high at fast_cold
 - **Cause:** the tank's phase zero sits above the centre of the lock range, and the fast corner
   moves it up by about 9%. The second tank mode is out of band (k = 0.55), so the phase is not
   flat around the zero.
-- **Status:** unmet and pending, with the tank iteration of the lower lock edge.
+- **Status:** unmet and pending. With the single-zero tank the startup bench, run by hand, reads
+  95.4 GHz at fast_cold and 74.5 GHz at slow_hot, a spread of 0.89 to 1.14 of tt. The range at
+  slow_hot is only 8.4 GHz either side of f2, because K falls hot, so f2 there cannot go lower
+  while 83 GHz must hold.
+
+Flat-phase tank lost 83 GHz at slow_hot
+---------------------------------------
+
+- **Seen:** the first tank with k.Qs under 1 (windings resonating alone at 39.75 GHz, primary
+  200 pH with 86 fF MIM a side, secondary 160 pH with 195 fF a side, k = 0.4, 70 ohm load) held
+  68 and 91 GHz at tt and 74 GHz at fast_cold, but lost 83 GHz at slow_hot (22 slips). The core
+  ran on at 37.7 GHz and beat against the input. Each was a single-point lockpts run by hand.
+- **Cause:** the lock window is not symmetric in tank phase. Against the tankphase AC sweep, the
+  first-cut tank held lock down to +44 degrees at tt (72.1 GHz) and +50 degrees at fast_cold
+  (74 GHz), but only to -22 degrees at tt (93.9 GHz) and -11 degrees at slow_hot (83 GHz). The
+  new tank put 83 GHz at -15 degrees at slow_hot. The injection bench gives K = 0.76 there
+  (1.19 at tt), so the atan(K / sqrt(1 - K^2/4)) limit of 40 degrees does not describe the
+  upper edge.
+- **Attempts**, each lockpts at 83 GHz, slow_hot:
+
+  1. Every inductance scaled by 0.93: 10 slips.
+  2. Injection coupling caps raised from 0.3 to 0.45 pF: 24 slips.
+  3. k = 0.5 with k.Qs = 1 (90 ohm load, 54 and 155 fF MIM a side), phase zero at 80.5 GHz at
+     tt: 30 slips, while 68 GHz still held at tt.
+  4. The first tank with every inductance scaled by 0.873, so that both windings resonate alone
+     near 42.5 GHz: held (0.5 degrees drift), and 68 and 91 GHz held at tt and 74 GHz at
+     fast_cold.
+
+- **Fix:** attempt 4 stands in the sources. Its windings are within 1.5% of the first cut's, so
+  the change against the first cut is k (0.55 to 0.4), the secondary load (100 to 70 ohm) and
+  the MIM (55 to 86 fF and 120 to 195 fF a side).
