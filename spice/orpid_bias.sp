@@ -1,20 +1,40 @@
 .subckt orpid_bias VCC GND IBIAS VB VQ
 
+* PIN HOLD
+* The pin sits at VB less one VGS, so the sink's own output conductance no longer turns the
+* supply into bias current.
+XMNC cascode_gate VB IBIAS GND sg13_lv_nmos w=20u l=4u ng=2      ; long for low DIBL, 0.41 to 0.6 V at the pin
+
+* START-UP
+* VB and the pin hold need each other, and the tail filters hold VB low for microseconds through
+* a resistor. XMSU draws mirror current until VB turns XMSD on.
+XRSU VCC start GND rppd w=0.5u l=95u                             ; 50 kohm
+XMSD start VB GND GND sg13_lv_nmos w=2u l=0.5u ng=1
+XMSU cascode_gate start GND GND sg13_lv_nmos w=4u l=0.5u ng=1    ; small, its drain sits on the mirror input
+
 * INPUT MIRROR
-XMPIN IBIAS IBIAS VCC VCC sg13_lv_pmos w=60u l=0.5u ng=30      ; 2u fingers for low |VT|, vdsat about 0.13 V at 78 uA
-XMPREF ref IBIAS VCC VCC sg13_lv_pmos w=60u l=0.5u ng=30       ; copy of XMPIN, 0.19 V across it at slow_cold and 1.595 V
-XMPQ quiet_gate IBIAS VCC VCC sg13_lv_pmos w=60u l=0.5u ng=30  ; copy of XMPIN for the quiet-rail stack
+* Low-voltage cascode: XRCG sets the cascode gates one IR below the mirror gate, which leaves
+* about 0.1 V across every mirror device at every corner.
+XMPIN input_mid mirror_gate VCC VCC sg13_lv_pmos w=48u l=0.5u ng=24
+XMPINC mirror_gate cascode_gate input_mid VCC sg13_lv_pmos w=12u l=0.5u ng=6    ; quarter width, keeps ground-side Cgd off the mirror
+XRCG mirror_gate cascode_gate GND rppd w=1u l=10u                ; 2.7 kohm
+XMPREF ref_mid mirror_gate VCC VCC sg13_lv_pmos w=240u l=0.5u ng=120            ; 5:1, 0.5 mA reference at 27 C
+XMPRC ref cascode_gate ref_mid VCC sg13_lv_pmos w=60u l=0.5u ng=30
+XMPU pullup_mid mirror_gate VCC VCC sg13_lv_pmos w=192u l=0.5u ng=96            ; 4:1 pull-up for VB, also charges the tail filters at power-up
+XMPUC VB cascode_gate pullup_mid VCC sg13_lv_pmos w=48u l=0.5u ng=24
+XMPQ quiet_gate mirror_gate VCC VCC sg13_lv_pmos w=48u l=0.5u ng=24    ; no cascode, the quiet stack reaches 1.45 V at slow_cold
 
 * BETA HELPER
-XQREF ref VB ref_emitter GND npn13G2 Nx=1                        ; smallest device, 100 uA reference
-XRREF ref_emitter GND GND rppd w=1u l=3.96u                      ; 1.09 kohm, sets VB for the load emitter resistors
-XMH helper_drain ref VB GND sg13_lv_nmos w=80u l=0.4u ng=2       ; wide fingers and weak inversion keep ref low enough for XMPREF
-XRHD VCC helper_drain GND rppd w=1u l=1.65u                      ; 0.5 kohm, a larger one starves the helper at start-up and VB overshoots
-XCHD helper_drain GND cap_cmim w=51.6u l=51.6u                   ; 4 pF, 2 ns with XRHD, holds the drain still against the helper's Cgd
-XRZ ref comp GND rppd w=1u l=19u                                 ; 5 kohm, zero near 140 MHz against the load pole at VB
-XCC comp GND cap_cmim w=12.5u l=12.5u                            ; 0.23 pF dominant pole, trades start-up time for phase margin
-XRBL VB GND GND rppd w=1u l=11.3u                                ; 3 kohm bleed, 0.3 mA through the helper
-XCVB VB GND cap_cmim w=27u l=27u                                 ; 1.1 pF line decoupling, 0.98 pF at cap bcs
+* A PMOS follower hangs ref 0.6 V below VB instead of a VGS above it, so the mirror keeps its
+* cascode at the slow_cold ripple trough. XMCL only conducts while ref is above VB at power-up,
+* where it holds the reference npn13G2 under 1.5 V and charges the base line from XMPREF.
+XQREF ref VB ref_emitter GND npn13G2 Nx=1                        ; 0.5 mA, close to the loads' current density
+XRREF ref_emitter GND GND rppd w=2u l=0.9u                       ; 150 ohm, little degeneration so the loads do not amplify reference error
+XMH GND ref VB VB sg13_lv_pmos w=40u l=0.4u ng=20                ; own n-well on VB
+XMCL ref ref VB GND sg13_lv_nmos w=20u l=0.4u ng=2
+XRZ ref comp GND rppd w=1u l=19u                                 ; 5 kohm
+XCC comp GND cap_cmim w=12.5u l=12.5u                            ; 0.23 pF dominant pole
+XCVB VB GND cap_cmim w=18u l=18u                                 ; 0.5 pF
 
 * QUIET RAIL
 XMQ VCC quiet_gate VQ GND sg13_lv_nmos w=264u l=0.4u ng=44       ; 44 fingers for 4.4 mA, small enough to keep Cgd ripple low
@@ -27,8 +47,9 @@ XCQG quiet_gate GND cap_cmim w=15u l=15u                         ; 0.34 pF, larg
 XWIB IBIAS GND cparasitic c=2f
 XWREF ref GND cparasitic c=2f
 XWVB VB GND cparasitic c=2f
-XWHD helper_drain GND cparasitic c=2f
 XWQG quiet_gate GND cparasitic c=2f
 XWVQ VQ GND cparasitic c=2f
+XWMG mirror_gate GND cparasitic c=2f
+XWCG cascode_gate GND cparasitic c=2f
 
 .ends orpid_bias

@@ -22,8 +22,9 @@ XRLN VCC OUTN GND rsil w=2u l=27u
 
 * TAIL
 XRTB TB tail_base GND rppd w=1u l=1u    ; 330 ohm, keeps the pair's second harmonic off the bias line
-XQTAIL E tail_base ET GND npn13G2 Nx=4  ; 4 mA
-XRET ET GND GND rppd w=40u l=0.685u     ; 6.2 ohm, 4 mA from the shared base line at 27 C
+XCTB tail_base GND cap_cmim w=58u l=58u ; 5 pF, 96 MHz pole against supply ripple on TB
+XQTAIL E tail_base ET GND npn13G2 Nx=8  ; half the density, so its current follows Vce and heating less
+XRET ET GND GND rppd w=40u l=1.9u       ; 12 ohm, 5.2 mA at 27 C, twice the old degeneration
 
 * WIRE LOADS
 XWBP BP GND cparasitic c=5f
