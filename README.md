@@ -31,7 +31,7 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
 |---|---|---|
 | orpid_injbuf | spice/orpid_injbuf.sp | input coupling, 100 ohm termination, CE npn13G2 pair, loads on VQ, coupling to the tail and its dummy |
 | orpid_divider | spice/orpid_divider.sp | cross-coupled pair, injected tail, dummy tail, resonator MIM and secondary load |
-| orpid_bias | spice/orpid_bias.sp | PMOS turn-round, beta-helper mirror driving TB, quiet-rail follower |
+| orpid_bias | spice/orpid_bias.sp | IBIAS pin hold, cascoded PMOS turn-round, PMOS-follower beta helper driving TB, start-up, quiet-rail follower |
 | orpid_core | spice/orpid_core.sp | the three blocks above, as the cell to be drawn |
 | orpid_tank | spice/orpid_tank.sp | coupled windings with series loss, Q = 12 at 40 GHz |
 | orpid_outbuf | spice/orpid_outbuf.sp | coupled npn13G2 pair, rsil loads, base node at VCC - 0.2 V |
@@ -44,7 +44,7 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
 |---|---|---|
 | VCC, GND | supply | 1.62 to 1.98 V |
 | INP, INN | input | 74 to 83 GHz, 0 dBm differential from 100 ohm, AC-coupled and terminated inside |
-| IBIAS | bias | 100 uA at 27 C, PTAT, sunk from the pin; the pin sits 0.45 to 0.55 V below VCC |
+| IBIAS | bias | 100 uA at 27 C, PTAT, sunk from the pin; the pin is held one VGS below TB, 0.2 to 0.55 V above GND, so the sink needs that much compliance |
 | OUTP, OUTN | output | 37 to 41.5 GHz CML, common mode VCC - 0.2 V; the receiver must AC-couple its clock inputs and bias them itself |
 
 ## Results
