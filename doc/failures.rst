@@ -135,8 +135,16 @@ Ripple spur over -40 dBc
   The capacitor was taken out again, because the start-up row is binding and the spur stays
   unmet with it.
 
-- **Status:** see the pending list. A quieter base line (cascoded turn-round, more loop gain at
-  100 MHz) is the fix at the cause, together with the PMOS headroom at slow_cold.
+- **Split:** 40 ns ripple runs at tt, 76 GHz, with one base fed from a clean copy of the bias
+  (a bench edit in scratch) gave -41.4 dBc with the output tail clean and -39.9 dBc with the
+  divider tail and its dummy clean. The two shares add about in phase.
+- **Second round:** the rebuilt bias (see the headroom entry) makes the base line 4.4 to 5.6 dB
+  quieter at 100 MHz, and the output tail got half the density, twice the degeneration and a
+  5 pF filter behind its 330 ohm feed. A ripple run at slow_cold, 76 GHz, gave -39.4 dBc (lock
+  held). The same with the divider and dummy feeds split into 500 + 500 ohm around 3 pF gave
+  -41.4 dBc, and with 5 pF a run at tt gave -48.0 dBc, but those filters slow start-up (next
+  entries).
+- **Status:** unmet and pending. 81 GHz and the other corners were not run on the final circuit.
 
 Bias currents move with the supply at slow_cold
 -----------------------------------------------
@@ -181,7 +189,8 @@ Tail filters slowed start-up
 - **Fix:** the divider and dummy feeds are back to 1 kohm with no capacitor, and only the output
   tail keeps a 5 pF filter, whose start-up does not set the core's t90. A 40 ns ripple run at tt
   with the divider filters gave -48.0 dBc at 76 GHz, so the filters are worth another look once
-  the start-up has margin.
+  the start-up has margin. With 3 pF each (and the output tail's 5 pF) the start-up bench at
+  slow_cold gave t90 = 18.1 ns against 20 ns, so they were left out.
 
 Free-running frequency too high at fast_cold
 --------------------------------------------
