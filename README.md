@@ -77,8 +77,10 @@ the model is not built. Rows marked pending stand in `signoff/pending` with thei
 | Model rows and goals | | | | | | pending, no model |
 
 Stretch rows, which gate nothing: the ripple spur at tt is -35.0 dBc against -50 dBc, and the
-model's lock at -6 dBm has no figure yet. The planted fault (the helper's drain capacitor on the
-base line) fails the helper-loop row at every corner, as it must.
+model's lock at -6 dBm has no figure yet. The planted fault of the first cut (the helper's drain
+capacitor on the base line) failed the helper-loop row at every corner. That capacitor is gone
+with the rebuilt bias, and the fault now moves the compensation capacitor XCC onto the base
+line, which in scratch mirror runs fails the row at slow_cold and fast_cold.
 
 The tail draws 3.78 mA on average while locked at 78.5 GHz and 3.17 mA free-running, at tt.
 
