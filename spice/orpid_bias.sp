@@ -43,13 +43,4 @@ XQQD stack_mid stack_mid stack_low GND npn13G2 Nx=1              ; VBE sets VQ
 XRQ stack_low GND GND rppd w=2u l=0.5u                           ; 100 ohm, 10 mV lift with a low stack impedance
 XCQG quiet_gate GND cap_cmim w=15u l=15u                         ; 0.34 pF, larger slows the rail start-up
 
-* WIRE LOADS
-XWIB IBIAS GND cparasitic c=2f
-XWREF ref GND cparasitic c=2f
-XWVB VB GND cparasitic c=2f
-XWQG quiet_gate GND cparasitic c=2f
-XWVQ VQ GND cparasitic c=2f
-XWMG mirror_gate GND cparasitic c=2f
-XWCG cascode_gate GND cparasitic c=2f
-
 .ends orpid_bias

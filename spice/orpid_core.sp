@@ -13,8 +13,4 @@ XDIV VCC GND CP CN SP SN TB VQ INJ DUM orpid_divider
 * power-up. With the buffer's 1.76 kohm from VCC it sets the bases 0.11 VCC below the supply.
 XROB OBB GND GND rppd w=1u l=53.5u      ; 14 kohm, 0.11 mA at 1.8 V
 
-* WIRE LOADS
-XWTB TB GND cparasitic c=2f
-XWVQ VQ GND cparasitic c=2f
-
 .ends orpid_core

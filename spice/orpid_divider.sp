@@ -31,12 +31,4 @@ XCSP SP GND cap_cmim w=11.4u l=11.4u    ; 195 fF each side of the secondary
 XCSN SN GND cap_cmim w=11.4u l=11.4u
 XRS SP SN GND rppd w=4u l=0.81u         ; 70 ohm, secondary Q near 2 so that k.Qs stays under 1
 
-* WIRE LOADS
-XWE E GND cparasitic c=2f
-XWET ET GND cparasitic c=2f
-XWINJ INJ GND cparasitic c=5f
-XWDUM DUM GND cparasitic c=5f
-XWED ED GND cparasitic c=2f
-XWDC DC GND cparasitic c=2f
-
 .ends orpid_divider

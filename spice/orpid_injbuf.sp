@@ -20,12 +20,4 @@ XRLN VQ CN GND rppd w=10u l=2.05u
 XCCP CP INJ cap_cmim w=14.1u l=14.1u    ; 0.3 pF
 XCCN CN DUM cap_cmim w=14.1u l=14.1u
 
-* WIRE LOADS
-XWBP BP GND cparasitic c=2f
-XWBN BN GND cparasitic c=2f
-XWCP CP GND cparasitic c=5f
-XWCN CN GND cparasitic c=5f
-XWEP EP GND cparasitic c=2f
-XWEN EN GND cparasitic c=2f
-
 .ends orpid_injbuf
