@@ -12,19 +12,20 @@ from measure.wave import read_wave
 STOP = 6e-9
 WINDOW = (4e-9, 6e-9)
 POINTS = {"k_74": 74e9, "k_78p5": 78.5e9, "k_83": 83e9}
-TAIL = "@q.x1.xcore.xdiv.xqt.qnpn13g2[ic]"
+TAIL = "x1.xcore.xdiv.xqt"
 
 
 def injection_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
     """K at one input frequency, and whether the core held lock while it was read."""
     folder = corner.dir / f"injection_{fin / 1e9:g}GHz"
+    tail, probes = bench.collector_current(corner, TAIL)
     control = [
-        f"save inp inn x1.cp x1.cn outp outn {TAIL}",
-        "tran 0.25e-12 {} 0 0.25e-12".format(STOP),
+        "save inp inn x1.cp x1.cn outp outn " + " ".join(probes),
+        f"tran {bench.STEP} {STOP} 0 {bench.STEP}",
         "let vin = v(inp)-v(inn)",
         "let vcore = v(x1.cp)-v(x1.cn)",
         "let vout = v(outp)-v(outn)",
-        f"let itail = {TAIL}",
+        f"let itail = {tail}",
         "wrdata wave.txt vin vout vcore itail",
     ]
     bench.run(folder, bench.deck(corner, bench.testbench(corner, fin, amplitude), control))

@@ -6,7 +6,7 @@ import numpy as np
 
 import orpid_bench as bench
 from injection import injection_ratios
-from measure.netlist import parse_subckts
+from measure.netlist import devices_of
 from measure.tank import lock_band, lock_phase_deg, phase_at, phase_zeros
 from measure.wave import read_wave
 
@@ -17,14 +17,11 @@ CENTRE = 39.25e9
 
 
 def pair_device(corner):
-    """Nodes and instance parameters of the pair's first transistor."""
-    devices = [d for d in bench.npn_devices(corner) if d.path == PAIR]
+    """Nodes and instance parameters of the pair's first transistor, from whatever netlist is simulated."""
+    devices = devices_of(bench.npn_devices(corner), PAIR)
     if len(devices) != 1:
-        raise bench.BenchError(f"no single device {PAIR} in the netlist")
-    lines = [words for words in parse_subckts(bench.netlist_text(corner))["orpid_divider"][1] if words[0] == "xq1"]
-    if len(lines) != 1:
-        raise bench.BenchError("no single xq1 in orpid_divider")
-    return devices[0].nodes, " ".join(word for word in lines[0] if "=" in word)
+        raise bench.BenchError(f"{len(devices)} devices for {PAIR}, one expected")
+    return devices[0].nodes, " ".join(devices[0].parameters)
 
 
 def operating_point(corner, nodes):

@@ -11,6 +11,7 @@ class Device:
     path: str  # hierarchical instance name, e.g. x1.xcore.xdiv.xqt
     nodes: tuple  # flattened node names, as ngspice prints them
     emitters: int = 1  # Nx of an npn13G2
+    parameters: tuple = ()  # the instance's name=value words, lowercased
 
 
 def _logical_lines(text):
@@ -70,8 +71,9 @@ def find_devices(text, top, instance, nets, kind):
             local = [node if node == "0" else mapping.get(node, f"{path}.{node}") for node in nodes_and_name[:-1]]
             child_path = f"{path}.{words[0]}"
             if child == kind:
-                sizes = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-                found.append(Device(child_path, tuple(local), int(float(sizes.get("nx", 1)))))
+                parameters = tuple(w for w in words[1:] if "=" in w)
+                sizes = dict(w.split("=", 1) for w in parameters)
+                found.append(Device(child_path, tuple(local), int(float(sizes.get("nx", 1))), parameters))
             elif child in subckts:
                 child_ports = subckts[child][0]
                 if len(child_ports) != len(local):
