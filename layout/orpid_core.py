@@ -14,20 +14,29 @@ COUPLING_CAP = 14.1  # XCCP, XCCN
 TAIL_FEED = (1.0, 3.7)  # XRT, XRD
 TAIL_DEGENERATION = (10.0, 0.5)  # XRET, XRED
 TAIL_BYPASS = 25.0  # XCET, XCED
-DUMMY_LOAD = (3.0, 0.9)  # XRDC
+DUMMY_LOAD = (6.0, 0.88)  # XRDC
 DUMMY_CAP = 25.0  # XCDC
-PRIMARY_CAP = 6.0  # XCPP, XCPN
-SECONDARY_CAP = 8.9  # XCSP, XCSN
-SECONDARY_LOAD = (4.0, 1.27)  # XRS
-TURNAROUND = ("sg13_lv_pmos", "60u", "0.5u", 30)  # XMPIN, XMPREF, XMPQ
-REFERENCE_EMITTER = (1.0, 3.96)  # XRREF
-HELPER = ("sg13_lv_nmos", "80u", "0.4u", 2)  # XMH
-HELPER_DRAIN = (1.0, 1.65)  # XRHD
-HELPER_CAP = 51.6  # XCHD
+PRIMARY_CAP = 7.57  # XCPP, XCPN
+SECONDARY_CAP = 11.4  # XCSP, XCSN
+SECONDARY_LOAD = (4.0, 0.81)  # XRS
+PIN_HOLD = ("sg13_lv_nmos", "20u", "4u", 2)  # XMNC
+START_RESISTOR = (0.5, 95.0)  # XRSU
+START_SENSE = ("sg13_lv_nmos", "2u", "0.5u", 1)  # XMSD
+START_PULL = ("sg13_lv_nmos", "4u", "0.5u", 1)  # XMSU
+INPUT_MIRROR = ("sg13_lv_pmos", "48u", "0.5u", 24)  # XMPIN
+INPUT_CASCODE = ("sg13_lv_pmos", "12u", "0.5u", 6)  # XMPINC
+CASCODE_GATE = (1.0, 10.0)  # XRCG
+REFERENCE_MIRROR = ("sg13_lv_pmos", "60u", "0.5u", 30)  # XMPREF, one of four parts
+REFERENCE_CASCODE = ("sg13_lv_pmos", "60u", "0.5u", 30)  # XMPRC
+PULLUP_MIRROR = ("sg13_lv_pmos", "48u", "0.5u", 24)  # XMPU, one of four parts
+PULLUP_CASCODE = ("sg13_lv_pmos", "48u", "0.5u", 24)  # XMPUC
+QUIET_MIRROR = ("sg13_lv_pmos", "48u", "0.5u", 24)  # XMPQ
+REFERENCE_EMITTER = (2.0, 0.9)  # XRREF
+HELPER = ("sg13_lv_pmos", "40u", "0.4u", 20)  # XMH
+CLAMP = ("sg13_lv_nmos", "100u", "0.4u", 10)  # XMCL
 ZERO = (1.0, 19.0)  # XRZ
 COMPENSATION = 12.5  # XCC
-BLEED = (1.0, 11.3)  # XRBL
-LINE_CAP = 27.0  # XCVB
+LINE_CAP = 18.0  # XCVB
 FOLLOWER = ("sg13_lv_nmos", "264u", "0.4u", 44)  # XMQ
 FOLLOWER_COPY = ("sg13_lv_nmos", "6u", "0.4u", 1)  # XMQD
 STACK = (2.0, 0.5)  # XRQ
@@ -241,8 +250,42 @@ class Core:
 
     # BIAS
 
+    def mos_row(self, x, row, parts, above, below):
+        """Devices and ties left to right, 2 um apart; a part is a tie (kind, net) or a mos() argument tuple."""
+        for part in parts:
+            if part[0] in ("ntap1", "ptap1"):
+                kind, net = part
+                if kind == "ntap1":
+                    self.tap(kind, x, row - 0.5, net, above, 1)
+                else:
+                    self.tap(kind, x, row, net, below, -1)
+                x += 3.0
+            else:
+                device, nets, gate_net, gate_runs = part
+                x = self.mos(x, row, device, nets, above, below, gate_net, gate_runs).outline[2] + 2.0
+        return x
+
+    def pmos_row(self, x, parts, above_nets, below_nets, well_net="VCC"):
+        """PMOS in one NWell, with a well tie on each side of every device."""
+        above = self.channel(f"k{len(self.router.channels) + 1}", above_nets)
+        row = self.y - 3.5
+        self.y = row - 1.0 - GAP
+        below = self.channel(f"k{len(self.router.channels) + 1}", below_nets)
+        self.pmos_parts(x, row, parts, above, below, well_net)
+        return above, below, row
+
+    def pmos_parts(self, x, row, parts, above, below, well_net):
+        # A well tie on each side of every device keeps its P+ within 20 um of one (LU.a).
+        well_left = x - 1.0
+        sequence = [("ntap1", well_net)]
+        for part in parts:
+            sequence += [part, ("ntap1", well_net)]
+        x = self.mos_row(x, row, sequence, above, below)
+        self.drawing.box("NWell", well_left, row - 1.0, x - 1.0, row + 3.0)
+        return x
+
     def bias_references(self):
-        k6 = self.channel("k6", ["VCC", "helper_drain", "comp", "OBB", "ref", "stack_mid", "GND", "VB"])
+        k6 = self.channel("k6", ["comp", "OBB", "ref", "stack_mid", "mirror_gate", "cascode_gate", "GND"])
         row = self.y - 3.78
         self.y = row - 3.33 - GAP
         k7 = self.channel("k7", ["ref_emitter", "stack_mid", "stack_low", "GND", "VB"])
@@ -264,58 +307,65 @@ class Core:
         w, l = REFERENCE_EMITTER
         self.resistor(x, row - 1.0, REFERENCE_EMITTER, "ref_emitter", "GND", k7, -1)
         x += l + 3.0
-        for size, left_net, right_net in ((ZERO, "ref", "comp"), (HELPER_DRAIN, "helper_drain", "VCC"),
-                                          (BLEED, "VB", "GND"), (BASE_SINK, "OBB", "GND")):
+        for size, left_net, right_net in ((ZERO, "ref", "comp"), (CASCODE_GATE, "mirror_gate", "cascode_gate"),
+                                          (BASE_SINK, "OBB", "GND")):
             w, l = size
             self.resistor(x, row + 1.0, size, left_net, right_net, k6, 1)
             x += l + 3.0
-        return k7
 
     def bias_mirror(self):
-        k7b = self.channel("k7b", ["stack_mid", "VQ", "quiet_gate", "ref", "IBIAS", "VCC"])
-        row = self.y - 6.2
+        # XMPREF and XMPU are drawn as four parallel parts each, so that no P+ lies more than
+        # 20 um from a well tie. LVS and merge_fingers.py join the parts again.
+        gate = (0.25, 0.75)
+        reference = (REFERENCE_MIRROR, ("VCC", "ref_mid"), "mirror_gate", gate)
+        self.pmos_row(12.0, [reference] * 4, ["VCC", "ref_mid"], ["mirror_gate"])
+
+        pullup = (PULLUP_MIRROR, ("VCC", "pullup_mid"), "mirror_gate", gate)
+        parts = [pullup] * 4 + [(INPUT_MIRROR, ("VCC", "input_mid"), "mirror_gate", gate)]
+        self.pmos_row(12.0, parts, ["VCC", "pullup_mid", "input_mid"], ["mirror_gate"])
+
+        # CASCODES AND THE HELPER
+        # XMH sits in its own NWell on VB, to the right of the VCC well.
+        above = self.channel(f"k{len(self.router.channels) + 1}", ["VCC", "quiet_gate", "ref_mid", "ref", "pullup_mid",
+                                                                "input_mid", "mirror_gate", "GND", "VB"])
+        row = self.y - 3.5
+        self.y = row - 1.0 - GAP
+        below = self.channel(f"k{len(self.router.channels) + 1}", ["mirror_gate", "cascode_gate", "ref"])
+        parts = [(QUIET_MIRROR, ("VCC", "quiet_gate"), "mirror_gate", gate),
+                 (REFERENCE_CASCODE, ("ref_mid", "ref"), "cascode_gate", gate),
+                 (PULLUP_CASCODE, ("pullup_mid", "VB"), "cascode_gate", gate),
+                 (INPUT_CASCODE, ("input_mid", "mirror_gate"), "cascode_gate", (0.5,))]
+        x = self.pmos_parts(12.0, row, parts, above, below, "VCC")
+        self.pmos_parts(x + 4.0, row, [(HELPER, ("VB", "GND"), "ref", gate)], above, below, "VB")
+
+    def bias_followers(self):
+        above = self.channel(f"k{len(self.router.channels) + 1}", ["VCC", "VQ", "quiet_gate", "stack_mid", "cascode_gate",
+                                                                "IBIAS", "start", "ref", "GND", "VB"])
+        row = self.y - 10.2
         self.y = row - 0.6 - GAP
-        k8 = self.channel("k8", ["IBIAS", "quiet_gate", "GND"])
-
-        # TURN-ROUND PMOS IN ONE NWELL
-        # A well tie on each side of every device keeps its P+ within 20 um of one (LU.a).
-        x = 12.0
-        well_left = x - 1.0
-        for drain in ("IBIAS", "ref", "quiet_gate"):
-            self.tap("ntap1", x, row - 0.5, "VCC", k7b, 1)
-            device = self.mos(x + 2.5, row, TURNAROUND, ("VCC", drain), k7b, k8, "IBIAS", (0.25, 0.75))
-            x = device.outline[2] + 1.5
-        self.tap("ntap1", x, row - 0.5, "VCC", k7b, 1)
-        x += 2.0
-        self.drawing.box("NWell", well_left, row - 1.0, x, row + 3.0)
-
-        # QUIET-RAIL FOLLOWER
-        x += 4.0
-        self.tap("ptap1", x, row, "GND", k8, -1)
-        x += 3.0
-        device = self.mos(x, row, FOLLOWER, ("VCC", "VQ"), k7b, k8, "quiet_gate", (0.2, 0.5, 0.8))
-        x = device.outline[2] + 2.0
-        device = self.mos(x, row, FOLLOWER_COPY, ("quiet_gate", "stack_mid"), k7b, k8, "quiet_gate", (0.5,))
-        x = device.outline[2] + 2.0
-        self.tap("ptap1", x, row, "GND", k8, -1)
-        return k8
+        below = self.channel(f"k{len(self.router.channels) + 1}", ["quiet_gate", "start", "ref", "GND", "VB"])
+        parts = [("ptap1", "GND"),
+                 (FOLLOWER, ("VCC", "VQ"), "quiet_gate", (0.2, 0.5, 0.8)),
+                 ("ptap1", "GND"),
+                 (FOLLOWER_COPY, ("quiet_gate", "stack_mid"), "quiet_gate", (0.5,)),
+                 (PIN_HOLD, ("cascode_gate", "IBIAS"), "VB", (0.5,)),
+                 (START_SENSE, ("start", "GND"), "VB", (0.5,)),
+                 (START_PULL, ("cascode_gate", "GND"), "start", (0.5,)),
+                 (CLAMP, ("VB", "ref"), "ref", (0.25, 0.75)),
+                 ("ptap1", "GND")]
+        self.mos_row(12.0, row, parts, above, below)
+        return above
 
     def bias_loop(self):
-        k8b = self.channel("k8b", ["helper_drain", "quiet_gate", "comp", "GND", "VB"])
+        channel = self.channel(f"k{len(self.router.channels) + 1}", ["VCC", "start", "quiet_gate", "comp", "GND", "VB"])
         top = self.y - 3.0
         x = 12.0
-        for w, net in ((HELPER_CAP, "helper_drain"), (LINE_CAP, "VB"), (GATE_CAP, "quiet_gate"),
-                       (COMPENSATION, "comp")):
-            self.cap(x, top - 0.6 - w, w, net, "GND", k8b, k8b, 1, 1)
+        for w, net in ((GATE_CAP, "quiet_gate"), (LINE_CAP, "VB"), (COMPENSATION, "comp")):
+            self.cap(x, top - 0.6 - w, w, net, "GND", channel, channel, 1, 1)
             x += w + 4.0
-        helper_height = 40.0
-        row = top - 0.4 - helper_height
-        self.y = min(top - max(HELPER_CAP, LINE_CAP, GATE_CAP, COMPENSATION) - 1.2, row - 0.6) - GAP
-        k9 = self.channel("k9", ["ref", "GND"])
-        self.mos(x, row, HELPER, ("VB", "helper_drain"), k8b, k9, "ref", (0.5,))
-        # Two ties along the 40 um fingers keep every part of them within 20 um of one (LU.b).
-        self.tap("ptap1", x + 4.0, row + 8.0, "GND", k9, -1)
-        self.tap("ptap1", x + 6.0, row + 28.0, "GND", k9, -1)
+        w, l = START_RESISTOR
+        self.resistor(x, top - 0.2 - w, START_RESISTOR, "VCC", "start", channel, 1)
+        self.y = top - max(LINE_CAP, GATE_CAP, COMPENSATION) - 1.2 - GAP
 
     # WHOLE CORE
 
@@ -328,23 +378,35 @@ class Core:
         self.injection_passives(k4)
         self.bias_references()
         self.bias_mirror()
+        followers = self.bias_followers()
         self.bias_loop()
 
+        # GROUND BESIDE TB
+        # The base line TB is the last track of every channel, under a ground track that runs its
+        # whole length, and the first spine. No helper or supply net runs beside it.
+        for channel in self.router.channels:
+            if "VB" in channel.tracks and "GND" in channel.tracks and channel["VB"].low is not None:
+                channel["GND"].extend(channel["VB"].low, channel["VB"].high)
+
         # SPINES
-        # The base line TB is the last track of every channel, next to GND, and the first spine, so
-        # the supply-borne nets (helper_drain, VQ, ref) do not run beside it.
-        spines = ["VB", "GND", "VQ", "ref", "VCC", "IBIAS", "quiet_gate", "helper_drain", "comp", "stack_mid"]
+        spines = ["VB", "GND"]
+        for channel in self.router.channels:
+            for track in channel.tracks.values():
+                if track.net not in spines:
+                    spines.append(track.net)
         x = self.right + 4.0
         for net in spines:
             tracks = [t for c in self.router.channels for t in c.tracks.values() if t.net == net]
+            if len({id(c) for c in self.router.channels for t in c.tracks.values() if t.net == net}) < 2:
+                continue
             self.router.link(net, x, tracks)
             x += SPINE_PITCH
         self.router.finish()
 
         # PORTS
-        ports = {"VCC": "k7b", "GND": "k0", "INP": "k4", "INN": "k4", "IBIAS": "k8", "CP": "k0", "CN": "k0",
-                 "SP": "k0", "SN": "k0", "TB": "k2", "OBB": "k6"}
         channels = {c.name: c for c in self.router.channels}
+        ports = {"VCC": "k8", "GND": "k0", "INP": "k4", "INN": "k4", "IBIAS": followers.name, "CP": "k0",
+                 "CN": "k0", "SP": "k0", "SN": "k0", "TB": "k2", "OBB": "k6"}
         for port, name in ports.items():
             track = channels[name].tracks["VB" if port == "TB" else port]
             self.drawing.label("Metal3", port, max(track.low, track.high - 2.0), track.bottom, track.high, track.top)
