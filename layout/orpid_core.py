@@ -51,6 +51,7 @@ GAP = 1.5  # device row to channel
 SPINE_PITCH = 2.5
 RF_TRACK_WIDTH = 0.5  # the 40 and 80 GHz nets, narrow to keep their capacitance down
 RF_NETS = {"CP", "CN", "SP", "SN", "INJ", "DUM", "xcp", "xcn", "BP", "BN", "INP", "INN"}
+LOOP_NETS = {"VB", "ref", "comp", "mirror_gate", "cascode_gate"}  # narrow in the bias, for the helper loop's margin
 
 # Interleaving of the Nx = 4 pairs. Each pattern is common-centroid about CENTRE.
 QUAD = "ABBABAAB"
@@ -70,12 +71,17 @@ class Core:
         self.router = Router(self.drawing)
         self.y = TOP
         self.right = 0.0
+        self.bias = False
 
     def channel(self, name, nets):
-        widths = {net: RF_TRACK_WIDTH for net in nets if net in RF_NETS}
+        narrow = RF_NETS | LOOP_NETS if self.bias else RF_NETS
+        widths = {net.split("#")[0]: RF_TRACK_WIDTH for net in nets if net.split("#")[0] in narrow}
         channel = self.router.channel(name, self.y - GAP, nets, widths)
         self.y = channel.bottom - GAP
         return channel
+
+    def next_channel(self, nets):
+        return self.channel(f"k{len(self.router.channels) + 1}", nets)
 
     def grow(self, *outlines):
         for outline in outlines:
@@ -251,7 +257,7 @@ class Core:
     # BIAS
 
     def mos_row(self, x, row, parts, above, below):
-        """Devices and ties left to right, 2 um apart; a part is a tie (kind, net) or a mos() argument tuple."""
+        """Ties (kind, net) and devices (size, strip nets, gate net, gate runs) from left to right."""
         for part in parts:
             if part[0] in ("ntap1", "ptap1"):
                 kind, net = part
@@ -265,17 +271,16 @@ class Core:
                 x = self.mos(x, row, device, nets, above, below, gate_net, gate_runs).outline[2] + 2.0
         return x
 
-    def pmos_row(self, x, parts, above_nets, below_nets, well_net="VCC"):
-        """PMOS in one NWell, with a well tie on each side of every device."""
-        above = self.channel(f"k{len(self.router.channels) + 1}", above_nets)
+    def pmos_row(self, parts, above_nets, below_nets):
+        above = self.next_channel(above_nets)
         row = self.y - 3.5
         self.y = row - 1.0 - GAP
-        below = self.channel(f"k{len(self.router.channels) + 1}", below_nets)
-        self.pmos_parts(x, row, parts, above, below, well_net)
-        return above, below, row
+        below = self.next_channel(below_nets)
+        self.pmos_parts(12.0, row, parts, above, below, "VCC")
+        return above
 
     def pmos_parts(self, x, row, parts, above, below, well_net):
-        # A well tie on each side of every device keeps its P+ within 20 um of one (LU.a).
+        """PMOS in one NWell from x, with a well tie on each side of every device (LU.a)."""
         well_left = x - 1.0
         sequence = [("ntap1", well_net)]
         for part in parts:
@@ -313,37 +318,40 @@ class Core:
             self.resistor(x, row + 1.0, size, left_net, right_net, k6, 1)
             x += l + 3.0
 
+    def bias_cascodes(self):
+        # XMPRC sits at the right end of the VCC well, beside XMH in its own NWell on VB, so that
+        # the helper node ref runs only from there to its spine.
+        gate = (0.25, 0.75)
+        above = self.next_channel(["VCC", "quiet_gate", "input_mid", "mirror_gate", "pullup_mid", "ref_mid", "ref",
+                                   "GND", "VB"])
+        row = self.y - 3.5
+        self.y = row - 1.0 - GAP
+        below = self.next_channel(["ref", "mirror_gate", "cascode_gate"])
+        parts = [(QUIET_MIRROR, ("VCC", "quiet_gate"), "mirror_gate", gate),
+                 (INPUT_CASCODE, ("input_mid", "mirror_gate"), "cascode_gate", (0.5,)),
+                 (PULLUP_CASCODE, ("pullup_mid", "VB"), "cascode_gate", gate),
+                 (REFERENCE_CASCODE, ("ref_mid", "ref"), "cascode_gate", gate)]
+        x = self.pmos_parts(12.0, row, parts, above, below, "VCC")
+        self.pmos_parts(x + 4.0, row, [(HELPER, ("VB", "GND"), "ref", gate)], above, below, "VB")
+
     def bias_mirror(self):
         # XMPREF and XMPU are drawn as four parallel parts each, so that no P+ lies more than
         # 20 um from a well tie. LVS and merge_fingers.py join the parts again.
         gate = (0.25, 0.75)
         reference = (REFERENCE_MIRROR, ("VCC", "ref_mid"), "mirror_gate", gate)
-        self.pmos_row(12.0, [reference] * 4, ["VCC", "ref_mid"], ["mirror_gate"])
+        above = self.pmos_row([reference] * 4, ["VCC", "ref_mid"], ["mirror_gate"])
 
         pullup = (PULLUP_MIRROR, ("VCC", "pullup_mid"), "mirror_gate", gate)
         parts = [pullup] * 4 + [(INPUT_MIRROR, ("VCC", "input_mid"), "mirror_gate", gate)]
-        self.pmos_row(12.0, parts, ["VCC", "pullup_mid", "input_mid"], ["mirror_gate"])
-
-        # CASCODES AND THE HELPER
-        # XMH sits in its own NWell on VB, to the right of the VCC well.
-        above = self.channel(f"k{len(self.router.channels) + 1}", ["VCC", "quiet_gate", "ref_mid", "ref", "pullup_mid",
-                                                                "input_mid", "mirror_gate", "GND", "VB"])
-        row = self.y - 3.5
-        self.y = row - 1.0 - GAP
-        below = self.channel(f"k{len(self.router.channels) + 1}", ["mirror_gate", "cascode_gate", "ref"])
-        parts = [(QUIET_MIRROR, ("VCC", "quiet_gate"), "mirror_gate", gate),
-                 (REFERENCE_CASCODE, ("ref_mid", "ref"), "cascode_gate", gate),
-                 (PULLUP_CASCODE, ("pullup_mid", "VB"), "cascode_gate", gate),
-                 (INPUT_CASCODE, ("input_mid", "mirror_gate"), "cascode_gate", (0.5,))]
-        x = self.pmos_parts(12.0, row, parts, above, below, "VCC")
-        self.pmos_parts(x + 4.0, row, [(HELPER, ("VB", "GND"), "ref", gate)], above, below, "VB")
+        self.pmos_row(parts, ["VCC", "pullup_mid", "input_mid"], ["mirror_gate"])
+        return above
 
     def bias_followers(self):
-        above = self.channel(f"k{len(self.router.channels) + 1}", ["VCC", "VQ", "quiet_gate", "stack_mid", "cascode_gate",
-                                                                "IBIAS", "start", "ref", "GND", "VB"])
+        above = self.next_channel(["VCC", "VQ", "quiet_gate", "stack_mid", "cascode_gate", "IBIAS", "start", "ref",
+                                   "GND", "VB"])
         row = self.y - 10.2
         self.y = row - 0.6 - GAP
-        below = self.channel(f"k{len(self.router.channels) + 1}", ["quiet_gate", "start", "ref", "GND", "VB"])
+        below = self.next_channel(["ref", "quiet_gate", "start", "GND", "VB"])
         parts = [("ptap1", "GND"),
                  (FOLLOWER, ("VCC", "VQ"), "quiet_gate", (0.2, 0.5, 0.8)),
                  ("ptap1", "GND"),
@@ -357,7 +365,7 @@ class Core:
         return above
 
     def bias_loop(self):
-        channel = self.channel(f"k{len(self.router.channels) + 1}", ["VCC", "start", "quiet_gate", "comp", "GND", "VB"])
+        channel = self.next_channel(["VCC", "start", "quiet_gate", "comp", "GND", "VB"])
         top = self.y - 3.0
         x = 12.0
         for w, net in ((GATE_CAP, "quiet_gate"), (LINE_CAP, "VB"), (COMPENSATION, "comp")):
@@ -376,9 +384,11 @@ class Core:
         k3 = self.tail_passives(k2)
         k4 = self.injection_pair(k3)
         self.injection_passives(k4)
+        self.bias = True
         self.bias_references()
-        self.bias_mirror()
+        self.bias_cascodes()
         followers = self.bias_followers()
+        mirror = self.bias_mirror()
         self.bias_loop()
 
         # GROUND BESIDE TB
@@ -389,23 +399,18 @@ class Core:
                 channel["GND"].extend(channel["VB"].low, channel["VB"].high)
 
         # SPINES
-        spines = ["VB", "GND"]
-        for channel in self.router.channels:
-            for track in channel.tracks.values():
-                if track.net not in spines:
-                    spines.append(track.net)
+        spines = ["VB", "GND", "ref", "comp", "VQ", "VCC", "quiet_gate", "stack_mid", "mirror_gate", "cascode_gate",
+                  "ref_mid", "pullup_mid", "input_mid", "start"]
         x = self.right + 4.0
         for net in spines:
             tracks = [t for c in self.router.channels for t in c.tracks.values() if t.net == net]
-            if len({id(c) for c in self.router.channels for t in c.tracks.values() if t.net == net}) < 2:
-                continue
             self.router.link(net, x, tracks)
             x += SPINE_PITCH
         self.router.finish()
 
         # PORTS
         channels = {c.name: c for c in self.router.channels}
-        ports = {"VCC": "k8", "GND": "k0", "INP": "k4", "INN": "k4", "IBIAS": followers.name, "CP": "k0",
+        ports = {"VCC": mirror.name, "GND": "k0", "INP": "k4", "INN": "k4", "IBIAS": followers.name, "CP": "k0",
                  "CN": "k0", "SP": "k0", "SN": "k0", "TB": "k2", "OBB": "k6"}
         for port, name in ports.items():
             track = channels[name].tracks["VB" if port == "TB" else port]
