@@ -1,8 +1,8 @@
 Orpid core beta-helper loop gain, core alone
 
 * The same two-copy measurement as benches/mirror.sp, on orpid_core by itself. The tank is
-* replaced by its winding resistances, which is all the loop sees near its 150 MHz crossing,
-* and TB carries the output buffer's tail base network as its load.
+* replaced by its winding resistances, which is all the loop sees near its crossing (0.17 to
+* 0.6 GHz), and TB carries the output buffer's tail base network as its load.
 
 * SUPPLY
 Vcc vcc 0 {vdd}

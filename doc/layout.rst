@@ -11,7 +11,7 @@ follow the block netlists in ``spice/``.
 .. image:: orpid_core.png
    :width: 300
 
-The cell is 184 x 304 um (55,990 um²). Devices sit in rows, and between the rows run channels of
+The cell is 191 x 341 um (65,085 um²). Devices sit in rows, and between the rows run channels of
 horizontal Metal3 tracks, one track for each net that the rows beside it need. A device terminal
 reaches its track by a straight vertical run (Metal1 or Metal2 from transistors and resistors,
 Metal4 from capacitor plates) and a via stack. A net that lives in more than one channel is joined
@@ -32,9 +32,21 @@ From the top down:
   tail side on the left and dummy side on the right
 - injection pair XQIP and XQIN, with the loads XRLP and XRLN at its ends
 - input capacitors, terminations and emitter resistors
-- bias references (XQREF, XQQD and the bias resistors, XROB included)
-- turn-round PMOS in one NWell with a tie beside every device, then the quiet-rail follower
-- helper capacitors and the helper XMH
+- bias references (XQREF, XQQD, XRREF, XRQ, XRZ, XRCG and XROB)
+- cascodes XMPQ, XMPINC, XMPUC and XMPRC in one NWell on VCC, then the helper XMH in its own NWell
+  on VB
+- NMOS row: quiet-rail follower XMQ and its copy XMQD, pin hold XMNC, start-up XMSD and XMSU, clamp
+  XMCL
+- reference mirror XMPREF, drawn as four parallel parts of 30 fingers
+- pull-up mirror XMPU (four parts of 24 fingers) and the input mirror XMPIN
+- capacitors XCQG, XCVB and XCC, and the start-up resistor XRSU (95 um long)
+
+Every PMOS has a well tie on each side, so no P+ lies more than 20 um from one (LU.a). That is why
+XMPREF and XMPU are split. LVS joins the parallel parts, and so does ``layout/merge_fingers.py``.
+The helper node ref is the high-impedance node of the helper loop, so XMPRC is placed at the right
+end of its row next to XMH, and XMCL at the right end of the NMOS row. Its tracks then run only
+from there to the spines, and its spine is the third, after TB and GND. The tracks of TB, ref, comp,
+mirror_gate and cascode_gate are 0.5 um wide in the bias channels.
 
 Matching
 --------
@@ -76,23 +88,48 @@ and took 1.7 fF more from it.
      - To the other side
      - To E
    * - CP
-     - 21.4
-     - 14.5
-     - 4.0
+     - 22.1
+     - 15.1
+     - 3.9
      - 2.8
    * - CN
-     - 21.7
-     - 14.8
-     - 4.0
+     - 22.4
+     - 15.3
+     - 3.9
      - 2.8
 
-INJ and DUM carry 19.7 and 22.1 fF, and the emitter node E 23.4 fF. The schematic estimated
-none on CP and CN inside the core, 5 fF on INJ and DUM and 2 fF on E.
+With the larger resonator capacitors CP and CN took 0.7 fF more and SP and SN 0.85 fF more.
+INJ, DUM, E, BP, BN and the injection collectors kept their values within 0.1 fF of the previous
+drawing:
 
-The base line TB is the last track of every channel, next to GND, and the first spine. Beside the
-helper drain and the quiet rail it picked up 11 and 5 fF, and VCC to the tail base at 100 MHz was
-2.7 dB worse than on the schematic. It is now 1.7 dB worse (supply bench at tt on the extracted
-core).
+.. list-table:: Extracted wiring capacitance, total (fF)
+   :header-rows: 1
+
+   * - Net
+     - Total
+   * - SP, SN
+     - 7.3, 7.6
+   * - INJ, DUM
+     - 19.7, 22.1
+   * - E (pair emitter)
+     - 23.4
+   * - injection collectors (XQIP, XQIN)
+     - 17.9, 18.3
+   * - BP, BN
+     - 21.6, 22.8
+   * - dummy collector DC
+     - 29.0
+   * - TB
+     - 162.5
+
+DC took 0.5 fF more with the wider XRDC (6 um). These figures are from ``make pex`` on the current
+script, summed from ``build/extracted/orpid_core.spice``.
+
+The base line TB is the last track of every channel it uses, under a ground track that runs its whole
+length, and it is the first spine. Of its 162.5 fF, 119.8 fF go to GND. The largest couplings are to
+ref (14.6 fF) and pullup_mid (7.5 fF), which come from the devices themselves: XMCL and XMH have
+VB as their source and ref as drain or gate, and XMPUC has VB as its drain. VCC adds 4.8 fF. The
+supply bench has not been rerun on this drawing.
 
 Ports
 -----
@@ -113,9 +150,9 @@ Every port is labelled on its Metal3 track in the top cell.
    * - OBB
      - channel over the bias references
    * - VCC
-     - channel over the bias mirror
+     - channel over the reference mirror XMPREF
    * - IBIAS
-     - channel under the bias mirror
+     - channel over the NMOS row
 
 Split devices in LVS and extraction
 -----------------------------------
@@ -132,7 +169,7 @@ schematic. Its results hold for the core as drawn:
   With four Nx = 1 instances it writes ``X0`` to ``X3`` and the names are lost.
 - Resistors and capacitors are renumbered (``X0``...). Inner nets keep the schematic's names
   (``xtail_eq``, ``xdiv_e``).
-- Magic writes one MOS for every PCell finger, 137 devices for the six MOS of the core.
+- Magic writes one MOS for every PCell finger, 403 devices for the 14 MOS of the core.
 
 The benches find a probed npn by instance prefix (``measure.netlist.devices_of``): a device
 belongs to a schematic instance if its path, with dots read as underscores, is the instance or
@@ -178,9 +215,11 @@ capacitance and matches the schematic.
 Lock on the extracted core
 --------------------------
 
-We ran lockpts with the extracted core in place of the schematic one (fingers merged, wire loads
-taken out of the four core netlists, tank and output buffer as schematics). The slow_hot corner
-loses lock at 78.5 and 83 GHz, where the schematic holds all three points.
+These runs were made on the drawing of the previous bias, before XMH became a PMOS follower, and
+have not been repeated. We ran lockpts with the extracted core in place of the schematic one
+(fingers merged, wire loads taken out of the four core netlists, tank and output buffer as
+schematics). The slow_hot corner loses lock at 78.5 and 83 GHz, where the schematic holds all three
+points.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +236,7 @@ loses lock at 78.5 and 83 GHz, where the schematic holds all three points.
      - slow_hot
      - 1 (74 GHz)
      - 78.5 GHz slips 4 times, 83 GHz 30 times
-   * - Extracted, current version
+   * - Extracted, previous bias, TB beside GND
      - slow_hot
      - 1 (74 GHz)
      - 78.5 GHz slips 7 times, 83 GHz 30 times
@@ -220,7 +259,7 @@ common-centroid pair now runs the 54 um width of its array in one or two channel
 Results
 -------
 
-Runs of ``signoff/orpid_core.toml`` on the current script:
+Runs of ``signoff/orpid_core.toml`` on the current script, after ``make pex``:
 
 .. list-table::
    :header-rows: 1
@@ -230,23 +269,24 @@ Runs of ``signoff/orpid_core.toml`` on the current script:
      - Run
    * - DRC
      - no errors
-     - ``signoff run signoff/orpid_core.toml --only drc,pex,spec``
+     - ``signoff run signoff/orpid_core.toml --only drc,lvs,pex,spec``
    * - LVS
-     - fails: the schematic holds 20 cparasitic wire loads
-     - ``signoff run signoff/orpid_core.toml --only drc,lvs``
-   * - LVS with the wire loads taken out
-     - match
-     - the same, in a scratch copy whose four core netlists have no cparasitic lines
+     - match, 54 devices and 11 ports
+     - the same
    * - Extraction
-     - 812 fF of wiring, 217 coupling capacitors
-     - ``make pex``
+     - 1445 fF of wiring, 269 coupling capacitors
+     - the same
+   * - core_bias_stability
+     - fails, 57.8 degrees at slow_cold
+     - the same
    * - Dummy-collector fault
-     - caught by LVS with the wire loads taken out
-     - ``signoff run signoff/orpid_core.toml --only faults``, same scratch copy
+     - caught by LVS
+     - ``signoff run signoff/orpid_core.toml --only faults``
 
 Helper-loop phase margin on the core alone (``benches/core_loop.sp``, row core_bias_stability, at
 least 60 degrees). TB carries the output tail's base network and the tank is its winding
-resistance.
+resistance. The schematic rows come from the same deck with ``spice/orpid_core.sp`` in place of the
+extracted core, run by hand with ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -257,36 +297,52 @@ resistance.
      - slow_cold
      - fast_cold
    * - Extracted (deg)
-     - 73.5
-     - 78.3
-     - 79.3
-     - 72.1
+     - 64.0
+     - 106.0
+     - 57.8
+     - 58.4
    * - Unity gain (MHz)
-     - 144
-     - 114
-     - 131
-     - 170
+     - 440
+     - 165
+     - 443
+     - 510
    * - Schematic (deg)
-     - 70.2
-     -
-     -
-     -
+     - 68.1
+     - 108.6
+     - 61.8
+     - 62.8
+   * - Unity gain (MHz)
+     - 498
+     - 171
+     - 502
+     - 578
+
+The rebuilt bias leaves the schematic only 1.8 degrees above the limit at slow_cold, and the
+drawing takes about 4. We split the loss at slow_cold by editing the extracted netlist:
+
+- With every wiring capacitor removed, the margin is 60.0 degrees, so the wiring costs 2.2
+  degrees. Removing only the capacitors to GND gains 1.4 degrees, and only those on TB 1.0.
+- With the wiring removed and the MOS simulated with ``pre_layout=1`` as on the schematic, it is
+  61.7 degrees. The kit's post-layout mode (``pre_layout=0``, which the extraction writes) takes
+  the other 1.7 degrees.
+
+A drawing without any wiring would thus only just reach the limit. The schematic must reach about
+65 degrees at slow_cold and fast_cold before the drawn core can pass this row.
 
 Planted fault
 -------------
 
 ``tests/faults/dummy_collector_open.patch`` leaves out the Metal4 link between the dummy's
 collector track and its load. The four cells of XQD stay strapped together but reach nothing else.
-The fault is listed with ``build = "make layout"`` and ``fails = "lvs"``. It can only show a change
-once LVS passes on the clean copy.
+The fault is listed with ``build = "make layout"`` and ``fails = "lvs"``. With it, LVS finds the
+collectors of XQD on a net of their own, apart from XRDC and XCDC.
 
 Open items
 ----------
 
-- The block netlists still carry their estimated wire loads (cparasitic), which LVS refuses as
-  ideal elements. They must come out of ``orpid_core.sp``, ``orpid_injbuf.sp``,
-  ``orpid_divider.sp`` and ``orpid_bias.sp`` now that the core is drawn. Until then the lvs and
-  faults checks of ``signoff/orpid_core.toml`` fail.
+- The row core_bias_stability fails at slow_cold and fast_cold (see Results). The schematic's
+  helper loop needs more margin.
+- Lock on the extracted core has not been run with the rebuilt bias.
 - ``signoff/orpid_core.toml`` needs ``make pex`` before ``signoff run``, because its extraction
   file is built.
 - ``signoff/orpid.toml`` does not yet name the layout, so its rows are still judged on the
@@ -301,12 +357,10 @@ Failures met
   **Fix:** the cells abut at 6.7 um, where the rings merge.
 - **Seen:** DRC LU.a on the turn-round PMOS.
   **Cause:** one well tie at the end of the row left P+ more than 20 um from it.
-  **Fix:** a tie on each side of every PMOS. Two substrate ties along the 40 um fingers of XMH
-  hold LU.b in the same way.
+  **Fix:** a tie on each side of every PMOS.
 - **Seen:** LVS fails on ideal elements (XBIAS/XWIB and 19 more).
   **Cause:** the schematic's estimated wire loads.
-  **Fix:** open, see above. ``signoff extract`` drops them from the match, which is why it reports
-  a match that the lvs check does not.
+  **Fix:** the wire loads were taken out of the four core netlists, and LVS matches.
 - **Seen:** lockpts stopped with "no device for tail_vce_min_v" on the split-device scratch netlist.
   **Cause:** the tail figures looked devices up by exact schematic path.
   **Fix:** lookup by instance prefix, as above.
@@ -328,3 +382,12 @@ Failures met
   **Cause:** its context held the changed channel line.
   **Fix:** the patch was made again, and ``tests/test_faults.py`` checks that every planted fault
   still applies.
+- **Seen:** after the bias was redrawn, CP and CN carried 37 fF each, 10.6 fF of it between them.
+  **Cause:** the spine list was built from every net with tracks in two channels, so CP, CN and DC
+  got a spine of their own beside their links.
+  **Fix:** the spines are listed by name again, bias and supply nets only.
+- **Seen:** core_bias_stability at 57.7 degrees at slow_cold and 58.1 at fast_cold.
+  **Cause:** the schematic has 61.8 and 62.8 degrees there, and the drawing takes about 4.
+  **Attempts:** the helper node ref moved next to its spine and its tracks narrowed (131 to 99 fF),
+  which gained 0.1 degrees. Cutting the ground track beside TB back to where it is used gained
+  nothing, so the full-length track was kept. **Status:** open, the schematic must change.
