@@ -326,7 +326,8 @@ drawing takes about 4. We split the loss at slow_cold by editing the extracted n
   61.7 degrees. The kit's post-layout mode (``pre_layout=0``, which the extraction writes) takes
   the other 1.7 degrees.
 
-A drawing without any wiring would thus only just reach the limit. The schematic must reach about
+At fast_cold the margin without wiring is 61.5 degrees, so the wiring costs 3.1 degrees there.
+A drawing without any wiring would thus only just reach the limit at slow_cold. The schematic must reach about
 65 degrees at slow_cold and fast_cold before the drawn core can pass this row.
 
 Planted fault
