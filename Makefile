@@ -24,9 +24,10 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: pex
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/orpid_core.toml
 	signoff run signoff/orpid.toml
 
 lock:

@@ -19,8 +19,9 @@ Rsp_a sp_a 0 1.46
 Rsn_a sn_a 0 1.46
 XRobb_a vcc obb_a 0 rppd w=1u l=6.5u
 XRtb_a tb_a tail_base_a 0 rppd w=1u l=1u
-XQtail_a tail_collector_a tail_base_a tail_emitter_a 0 npn13G2 Nx=4
-XRet_a tail_emitter_a 0 0 rppd w=40u l=0.685u
+XCtb_a tail_base_a 0 cap_cmim w=58u l=58u
+XQtail_a tail_collector_a tail_base_a tail_emitter_a 0 npn13G2 Nx=8
+XRet_a tail_emitter_a 0 0 rppd w=40u l=1.9u
 Rpair_a vcc tail_collector_a 100
 Bsink_a 0 sink_gate_a I = 100u*(temper+273.15)/300.15
 XMsink_diode_a sink_gate_a sink_gate_a 0 0 sg13_lv_nmos w=20u l=10u ng=2
@@ -38,8 +39,9 @@ Rsp_b sp_b 0 1.46
 Rsn_b sn_b 0 1.46
 XRobb_b vcc obb_b 0 rppd w=1u l=6.5u
 XRtb_b tb_b tail_base_b 0 rppd w=1u l=1u
-XQtail_b tail_collector_b tail_base_b tail_emitter_b 0 npn13G2 Nx=4
-XRet_b tail_emitter_b 0 0 rppd w=40u l=0.685u
+XCtb_b tail_base_b 0 cap_cmim w=58u l=58u
+XQtail_b tail_collector_b tail_base_b tail_emitter_b 0 npn13G2 Nx=8
+XRet_b tail_emitter_b 0 0 rppd w=40u l=1.9u
 Rpair_b vcc tail_collector_b 100
 Bsink_b 0 sink_gate_b I = 100u*(temper+273.15)/300.15
 XMsink_diode_b sink_gate_b sink_gate_b 0 0 sg13_lv_nmos w=20u l=10u ng=2

@@ -3,7 +3,8 @@ Orpid bias beta-helper loop gain
 * The helper loop closes inside the core, so no series break can be placed from here.
 * Two copies of the whole prescaler are used instead, so the loads on VB are exactly the real
 * ones: one has the base line TB forced, the other the reference collector (ref), each through
-* 1 F. The loop gain is minus the product of the two one-way gains.
+* 1 F. The loop gain is minus the product of the two one-way gains. The reference collector is
+* named as the drawn core's extraction names it (xbias_ref), so the deck runs on the extracted core.
 .include spice/orpid.sp
 
 * SUPPLY
@@ -23,7 +24,7 @@ XMsink_a ibias_a sink_gate_a 0 0 sg13_lv_nmos w=20u l=10u ng=2
 
 * COPY WITH REF FORCED
 Xref_forced vcc 0 input_p_b input_n_b ibias_b out_p_b out_n_b orpid
-Cforce_b xref_forced.xcore.xbias.ref drive_b 1
+Cforce_b xref_forced.xcore.xbias_ref drive_b 1
 Vdrive_b drive_b 0 dc 0 ac 1
 Rsource_p_b input_p_b 0 50
 Rsource_n_b input_n_b 0 50
@@ -37,8 +38,8 @@ XMsink_b ibias_b sink_gate_b 0 0 sg13_lv_nmos w=20u l=10u ng=2
 ac dec 50 1k 100g
 
 * LOOP GAIN
-let back = v(xtb_forced.xcore.xbias.ref)/v(xtb_forced.tb)
-let forward = v(xref_forced.tb)/v(xref_forced.xcore.xbias.ref)
+let back = v(xtb_forced.xcore.xbias_ref)/v(xtb_forced.tb)
+let forward = v(xref_forced.tb)/v(xref_forced.xcore.xbias_ref)
 let loop = -back*forward
 let loop_mag = mag(loop)
 let loop_phase = cph(loop)*180/pi
