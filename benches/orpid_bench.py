@@ -14,6 +14,7 @@ from measure.wave import read_wave  # noqa: E402
 KIT_MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["orpid_core", "orpid_tank", "orpid_outbuf"]
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "orpid_core.merged.spice"  # written by make pex
 PROCESS_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}  # res, cap and hbt follow the process unless crossed
 PASSIVES = ("res", "cap", "hbt")
 TOP_NETS = ["vcc", "0", "inp", "inn", "ibias", "outp", "outn"]
@@ -43,7 +44,7 @@ class BenchError(RuntimeError):
 class Corner:
     """The corner from signoff's environment, or one given by hand for make targets."""
 
-    def __init__(self, process=None, vdd=None, temp=None, passives=None, seed=1):
+    def __init__(self, process=None, vdd=None, temp=None, passives=None, seed=1, extracted=False):
         env = os.environ
         if "SIGNOFF_HEADER" in env and process is None:
             self.name = env["SIGNOFF_CORNER"]
@@ -56,11 +57,17 @@ class Corner:
             passives = {kind: PROCESS_CORNERS[process] for kind in PASSIVES} | (passives or {})
             crossed = "".join(f"_{kind}_{value}" for kind, value in passives.items() if value != PROCESS_CORNERS[process])
             self.name = f"{process}_{vdd}V_{temp}C{crossed}" + (f"_seed{seed}" if seed != 1 else "")
+            sources = [ROOT / "spice" / f"{cell}.sp" for cell in CELLS]
+            if extracted:
+                if not EXTRACTED_CORE.exists():
+                    raise BenchError(f"no {EXTRACTED_CORE.relative_to(ROOT)}: run make pex first")
+                sources[0] = EXTRACTED_CORE
+                self.name += "_extracted"
             self.vdd = float(vdd)
             self.temp = float(temp)
             self.dir = ROOT / "build" / "bench" / self.name
             self.header = kit_header(process, self.vdd, self.temp, passives, seed)
-            self.cells = "".join(inline_includes(ROOT / "spice" / f"{cell}.sp") for cell in CELLS)
+            self.cells = "".join(inline_includes(source) for source in sources)
         self.dir.mkdir(parents=True, exist_ok=True)
 
     @property
@@ -78,12 +85,14 @@ def corner_from_arguments(parser):
         parser.add_argument(f"--{kind}", choices=sorted(set(PROCESS_CORNERS.values())),
                             help=f"{kind} corner when crossed against the process")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--extracted", action="store_true", help="simulate the extracted core of make pex")
     arguments = parser.parse_args()
     given = [arguments.process, arguments.vdd, arguments.temp]
     if "SIGNOFF_HEADER" not in os.environ and None in given:
         parser.error("outside signoff, give the corner as --process, --vdd and --temp")
     passives = {kind: getattr(arguments, kind) for kind in PASSIVES if getattr(arguments, kind)}
-    return arguments, Corner(arguments.process, arguments.vdd, arguments.temp, passives, arguments.seed)
+    return arguments, Corner(arguments.process, arguments.vdd, arguments.temp, passives, arguments.seed,
+                             arguments.extracted)
 
 
 def kit_header(process, vdd, temp, passives=None, seed=1):
