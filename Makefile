@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 
 SEED ?= 1
 CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP) --seed $(SEED) \
-	$(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP)) $(if $(HBT),--hbt $(HBT))
+	$(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP)) $(if $(HBT),--hbt $(HBT)) $(if $(EXTRACTED),--extracted)
 
 # Crossings of process, supply, temperature and passives that the signed corners leave out
 CROSSED = "ss 1.62 -40 --res bcs --cap bcs" "ff 1.62 125" "tt 1.8 27 --hbt wcs --res bcs --cap bcs" \
@@ -42,12 +42,12 @@ startup:
 lockrange:
 	$(PYTHON) benches/lockrange.py $(CORNER_ARGS)
 
-# Every block's shortest benches at each crossing, one log a crossing in build/crossed
-crossed:
+# Every block's shortest benches at each crossing on the extracted core, one log a crossing in build/crossed
+crossed: pex
 	mkdir -p build/crossed
 	for crossing in $(CROSSED); do \
 		set -- $$crossing; process=$$1 vdd=$$2 temp=$$3; shift 3; \
-		arguments="--process $$process --vdd $$vdd --temp $$temp $$*"; \
+		arguments="--process $$process --vdd $$vdd --temp $$temp --extracted $$*"; \
 		log=build/crossed/$$(echo $$arguments | tr -d ' -' ).log; \
 		{ echo "# $$arguments" && \
 		  $(PYTHON) benches/supply.py $$arguments && \

@@ -1,16 +1,23 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that
-stands in the sources now. Two kinds of run made the figures below:
+Each entry is a failure met while the prescaler was built, with its cause and the fix that
+stands in the sources now. Three kinds of run made the figures below:
 
 - **The CI run** is ``.ci/run`` on a clean clone of the first cut as committed, which runs
   ``signoff run signoff/orpid.toml`` whole (last line ``SIGNOFF OPEN``). The first whole run in
   the work tree, on the same circuits, gave the same figures.
+- **The extracted run** is ``make signoff`` (``make pex``, then ``signoff run`` of
+  ``signoff/orpid_core.toml`` and ``signoff/orpid.toml``, whole) in the work tree on the first
+  sources that judge the drawn core on its extraction.
 - **Scratch runs** are single benches started by hand from a copy of the sources with the change
   under test, at the corner named (``python3 benches/lockpts.py --process ss --vdd 1.62 --temp
-  125`` and the like, lockpts shortened to 7 ns where an entry says so), and, for the tank's
-  first sizing, bare ngspice decks of the core with ideal bias sources that are not kept.
+  125`` and the like, lockpts shortened to 7 ns where an entry says so, and ``--extracted`` for
+  the core of ``make pex``), and, for the tank's first sizing, bare ngspice decks of the core
+  with ideal bias sources that are not kept. Where a scratch run stands the extraction in with
+  lumped loads, these are the kit's cparasitic at the drawn core's extracted values: 15 fF on CP
+  and CN each and 4 fF between them, 10 fF on SP and SN, 21 fF on E, 20 and 22 fF on INJ and
+  DUM, 18 fF on each injection collector, 20 fF on BP and BN and 100 fF on TB.
 
 The first six entries come from scratch runs.
 
@@ -234,3 +241,63 @@ Flat-phase tank lost 83 GHz at slow_hot
 - **Fix:** attempt 4 stands in the sources. Its windings are within 1.5% of the first cut's, so
   the change against the first cut is k (0.55 to 0.4), the secondary load (100 to 70 ohm) and
   the MIM (55 to 86 fF and 120 to 195 fF a side).
+
+Drawn core lost lock at slow_hot
+--------------------------------
+
+- **Seen:** lockpts by hand on the extracted core held 3, 2 and 3 points at tt, slow_cold and
+  fast_cold, and none at slow_hot (4, 28 and 30 slips), where the schematic without wire loads
+  holds all three. At slow_cold 83 GHz slipped 17 times.
+- **Cause:** the drawn core puts 18 to 23 fF of wiring on every RF net, against the 2 to 5 fF
+  that the schematic estimated. The injection bench at slow_hot reads K = 0.81 on the schematic
+  and 0.54 with the lumped loads. Taking the loads off INJ, DUM and the injection collectors
+  alone brings it back to 0.72, taking them off BP and BN alone to 0.56, off E alone to 0.54.
+  The injection path from the injection collectors through XCCP and XCCN to the tail's base is
+  the long run in the drawing.
+- **Attempts**, lockpts at slow_hot with the lumped loads unless an entry says otherwise:
+
+  1. Every tank inductance and its loss resistor scaled by 0.90: 74 GHz held, 78.5 and 83 GHz
+     lost (13 and 30 slips).
+  2. The same with the injection coupling caps raised from 0.3 to 0.45 pF: the same (13 and 30
+     slips), K 0.55 at 74 GHz.
+  3. The same with the injection loads raised from 60 to 75 ohm: the same (14 and 30 slips).
+  4. The quiet rail raised by a 1 kohm stack resistor (injection pair least Vce 0.21 to 0.26 V),
+     with and without the 0.93 tank scale: no point held, and 74 GHz only.
+  5. The tank scaled by 0.93 on the extracted core itself: 83 GHz held at slow_cold but with
+     322 mVpp at the output, 74 GHz held at fast_cold, and the upper edge at tt fell to 87.5 to
+     89 GHz in a lockrange run, so the range narrowed from the top as it moved up.
+
+- **Status:** unmet and pending. The tank stands as on the schematic. The fix is in the
+  drawing: the injection pair beside the tail with XCCP and XCCN between them.
+
+Helper-loop margin short on the drawn core
+------------------------------------------
+
+- **Seen:** the core's own helper-loop row read 57.8 degrees at slow_cold and 58.4 degrees at
+  fast_cold on the extracted core, against at least 60.
+- **Cause:** the core-alone bench loads TB with a copy of the output tail's base network, and that
+  copy was still the first cut's (Nx = 4, 6.2 ohm, no capacitor), while the output tail now has
+  Nx = 8, 12 ohm and 5 pF at its base.
+- **Fix:** the bench carries the real network. The extracted core then gives 69.4, 69.2, 76.0 and
+  116.6 degrees at slow_cold, fast_cold, tt and slow_hot, and the mirror bench on the whole
+  prescaler agrees within 0.3 degrees. A larger compensation (0.35 pF and 2.1 kohm) was tried
+  first and gave 68 to 69 degrees, so the first-cut compensation was kept.
+
+Benches that probed inner nets by schematic path
+------------------------------------------------
+
+- **Seen:** with the core judged on its extraction, the mirror deck stopped with "RHS
+  v(xtb_forced.xcore.xbias.ref) invalid", and the injection and tank phase benches found no tail
+  or pair device.
+- **Cause:** the flat extraction writes xbias_ref for xbias.ref and xdiv_xqt for xdiv.xqt.
+- **Fix:** the mirror deck names the extracted net, and the benches find devices by instance
+  prefix in whichever netlist they are given.
+
+Planted helper-loop fault no longer moved its row
+-------------------------------------------------
+
+- **Seen:** the fault patch moves XCC onto VB in spice/orpid_bias.sp, which the extracted core no
+  longer follows, so the row could not move.
+- **Fix:** the patch moves it in the drawing too, and the fault rebuilds the extraction with
+  ``make pex``. A scratch run of the patched copy gave 56.4 and 56.5 degrees at slow_cold and
+  fast_cold.
