@@ -193,19 +193,27 @@ class Track:
 class Channel:
     """Tracks listed from the top down, the first one's top edge at `top`.
 
+    A net in `clearances` keeps that much more space from the tracks beside it.
+
     A second track of a net is listed as NET#NAME, and looked up by that key.
     """
 
-    def __init__(self, name, top, nets, widths=None):
+    def __init__(self, name, top, nets, widths=None, clearances=None):
         widths = widths or {}
+        clearances = clearances or {}
         self.name = name
         self.tracks = {}
         y = top
-        for key in nets:
+        previous = 0.0
+        for index, key in enumerate(nets):
             net = key.split("#")[0]
             width = widths.get(net, TRACK_WIDTH)
+            clearance = clearances.get(net, 0.0)
+            if index:
+                y -= max(previous, clearance)
             self.tracks[key] = Track(net, y - width / 2, width)
             y -= width + TRACK_PITCH - TRACK_WIDTH
+            previous = clearance
         self.top, self.bottom = top, snap(y + TRACK_PITCH - TRACK_WIDTH)
 
     def __getitem__(self, net):
@@ -220,8 +228,8 @@ class Router:
         self.channels = []
         self.shapes = []  # (layer, box, net) of every wire drawn here
 
-    def channel(self, name, top, nets, widths=None):
-        channel = Channel(name, top, nets, widths)
+    def channel(self, name, top, nets, widths=None, clearances=None):
+        channel = Channel(name, top, nets, widths, clearances)
         self.channels.append(channel)
         return channel
 

@@ -50,6 +50,7 @@ TOP = 400.0
 GAP = 1.5  # device row to channel
 SPINE_PITCH = 2.5
 RF_TRACK_WIDTH = 0.5  # the 40 and 80 GHz nets, narrow to keep their capacitance down
+RF_CLEARANCE = 1.0  # added space beside an RF track
 RF_NETS = {"CP", "CN", "SP", "SN", "INJ", "DUM", "xcp", "xcn", "BP", "BN", "INP", "INN"}
 LOOP_NETS = {"VB", "ref", "comp", "mirror_gate", "cascode_gate"}  # narrow in the bias, for the helper loop's margin
 
@@ -76,7 +77,8 @@ class Core:
     def channel(self, name, nets):
         narrow = RF_NETS | LOOP_NETS if self.bias else RF_NETS
         widths = {net.split("#")[0]: RF_TRACK_WIDTH for net in nets if net.split("#")[0] in narrow}
-        channel = self.router.channel(name, self.y - GAP, nets, widths)
+        clearances = {net.split("#")[0]: RF_CLEARANCE for net in nets if net.split("#")[0] in RF_NETS}
+        channel = self.router.channel(name, self.y - GAP, nets, widths, clearances)
         self.y = channel.bottom - GAP
         return channel
 
@@ -197,30 +199,32 @@ class Core:
         k3 = self.channel("k3", ["xcp", "xcn", "VQ"])
 
         # TAIL SIDE, LEFT
-        cet_x = CENTRE - DUMMY_CAP / 2 - 3.0 - TAIL_BYPASS
-        ccp_x = cet_x - 3.0 - COUPLING_CAP
+        # The base feed and the coupling capacitor sit next to the dummy capacitor, so INJ reaches
+        # them from the array in a few micrometres. The bypass and degeneration go outside.
         self.cap(CENTRE - DUMMY_CAP / 2, top - 0.6 - DUMMY_CAP, DUMMY_CAP, "DC", "GND", k2, k2, 1, 1)
-        self.cap(cet_x, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ET", "GND", k2, k2, 1, 1)
-        self.cap(ccp_x, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcp", "INJ", k3, k2, -1, 1)
-        w, l = TAIL_DEGENERATION
-        ret_x = ccp_x - 3.0 - l
-        self.resistor(ret_x, top - 0.2 - w, TAIL_DEGENERATION, "ET", "GND", k2, 1)
         w, l = TAIL_FEED
-        rt_x = ret_x - 3.0 - l
+        rt_x = CENTRE - DUMMY_CAP / 2 - 3.0 - l
         self.resistor(rt_x, top - 0.2 - w, TAIL_FEED, "VB", "INJ", k2, 1)
+        ccp_x = rt_x - 3.0 - COUPLING_CAP
+        self.cap(ccp_x, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcp", "INJ", k3, k2, -1, 1, mirror=True)
+        cet_x = ccp_x - 3.0 - TAIL_BYPASS
+        self.cap(cet_x, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ET", "GND", k2, k2, 1, 1)
+        w, l = TAIL_DEGENERATION
+        ret_x = cet_x - 3.0 - l
+        self.resistor(ret_x, top - 0.2 - w, TAIL_DEGENERATION, "ET", "GND", k2, 1)
 
         # DUMMY SIDE, RIGHT
-        self.cap(2 * CENTRE - cet_x - TAIL_BYPASS, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ED", "GND", k2, k2, 1, 1,
-                 mirror=True)
-        self.cap(2 * CENTRE - ccp_x - COUPLING_CAP, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcn", "DUM", k3, k2, -1,
-                 1, mirror=True)
-        w, l = TAIL_DEGENERATION
-        self.resistor(2 * CENTRE - ret_x - l, top - 0.2 - w, TAIL_DEGENERATION, "GND", "ED", k2, 1)
         w, l = TAIL_FEED
         rd_x = 2 * CENTRE - rt_x - l
         self.resistor(rd_x, top - 0.2 - w, TAIL_FEED, "DUM", "VB", k2, 1)
+        self.cap(2 * CENTRE - ccp_x - COUPLING_CAP, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcn", "DUM", k3, k2, -1,
+                 1)
+        self.cap(2 * CENTRE - cet_x - TAIL_BYPASS, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ED", "GND", k2, k2, 1, 1,
+                 mirror=True)
+        w, l = TAIL_DEGENERATION
+        self.resistor(2 * CENTRE - ret_x - l, top - 0.2 - w, TAIL_DEGENERATION, "GND", "ED", k2, 1)
         w, l = DUMMY_LOAD
-        self.resistor(rd_x + TAIL_FEED[1] + 3.0, top - 0.2 - w, DUMMY_LOAD, "DC", "VQ", k2, 1)
+        self.resistor(2 * CENTRE - ret_x + 3.0, top - 0.2 - w, DUMMY_LOAD, "DC", "VQ", k2, 1)
         return k3
 
     # INJECTION BUFFER
