@@ -190,6 +190,11 @@ class Core:
         nets = {"A": ("E", "INJ", "ET"), "B": ("DC", "DUM", "ED")}
         self.npn_row(row, QUAD, nets, k1, k2)
         self.router.link("DC", ARRAY_RIGHT + 5.0, [k1["DC"], k2["DC"]])
+
+        # Base feeds at the array ends, in the row itself, keep the INJ and DUM runs as short as the bases'
+        w, l = TAIL_FEED
+        self.resistor(ARRAY_LEFT - 3.0 - l, row - w / 2, TAIL_FEED, "VB", "INJ", k2, -1)
+        self.resistor(ARRAY_RIGHT + 3.0, row - w / 2, TAIL_FEED, "DUM", "VB", k2, -1)
         return k2
 
     def tail_passives(self, k2):
@@ -199,13 +204,10 @@ class Core:
         k3 = self.channel("k3", ["xcp", "xcn", "VQ"])
 
         # TAIL SIDE, LEFT
-        # The base feed and the coupling capacitor sit next to the dummy capacitor, so INJ reaches
-        # them from the array in a few micrometres. The bypass and degeneration go outside.
+        # The coupling capacitor sits next to the dummy capacitor, where INJ and the injection
+        # collector reach it in a few micrometres. The bypass and degeneration go outside.
         self.cap(CENTRE - DUMMY_CAP / 2, top - 0.6 - DUMMY_CAP, DUMMY_CAP, "DC", "GND", k2, k2, 1, 1)
-        w, l = TAIL_FEED
-        rt_x = CENTRE - DUMMY_CAP / 2 - 3.0 - l
-        self.resistor(rt_x, top - 0.2 - w, TAIL_FEED, "VB", "INJ", k2, 1)
-        ccp_x = rt_x - 3.0 - COUPLING_CAP
+        ccp_x = CENTRE - DUMMY_CAP / 2 - 3.0 - COUPLING_CAP
         self.cap(ccp_x, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcp", "INJ", k3, k2, -1, 1, mirror=True)
         cet_x = ccp_x - 3.0 - TAIL_BYPASS
         self.cap(cet_x, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ET", "GND", k2, k2, 1, 1)
@@ -214,9 +216,6 @@ class Core:
         self.resistor(ret_x, top - 0.2 - w, TAIL_DEGENERATION, "ET", "GND", k2, 1)
 
         # DUMMY SIDE, RIGHT
-        w, l = TAIL_FEED
-        rd_x = 2 * CENTRE - rt_x - l
-        self.resistor(rd_x, top - 0.2 - w, TAIL_FEED, "DUM", "VB", k2, 1)
         self.cap(2 * CENTRE - ccp_x - COUPLING_CAP, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcn", "DUM", k3, k2, -1,
                  1)
         self.cap(2 * CENTRE - cet_x - TAIL_BYPASS, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ED", "GND", k2, k2, 1, 1,
