@@ -191,7 +191,8 @@ class Core:
         self.npn_row(row, QUAD, nets, k1, k2)
         self.router.link("DC", ARRAY_RIGHT + 5.0, [k1["DC"], k2["DC"]])
 
-        # Base feeds at the array ends, in the row itself, keep the INJ and DUM runs as short as the bases'
+        # The base feeds sit in the tail row beside the array, so INJ and DUM end a few micrometres
+        # past the outer bases.
         w, l = TAIL_FEED
         self.resistor(ARRAY_LEFT - 3.0 - l, row - w / 2, TAIL_FEED, "VB", "INJ", k2, -1)
         self.resistor(ARRAY_RIGHT + 3.0, row - w / 2, TAIL_FEED, "DUM", "VB", k2, -1)
