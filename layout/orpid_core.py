@@ -240,11 +240,16 @@ class Core:
         self.npn_row(row, QUAD, nets, k3, k4)
         self.resistor(ARRAY_LEFT - 3.0 - l, load_y, INJECTION_LOAD, "VQ", "xcp", k3, 1)
         self.resistor(ARRAY_RIGHT + 3.0, load_y, INJECTION_LOAD, "xcn", "VQ", k3, 1)
+
+        # TERMINATIONS OUTSIDE THE LOADS
+        termination_x = ARRAY_LEFT - 6.0 - l - TERMINATION[1]
+        self.resistor(termination_x, load_y, TERMINATION, "VB", "BP", k4, -1)
+        self.resistor(2 * CENTRE - termination_x - TERMINATION[1], load_y, TERMINATION, "BN", "VB", k4, -1)
         return k4
 
     def injection_passives(self, k4):
         top = self.y - 3.0
-        self.y = top - max(INPUT_CAP + 1.2, INJECTION_DEGENERATION[0] + 0.4, TERMINATION[0] + 0.4) - GAP
+        self.y = top - max(INPUT_CAP + 1.2, INJECTION_DEGENERATION[0] + 0.4) - GAP
         input_x = CENTRE - 2.0 - INPUT_CAP
         self.cap(input_x, top - 0.6 - INPUT_CAP, INPUT_CAP, "INP", "BP", k4, k4, 1, 1)
         self.cap(2 * CENTRE - input_x - INPUT_CAP, top - 0.6 - INPUT_CAP, INPUT_CAP, "INN", "BN", k4, k4, 1, 1,
@@ -253,10 +258,6 @@ class Core:
         rep_x = min(input_x, ARRAY_LEFT) - 3.0 - l
         self.resistor(rep_x, top - 0.2 - w, INJECTION_DEGENERATION, "GND", "EP", k4, 1)
         self.resistor(2 * CENTRE - rep_x - l, top - 0.2 - w, INJECTION_DEGENERATION, "EN", "GND", k4, 1)
-        w, l = TERMINATION
-        rtp_x = rep_x - 3.0 - l
-        self.resistor(rtp_x, top - 0.2 - w, TERMINATION, "VB", "BP", k4, 1)
-        self.resistor(2 * CENTRE - rtp_x - l, top - 0.2 - w, TERMINATION, "BN", "VB", k4, 1)
 
     # BIAS
 
