@@ -11,7 +11,7 @@ follow the block netlists in ``spice/``.
 .. image:: orpid_core.png
    :width: 300
 
-The cell is 191 x 341 um (65,085 um²). Devices sit in rows, and between the rows run channels of
+The cell is 191 x 357 um (68,144 um²). Devices sit in rows, and between the rows run channels of
 horizontal Metal3 tracks, one track for each net that the rows beside it need. A device terminal
 reaches its track by a straight vertical run (Metal1 or Metal2 from transistors and resistors,
 Metal4 from capacitor plates) and a via stack. A net that lives in more than one channel is joined
@@ -27,11 +27,13 @@ From the top down:
 - resonator capacitors XCPP, XCSP, XCSN, XCPN and the secondary load XRS, mirrored about the
   array axis
 - switching pair XQ1 and XQ2
-- tail XQT and its dummy XQD
-- tail passives: coupling capacitors, bypass and dummy capacitors, base feeds and degeneration,
-  tail side on the left and dummy side on the right
-- injection pair XQIP and XQIN, with the loads XRLP and XRLN at its ends
-- input capacitors, terminations and emitter resistors
+- tail XQT and its dummy XQD, with the base feeds XRT and XRD at the ends of the row
+- tail passives: the dummy capacitor XCDC on the axis, then from the inside out the coupling
+  capacitor, the bypass capacitor and the degeneration, tail side on the left and dummy side on
+  the right, and the dummy load XRDC at the right end
+- injection pair XQIP and XQIN, with the loads XRLP and XRLN at its ends and the terminations XRTP
+  and XRTN outside them
+- input capacitors and emitter resistors
 - bias references (XQREF, XQQD, XRREF, XRQ, XRZ, XRCG and XROB)
 - cascodes XMPQ, XMPINC, XMPUC and XMPRC in one NWell on VCC, then the helper XMH in its own NWell
   on VB
@@ -88,45 +90,107 @@ and took 1.7 fF more from it.
      - To the other side
      - To E
    * - CP
-     - 22.1
-     - 15.1
-     - 3.9
-     - 2.8
+     - 20.9
+     - 15.4
+     - 2.3
+     - 2.9
    * - CN
-     - 22.4
-     - 15.3
-     - 3.9
-     - 2.8
+     - 21.1
+     - 15.7
+     - 2.3
+     - 2.9
 
-With the larger resonator capacitors CP and CN took 0.7 fF more and SP and SN 0.85 fF more.
-INJ, DUM, E, BP, BN and the injection collectors kept their values within 0.1 fF of the previous
-drawing:
+Injection path
+--------------
+
+The injection path was redrawn to shorten its nets:
+
+- The coupling capacitors XCCP and XCCN sit next to XCDC, the bypass capacitors outside them.
+  INJ and DUM reach their plates inside the span of the array bases, and so do the injection
+  collectors from the channel above the injection pair.
+- The base feeds XRT and XRD sit in the tail row 3 um beyond the array ends, so their runs down
+  to INJ and DUM are as short as the bases' own. Before, they ran from the passive row up
+  through the whole channel.
+- The terminations XRTP and XRTN sit in the injection row outside the loads, with short runs
+  down to BP and BN.
+- Every RF track keeps 1 um more clearance from its neighbours (``RF_CLEARANCE``). The cell
+  grew 16 um taller with it.
+
+Most of what remains goes to GND, and most of that is fringe to the substrate. In the kit's
+Magic extraction rules Metal1 has 40 aF/um of edge against 31 on Metal3, while the area terms are
+small on 0.5 um tracks. What counts is therefore the length of each net, which the ABBA BAAB
+arrays fix at about 40 um for every net of a pair, and the Metal5 bottom plates of XCCP, XCCN,
+XCIP and XCIN, which sit on INJ, DUM, BP and BN. A wider clearance (2.5 um) made every net larger
+because the drops across the channels grew longer.
 
 .. list-table:: Extracted wiring capacitance, total (fF)
    :header-rows: 1
 
    * - Net
-     - Total
-   * - SP, SN
-     - 7.3, 7.6
-   * - INJ, DUM
-     - 19.7, 22.1
+     - Before
+     - After
+     - To GND after
+   * - INJ
+     - 19.7
+     - 16.0
+     - 10.3
+   * - DUM
+     - 22.1
+     - 17.7
+     - 10.7
+   * - injection collector XQIP (xinj_cp)
+     - 17.9
+     - 16.7
+     - 11.3
+   * - injection collector XQIN (xinj_cn)
+     - 18.3
+     - 15.7
+     - 9.4
+   * - BP
+     - 21.6
+     - 20.3
+     - 12.1
+   * - BN
+     - 22.8
+     - 21.6
+     - 12.6
    * - E (pair emitter)
      - 23.4
-   * - injection collectors (XQIP, XQIN)
-     - 17.9, 18.3
-   * - BP, BN
-     - 21.6, 22.8
+     - 24.7
+     - 16.2
+   * - CP
+     - 22.1
+     - 20.9
+     - 15.4
+   * - CN
+     - 22.4
+     - 21.1
+     - 15.7
+   * - SP
+     - 7.3
+     - 7.3
+     - 6.5
+   * - SN
+     - 7.6
+     - 7.7
+     - 6.9
    * - dummy collector DC
      - 29.0
+     - 27.4
+     - 16.8
    * - TB
      - 162.5
+     - 165.6
+     - 123.2
 
-DC took 0.5 fF more with the wider XRDC (6 um). These figures are from ``make pex`` on the current
-script, summed from ``build/extracted/orpid_core.spice``.
+Both columns are from ``make pex``, summed from ``build/extracted/orpid_core.spice`` (before on
+commit 73ad3ff, after on the current script). CP and CN now couple 2.3 fF to each other (3.9
+before) and 2.9 fF each to E. E grew by 1.3 fF because the pair's emitter drops cross the wider
+gaps around CP and CN. TB grew by 3.1 fF with the VB track that now reaches the terminations.
+The 8 fF aimed at for INJ, DUM and the injection collectors was not reached.
 
 The base line TB is the last track of every channel it uses, under a ground track that runs its whole
-length, and it is the first spine. Of its 162.5 fF, 119.8 fF go to GND. The largest couplings are to
+length, and it is the first spine. Of its 165.6 fF, 123.2 fF go to GND. The largest couplings are to
 ref (14.6 fF) and pullup_mid (7.5 fF), which come from the devices themselves: XMCL and XMH have
 VB as their source and ref as drain or gate, and XMPUC has VB as its drain. VCC adds 4.8 fF. The
 supply bench has not been rerun on this drawing.
@@ -215,46 +279,43 @@ capacitance and matches the schematic.
 Lock on the extracted core
 --------------------------
 
-These runs were made on the drawing of the previous bias, before XMH became a PMOS follower, and
-have not been repeated. We ran lockpts with the extracted core in place of the schematic one
-(fingers merged, wire loads taken out of the four core netlists, tank and output buffer as
-schematics). The slow_hot corner loses lock at 78.5 and 83 GHz, where the schematic holds all three
-points.
+We ran the benches by hand with ``--extracted`` on the merged extraction of ``make pex``, tank and
+output buffer as schematics. K is the injection ratio of ``benches/injection.py``.
 
 .. list-table::
    :header-rows: 1
 
    * - Core netlist
      - Corner
+     - K at 74, 78.5, 83 GHz
      - Points held
      - Note
-   * - Schematic, wire loads taken out
+   * - Extracted, commit 73ad3ff
      - slow_hot
-     - 3
+     - 0.54
+     - 0
+     - 74 GHz slips 4 times, 78.5 GHz 28, 83 GHz 30
+   * - Extracted, current script
+     - slow_hot
+     - 0.552, 0.546, 0.514
+     - 1 (74 GHz)
+     - 78.5 GHz slips 28 times, 83 GHz 30 times
+   * - Extracted, current script
+     - tt
      -
-   * - Extracted, first drawn version
-     - slow_hot
-     - 1 (74 GHz)
-     - 78.5 GHz slips 4 times, 83 GHz 30 times
-   * - Extracted, previous bias, TB beside GND
-     - slow_hot
-     - 1 (74 GHz)
-     - 78.5 GHz slips 7 times, 83 GHz 30 times
-   * - Extracted, first drawn version
-     - fast_cold
      - 3
-     - least swing 634 mVpp
-   * - Extracted, first drawn version
-     - tt, 78.5 GHz only
-     - 1 of 1
-     - swing 916 mVpp
+     - least swing 704 mVpp
 
-No single net explains it. At slow_hot and 78.5 GHz the schematic without wire loads still locks
-with lumped capacitors standing for the extracted CP and CN (14.5 fF each to GND and 4 fF between
-them), for E (21 fF) or for INJ and DUM (20 fF each). With all of these and 18 fF on each injection
-collector and 20 fF on BP and BN it no longer locks, as the extracted core does. The tank and the
-injection path must be retuned with these loads, or the arrays drawn more compactly. Each net of a
-common-centroid pair now runs the 54 um width of its array in one or two channels.
+The runs were ``python3 benches/injection.py --process ss --vdd 1.62 --temp 125 --extracted`` and
+``python3 benches/lockpts.py --process ss --vdd 1.62 --temp 125 --extracted --jobs 2`` (and the
+same at tt, 1.8 V and 27 C). The schematic holds all three points at slow_hot with K = 0.81.
+
+The shorter injection path gains only 0.01 in K. To see how much the injection path can give, we
+removed every wiring capacitor on INJ, DUM and both injection collectors from a copy of the
+extraction (with the base feeds already in the tail row). K rose to 0.695, 0.681 and 0.645, and
+78.5 and 83 GHz still did not lock. The rest of the loss lies on BP and BN, CP and CN, E and the
+extracted devices, so wiring alone will not restore lock at slow_hot. The injection buffer or the
+tank must be retuned for the drawn loads.
 
 Results
 -------
@@ -274,14 +335,17 @@ Runs of ``signoff/orpid_core.toml`` on the current script, after ``make pex``:
      - match, 54 devices and 11 ports
      - the same
    * - Extraction
-     - 1445 fF of wiring, 269 coupling capacitors
+     - 1442 fF of wiring, 266 coupling capacitors
      - the same
    * - core_bias_stability
-     - fails, 57.8 degrees at slow_cold
+     - met, least 69.1 degrees at fast_cold (tt 75.9, slow_hot 116.6, slow_cold 69.4)
      - the same
    * - Dummy-collector fault
      - caught by LVS
      - ``signoff run signoff/orpid_core.toml --only faults``
+
+The table below and the split that follows it were made on the previous schematic of the bias, on
+which the row failed. The current schematic passes on the drawn core with the margins above.
 
 Helper-loop phase margin on the core alone (``benches/core_loop.sp``, row core_bias_stability, at
 least 60 degrees). TB carries the output tail's base network and the tank is its winding
@@ -341,9 +405,16 @@ collectors of XQD on a net of their own, apart from XRDC and XCDC.
 Open items
 ----------
 
-- The row core_bias_stability fails at slow_cold and fast_cold (see Results). The schematic's
-  helper loop needs more margin.
-- Lock on the extracted core has not been run with the rebuilt bias.
+- The extracted core holds only 74 GHz at slow_hot. INJ, DUM and the injection collectors are at
+  16 to 18 fF against a goal of 8 fF, and even without any wiring on them K stays near 0.69 and
+  the upper points do not lock.
+- Turning XCCP and XCCN over (INJ and DUM on the top plate) took 1.2 fF from INJ and gave 1.6 fF
+  to the injection collector in a trial extraction. Turning XCIP and XCIN over would move the
+  Metal5 plate from BP to the driven input. Both need the terminal order changed in
+  ``spice/orpid_injbuf.sp``, because LVS does not permute cap_cmim, and neither is drawn.
+- A two-row common-centroid array would halve the span of every pair net and is the remaining
+  large step for the layout.
+- Lock at fast_cold and the other benches have not been rerun on this drawing.
 - ``signoff/orpid_core.toml`` needs ``make pex`` before ``signoff run``, because its extraction
   file is built.
 - ``signoff/orpid.toml`` does not yet name the layout, so its rows are still judged on the
@@ -391,4 +462,18 @@ Failures met
   **Cause:** the schematic has 61.8 and 62.8 degrees there, and the drawing takes about 4.
   **Attempts:** the helper node ref moved next to its spine and its tracks narrowed (131 to 99 fF),
   which gained 0.1 degrees. Cutting the ground track beside TB back to where it is used gained
-  nothing, so the full-length track was kept. **Status:** open, the schematic must change.
+  nothing, so the full-length track was kept. **Status:** closed by the later schematic, which
+  passes with 69.1 degrees at fast_cold.
+- **Seen:** the extracted core held none of the three points at slow_hot (K = 0.54).
+  **Cause:** about 20 fF of wiring on each net of the injection path, mostly fringe to the
+  substrate along runs of 40 to 60 um.
+  **Fix:** the shorter injection path described above. INJ went from 19.7 to 16.0 fF and 74 GHz
+  now holds, but K rose only to 0.55. **Status:** open, see Open items.
+- **Seen:** with 2.5 um of extra clearance beside the RF tracks, every net of the injection path
+  grew by 0.5 to 1.5 fF.
+  **Cause:** the vertical runs across the taller channels grew longer, and Metal1 drops cost more
+  than the coupling they saved.
+  **Fix:** the clearance is 1 um.
+- **Seen:** the planted dummy-collector fault no longer applied.
+  **Cause:** the base feeds were added after the link it removes.
+  **Fix:** the patch was made again from the current script.
