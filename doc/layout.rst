@@ -292,7 +292,7 @@ output buffer as schematics. K is the injection ratio of ``benches/injection.py`
      - Note
    * - Extracted, commit 73ad3ff
      - slow_hot
-     - 0.54
+     - 0.531, 0.516, 0.486
      - 0
      - 74 GHz slips 4 times, 78.5 GHz 28, 83 GHz 30
    * - Extracted, current script
@@ -310,7 +310,7 @@ The runs were ``python3 benches/injection.py --process ss --vdd 1.62 --temp 125 
 ``python3 benches/lockpts.py --process ss --vdd 1.62 --temp 125 --extracted --jobs 2`` (and the
 same at tt, 1.8 V and 27 C). The schematic holds all three points at slow_hot with K = 0.81.
 
-The shorter injection path gains only 0.01 in K. To see how much the injection path can give, we
+The shorter injection path gains 0.02 to 0.03 in K. To see how much the injection path can give, we
 removed every wiring capacitor on INJ, DUM and both injection collectors from a copy of the
 extraction (with the base feeds already in the tail row). K rose to 0.695, 0.681 and 0.645, and
 78.5 and 83 GHz still did not lock. The rest of the loss lies on BP and BN, CP and CN, E and the
@@ -464,11 +464,11 @@ Failures met
   which gained 0.1 degrees. Cutting the ground track beside TB back to where it is used gained
   nothing, so the full-length track was kept. **Status:** closed by the later schematic, which
   passes with 69.1 degrees at fast_cold.
-- **Seen:** the extracted core held none of the three points at slow_hot (K = 0.54).
+- **Seen:** the extracted core held none of the three points at slow_hot (K = 0.516 at 78.5 GHz).
   **Cause:** about 20 fF of wiring on each net of the injection path, mostly fringe to the
   substrate along runs of 40 to 60 um.
   **Fix:** the shorter injection path described above. INJ went from 19.7 to 16.0 fF and 74 GHz
-  now holds, but K rose only to 0.55. **Status:** open, see Open items.
+  now holds, but K rose only to 0.546 at 78.5 GHz. **Status:** open, see Open items.
 - **Seen:** with 2.5 um of extra clearance beside the RF tracks, every net of the injection path
   grew by 0.5 to 1.5 fF.
   **Cause:** the vertical runs across the taller channels grew longer, and Metal1 drops cost more
