@@ -310,12 +310,40 @@ The runs were ``python3 benches/injection.py --process ss --vdd 1.62 --temp 125 
 ``python3 benches/lockpts.py --process ss --vdd 1.62 --temp 125 --extracted --jobs 2`` (and the
 same at tt, 1.8 V and 27 C). The schematic holds all three points at slow_hot with K = 0.81.
 
-The shorter injection path gains 0.02 to 0.03 in K. To see how much the injection path can give, we
-removed every wiring capacitor on INJ, DUM and both injection collectors from a copy of the
-extraction (with the base feeds already in the tail row). K rose to 0.695, 0.681 and 0.645, and
-78.5 and 83 GHz still did not lock. The rest of the loss lies on BP and BN, CP and CN, E and the
-extracted devices, so wiring alone will not restore lock at slow_hot. The injection buffer or the
-tank must be retuned for the drawn loads.
+The shorter injection path gains 0.02 to 0.03 in K. To see where the rest goes, we removed the
+wiring capacitors of some nets from copies of the extraction and ran the injection bench at
+slow_hot. Its 6 ns runs also tell whether the core held lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring removed from
+     - K at 74, 78.5, 83 GHz
+     - Locked
+   * - no net
+     - 0.552, 0.546, 0.514
+     - 74 GHz
+   * - INJ, DUM, both injection collectors
+     - 0.695, 0.681, 0.645
+     - 74 GHz
+   * - the same and BP, BN
+     - 0.744, 0.730, 0.695
+     - 74 GHz
+   * - the same as the second row and CP, CN, E
+     - 0.753, 0.718, 0.650
+     - all three
+   * - all nine
+     - 0.793, 0.762, 0.704
+     - all three
+   * - every net
+     - 0.811, 0.778, 0.718
+     - all three
+
+The second row was run on the drawing before the terminations moved, the others on the current
+one. The extracted devices cost little, and the loss is in the wiring of these nine nets. The
+injection path alone cannot restore lock at slow_hot. CP, CN and E decide lock more than K shows,
+because their load detunes the tank. The tank nets and the injection path must both lose most of
+their wiring, or the tank and the injection buffer must be retuned for the drawn loads.
 
 Results
 -------
