@@ -50,6 +50,7 @@ TOP = 400.0
 GAP = 1.5  # device row to channel
 SPINE_PITCH = 2.5
 RF_TRACK_WIDTH = 0.5  # the 40 and 80 GHz nets, narrow to keep their capacitance down
+RF_CLEARANCE = 1.0  # added space beside an RF track
 RF_NETS = {"CP", "CN", "SP", "SN", "INJ", "DUM", "xcp", "xcn", "BP", "BN", "INP", "INN"}
 LOOP_NETS = {"VB", "ref", "comp", "mirror_gate", "cascode_gate"}  # narrow in the bias, for the helper loop's margin
 
@@ -76,7 +77,8 @@ class Core:
     def channel(self, name, nets):
         narrow = RF_NETS | LOOP_NETS if self.bias else RF_NETS
         widths = {net.split("#")[0]: RF_TRACK_WIDTH for net in nets if net.split("#")[0] in narrow}
-        channel = self.router.channel(name, self.y - GAP, nets, widths)
+        clearances = {net.split("#")[0]: RF_CLEARANCE for net in nets if net.split("#")[0] in RF_NETS}
+        channel = self.router.channel(name, self.y - GAP, nets, widths, clearances)
         self.y = channel.bottom - GAP
         return channel
 
@@ -188,6 +190,12 @@ class Core:
         nets = {"A": ("E", "INJ", "ET"), "B": ("DC", "DUM", "ED")}
         self.npn_row(row, QUAD, nets, k1, k2)
         self.router.link("DC", ARRAY_RIGHT + 5.0, [k1["DC"], k2["DC"]])
+
+        # The base feeds sit in the tail row beside the array, so INJ and DUM end a few micrometres
+        # past the outer bases.
+        w, l = TAIL_FEED
+        self.resistor(ARRAY_LEFT - 3.0 - l, row - w / 2, TAIL_FEED, "VB", "INJ", k2, -1)
+        self.resistor(ARRAY_RIGHT + 3.0, row - w / 2, TAIL_FEED, "DUM", "VB", k2, -1)
         return k2
 
     def tail_passives(self, k2):
@@ -197,30 +205,26 @@ class Core:
         k3 = self.channel("k3", ["xcp", "xcn", "VQ"])
 
         # TAIL SIDE, LEFT
-        cet_x = CENTRE - DUMMY_CAP / 2 - 3.0 - TAIL_BYPASS
-        ccp_x = cet_x - 3.0 - COUPLING_CAP
+        # The coupling capacitor sits next to the dummy capacitor, where INJ and the injection
+        # collector reach it in a few micrometres. The bypass and degeneration go outside.
         self.cap(CENTRE - DUMMY_CAP / 2, top - 0.6 - DUMMY_CAP, DUMMY_CAP, "DC", "GND", k2, k2, 1, 1)
+        ccp_x = CENTRE - DUMMY_CAP / 2 - 3.0 - COUPLING_CAP
+        self.cap(ccp_x, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcp", "INJ", k3, k2, -1, 1, mirror=True)
+        cet_x = ccp_x - 3.0 - TAIL_BYPASS
         self.cap(cet_x, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ET", "GND", k2, k2, 1, 1)
-        self.cap(ccp_x, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcp", "INJ", k3, k2, -1, 1)
         w, l = TAIL_DEGENERATION
-        ret_x = ccp_x - 3.0 - l
+        ret_x = cet_x - 3.0 - l
         self.resistor(ret_x, top - 0.2 - w, TAIL_DEGENERATION, "ET", "GND", k2, 1)
-        w, l = TAIL_FEED
-        rt_x = ret_x - 3.0 - l
-        self.resistor(rt_x, top - 0.2 - w, TAIL_FEED, "VB", "INJ", k2, 1)
 
         # DUMMY SIDE, RIGHT
+        self.cap(2 * CENTRE - ccp_x - COUPLING_CAP, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcn", "DUM", k3, k2, -1,
+                 1)
         self.cap(2 * CENTRE - cet_x - TAIL_BYPASS, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ED", "GND", k2, k2, 1, 1,
                  mirror=True)
-        self.cap(2 * CENTRE - ccp_x - COUPLING_CAP, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcn", "DUM", k3, k2, -1,
-                 1, mirror=True)
         w, l = TAIL_DEGENERATION
         self.resistor(2 * CENTRE - ret_x - l, top - 0.2 - w, TAIL_DEGENERATION, "GND", "ED", k2, 1)
-        w, l = TAIL_FEED
-        rd_x = 2 * CENTRE - rt_x - l
-        self.resistor(rd_x, top - 0.2 - w, TAIL_FEED, "DUM", "VB", k2, 1)
         w, l = DUMMY_LOAD
-        self.resistor(rd_x + TAIL_FEED[1] + 3.0, top - 0.2 - w, DUMMY_LOAD, "DC", "VQ", k2, 1)
+        self.resistor(2 * CENTRE - ret_x + 3.0, top - 0.2 - w, DUMMY_LOAD, "DC", "VQ", k2, 1)
         return k3
 
     # INJECTION BUFFER
@@ -236,11 +240,16 @@ class Core:
         self.npn_row(row, QUAD, nets, k3, k4)
         self.resistor(ARRAY_LEFT - 3.0 - l, load_y, INJECTION_LOAD, "VQ", "xcp", k3, 1)
         self.resistor(ARRAY_RIGHT + 3.0, load_y, INJECTION_LOAD, "xcn", "VQ", k3, 1)
+
+        # TERMINATIONS OUTSIDE THE LOADS
+        termination_x = ARRAY_LEFT - 6.0 - l - TERMINATION[1]
+        self.resistor(termination_x, load_y, TERMINATION, "VB", "BP", k4, -1)
+        self.resistor(2 * CENTRE - termination_x - TERMINATION[1], load_y, TERMINATION, "BN", "VB", k4, -1)
         return k4
 
     def injection_passives(self, k4):
         top = self.y - 3.0
-        self.y = top - max(INPUT_CAP + 1.2, INJECTION_DEGENERATION[0] + 0.4, TERMINATION[0] + 0.4) - GAP
+        self.y = top - max(INPUT_CAP + 1.2, INJECTION_DEGENERATION[0] + 0.4) - GAP
         input_x = CENTRE - 2.0 - INPUT_CAP
         self.cap(input_x, top - 0.6 - INPUT_CAP, INPUT_CAP, "INP", "BP", k4, k4, 1, 1)
         self.cap(2 * CENTRE - input_x - INPUT_CAP, top - 0.6 - INPUT_CAP, INPUT_CAP, "INN", "BN", k4, k4, 1, 1,
@@ -249,10 +258,6 @@ class Core:
         rep_x = min(input_x, ARRAY_LEFT) - 3.0 - l
         self.resistor(rep_x, top - 0.2 - w, INJECTION_DEGENERATION, "GND", "EP", k4, 1)
         self.resistor(2 * CENTRE - rep_x - l, top - 0.2 - w, INJECTION_DEGENERATION, "EN", "GND", k4, 1)
-        w, l = TERMINATION
-        rtp_x = rep_x - 3.0 - l
-        self.resistor(rtp_x, top - 0.2 - w, TERMINATION, "VB", "BP", k4, 1)
-        self.resistor(2 * CENTRE - rtp_x - l, top - 0.2 - w, TERMINATION, "BN", "VB", k4, 1)
 
     # BIAS
 
