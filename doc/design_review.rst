@@ -5,12 +5,14 @@ The plan was reviewed before design work by readers who had only the specificati
 Their findings DR1 to DR12 are kept below in our own words, with the fix that the first cut carries
 and the run that covers each. A second reading of the plan gave the cases SR1 to SR4, and a fresh
 reviewer then read the as-built first cut (its changed sizes and budgets) against the
-specification and the plan, which gave AB1 to AB8.
+specification and the plan, which gave AB1 to AB8. A review of the first cut against the corners
+and the drawn core gave CR1 to CR10.
 
 "Run" means that the named bench or test was run in the CI run of the first cut (``.ci/run`` on a
-clean clone, which runs the unit tests and ``signoff run`` whole); a figure from a scratch run or
-from the bias block's own scratch runs says so. Both kinds of run are described in the design
-failures note. "Not yet" means that nothing has shown the case.
+clean clone, which runs the unit tests and ``signoff run`` whole); "extracted run" means the
+whole ``make signoff`` on the drawn core's extraction. A figure from a scratch run or from the
+bias block's own scratch runs says so. All kinds of run are described in the design failures
+note. "Not yet" means that nothing has shown the case.
 
 First review of the plan
 ------------------------
@@ -54,19 +56,26 @@ First review of the plan
      - blocking
      - Seeded noise current across the tank in every transient bench, sized by the tank noise
        bench; a silent core stops the start-up bench with no figure.
-     - tanknoise (run, 8.3 uA at tt), startup at every corner (run). Three seeds, ten times the
-       noise, and no noise (not yet).
+     - tanknoise (run, 8.3 uA at tt), startup at every corner (run). ``make startup-checks
+       EXTRACTED=1`` at tt (scratch, extracted core): seeds 1, 2 and 3 and ten times the noise all
+       give t90 = 6.7 ns. With no noise the extracted core still starts (t90 = 6.9 ns), from the
+       asymmetry of its own wiring (CP 22.1 fF, CN 22.4 fF), so a silent core can no longer be
+       shown on the extraction.
    * - DR6
      - Start-up read after the limiting output buffer.
      - serious
      - t90 and amplitude on v(CP) - v(CN), frequency at the output.
-     - startup (run). IBIAS through an 8 ns RC (not yet).
+     - startup (run). IBIAS through an 8 ns RC (scratch, extracted core, tt): t90 stays at 6.7 ns
+       and the tail's 90% time too, against about 15 ns of delay expected. The rebuilt bias does
+       not wait for IBIAS at power-up, and why was not found yet.
    * - DR7
      - Helper loop slews, bias late.
      - serious
      - 0.3 mA bleed, compensation under 0.5 pF.
-     - mirror at every corner (run, at least 60 degrees); startup t90 at slow_cold (run). Tail
-       current reaching 90% within 8 ns was shown only in the bias block's own scratch runs.
+     - mirror at every corner (run, at least 60 degrees); startup t90 at slow_cold (run). The
+       start-up bench now prints the divider tail's 90% time: 6.7, 11.5, 8.7 and 4.9 ns at tt,
+       slow_hot, slow_cold and fast_cold in the extracted run, so slow_hot and slow_cold miss the
+       8 ns of this finding while the core's t90 holds the 20 ns row.
    * - DR8
      - IBIAS pin without room for the bench source.
      - serious
@@ -87,7 +96,7 @@ First review of the plan
      - No core port for the output buffer's base bias.
      - minor
      - Core port OBB; the core sinks the base-bias current through an rppd.
-     - LVS of the drawn core (not yet, no layout).
+     - LVS of the drawn core (extracted run, match).
    * - DR12
      - CPU budget did not add up.
      - serious
@@ -178,8 +187,10 @@ Review of the as-built first cut
    * - AB6
      - Tail, pair and output pair run at or above ikf hot.
      - serious
-     - None yet. Lock is held at slow_hot; the device sizes are revisited with AB4.
-     - lockpts at slow_hot (run); peak currents (not yet).
+     - None yet. The lock bench now lists every npn13G2 within 30% of its ikf and prints the highest
+       peak-to-ikf ratio: 1.03, 1.14, 0.77 and 0.96 at tt, slow_hot, slow_cold and fast_cold in the
+       extracted run, the output pair being the one over 1.
+     - lockpts at every corner (extracted run).
    * - AB7
      - Reference npn close to 1.5 V.
      - minor
@@ -192,3 +203,89 @@ Review of the as-built first cut
      - None yet. VQ carries 1.1 mV at tt in a scratch AC run, and the tail base's ripple comes
        through TB.
      - supply bench (run).
+
+Review of the first cut against the corners and the drawn core
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - CR1
+     - The lock range is lopsided (72.1 to 93.9 GHz at tt) and too narrow for the corner spread,
+       because the core free-runs on one of two tank modes.
+     - serious
+     - Tank with one phase zero: k = 0.4, 70 ohm secondary load, MIM 86 and 195 fF a side. On
+       the schematic it locks 67.1 to 102.0 GHz at tt, 66.2 to 83.0 at slow_hot, 64.6 to 96.5 at
+       slow_cold and 68.4 to 112.5 at fast_cold. On the extracted core the range at tt is 65.25 to
+       86.75 GHz, and the upper edge is pending, because the drawn core's wiring takes K down.
+     - tankphase at every corner (one zero at each, row tank_single_zero); lockrange by hand at
+       every corner on the schematic (scratch); lockrange at tt (extracted run).
+   * - CR2
+     - The ripple spur is amplitude modulation through both tails, whose bases hang from TB.
+     - serious
+     - Split first (scratch, tt, 76 GHz): -41.4 dBc with the output tail's base fed clean, -39.9 dBc
+       with the divider tail's. The bias was rebuilt (held IBIAS pin, cascoded turn-round, PMOS
+       follower helper), which made TB 4 to 6 dB quieter at 100 MHz, not 13; the output tail has
+       half the density, twice the degeneration and a 5 pF filter. Divider-tail filters reached
+       -48 dBc but slowed start-up past 18 ns, so they are out. Unmet and pending.
+     - ripple at every corner (extracted run: -37.9, -38.3 and -29.7 dBc at tt, fast_cold and
+       slow_cold; slow_hot unlocked).
+   * - CR3
+     - No headroom for a better turn-round at slow_cold.
+     - serious
+     - The reference stack was lowered by a PMOS follower helper that puts ref 0.6 V below VB, so
+       a low-voltage cascode fits. The reference runs at 0.5 mA with 150 ohm. The IBIAS pin now sits
+       0.2 to 0.55 V above ground, so the bias source needs that compliance.
+     - supply at slow_cold (extracted run, 1.79% against 2%); the crossings give 2.83% and 2.05%
+       (listed).
+   * - CR4
+     - Output swing has 6% margin before extraction.
+     - serious
+     - Not taken yet beyond the output tail change. The extracted run gives 425 mVpp at slow_cold,
+       under the 440 mVpp aimed at, and 372 mVpp at the ss, cold, bcs-passive crossing.
+     - lockpts at every corner (extracted run); make crossed (scratch, listed).
+   * - CR5
+     - Crossed corners are not run.
+     - serious
+     - ``make crossed`` runs supply, lockpts and startup on the extracted core at ss/1.62 V/-40 C
+       with bcs passives, ff/1.62 V/125 C, and tt with hbt against the passives both ways. Lock
+       holds at all three points in each; the swing and bias-shift misses are listed.
+     - make crossed (scratch, extracted core).
+   * - CR6
+     - Split devices could break the CPU budget.
+     - blocking
+     - One Nx = 4 instance matches four drawn kit cells in LVS and extracts as one device, so the
+       split costs nothing; the MOS fingers that Magic writes one by one are merged back by
+       ``make pex`` (517 s against 122 s for one lockpts point). The transient step went from
+       0.25 to 0.5 ps with the tank noise held 4 ps at the same density, which at tt moved the lock
+       edges by under 0.1 GHz and the spur by 0.2 dB (scratch runs on the first cut).
+     - extracted run: 108 CPU-minutes for both configurations (README run times).
+   * - CR7
+     - The benches probe devices by schematic path, which the flat extraction renames.
+     - serious
+     - Devices are found by instance prefix in whatever netlist is simulated, split parts summed;
+       the mirror deck names the extracted net xbias_ref.
+     - tests on the small extracted test cell and the extracted core (unit tests); every bench in
+       the extracted run printed its figures.
+   * - CR8
+     - The spur FFT refuses a carrier off a whole bin, so the ripple bench failed at 78.5 GHz.
+     - minor
+     - The ripple bench takes its window from the carrier: three ripple periods where the carrier
+       falls on a whole bin, else the shortest number of periods that gives one (four at 78.5 GHz).
+     - unit tests at 39.25 GHz, including a -40 dBc sideband read within 1 dB.
+   * - CR9
+     - A bench run by hand without ``--process`` stopped with a KeyError.
+     - minor
+     - The benches refuse a missing corner option or an unknown process with a plain message.
+     - unit tests of every bench's command line.
+   * - CR10
+     - Two benches repeated the merge of Vce extremes.
+     - minor
+     - One helper, ``merge_extremes``, serves lockpts and ripple.
+     - lockpts and ripple in the extracted run.

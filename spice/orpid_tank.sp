@@ -1,18 +1,20 @@
 .subckt orpid_tank CP CN CT SP SN ST
 
-* PRIMARY, 175 pH differential
+* PRIMARY, 171 pH differential
+* Both windings sit 2% under their schematic tuning, because the drawn core's wiring pulls the
+* tank down and the slow_hot free-running frequency with it.
 * Each centre-tapped winding is two halves coupled by 0.6, so the common mode at 2f sees
 * only (1 - 0.6) of a half. Halves are oriented so that differential current enters every dot.
-LPA CP PA 54.6p
-RPA PA CT 1.83         ; Q = 12 at 40 GHz
-RPB CT PB 1.83
-LPB PB CN 54.6p
+LPA CP PA 53.5p
+RPA PA CT 1.79         ; Q = 12 at 40 GHz
+RPB CT PB 1.79
+LPB PB CN 53.5p
 
-* SECONDARY, 140 pH differential
-LSA SP SA 43.7p
-RSA SA ST 1.46         ; Q = 12 at 40 GHz
-RSB ST SB 1.46
-LSB SB SN 43.7p
+* SECONDARY, 137 pH differential
+LSA SP SA 42.8p
+RSA SA ST 1.43         ; Q = 12 at 40 GHz
+RSB ST SB 1.43
+LSB SB SN 42.8p
 
 * HALF COUPLING
 KPP LPA LPB 0.6
