@@ -267,8 +267,18 @@ Drawn core lost lock at slow_hot
      322 mVpp at the output, 74 GHz held at fast_cold, and the upper edge at tt fell to 87.5 to
      89 GHz in a lockrange run, so the range narrowed from the top as it moved up.
 
-- **Status:** unmet and pending. The tank stands as on the schematic. The fix is in the
-  drawing: the injection pair beside the tail with XCCP and XCCN between them.
+  6. The drawing's injection path shortened (XCCP and XCCN beside the dummy capacitor, the base
+     feeds in the tail row, 1 um more clearance on RF tracks): INJ, DUM and the injection
+     collectors went from 18 to 22 fF to 16 to 18 fF, K at slow_hot from 0.53 to 0.55, and
+     74 GHz held there. Removing the wiring of chosen nets from copies of the extraction showed
+     that CP, CN and E matter as much as the injection path: lock at slow_hot comes back only
+     with both cleared.
+
+- **Status:** unmet and pending. Attempt 6 stands in the drawing, and the windings sit 2% under
+  their schematic tuning for the slow_hot free-running frequency. The next step is in the drawing
+  again: two-row common-centroid arrays for the pair, the tail and the injection pair, which would
+  about halve each pair net's length, and cap_cmim turned over so that no bottom plate sits on
+  INJ, DUM, BP or BN.
 
 Helper-loop margin short on the drawn core
 ------------------------------------------

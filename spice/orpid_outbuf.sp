@@ -17,8 +17,8 @@ XQP OUTN BP E GND npn13G2 Nx=2          ; 4 mA when fully switched, ikf is 4.5 m
 XQN OUTP BN E GND npn13G2 Nx=2
 
 * LOADS
-XRLP VCC OUTP GND rsil w=2u l=27u       ; 98 ohm, 0.2 V drop at balance
-XRLN VCC OUTN GND rsil w=2u l=27u
+XRLP VCC OUTP GND rsil w=2u l=36u       ; 131 ohm, for 400 mVpp at the slow_cold upper lock point
+XRLN VCC OUTN GND rsil w=2u l=36u
 
 * TAIL
 XRTB TB tail_base GND rppd w=1u l=1u    ; 330 ohm, keeps the pair's second harmonic off the bias line

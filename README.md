@@ -100,12 +100,20 @@ make lock FIN=81e9 CORNER=ss VCC=1.62 TEMP=125
 `make lock` runs the lock bench at one input frequency (FIN, default 78.5e9) and corner (CORNER is
 the process, tt, ss or ff; VCC and TEMP default to 1.8 V and 27 C) and prints whether lock is held,
 the output swing and the highest Vce. `make ripple`, `make startup` and `make lockrange` run those
-benches at one corner in the same way.
+benches at one corner in the same way. By hand the core is the schematic, which carries no wiring
+since the core is drawn; EXTRACTED=1 simulates the extracted core of `make pex` instead. RES, CAP
+and HBT (typ, wcs or bcs) cross the passives and the bipolars against the process, and SEED sets
+the tank noise seed.
 
 `make layout` draws the core into `build/gds/orpid_core.gds` with KLayout and the kit's PCells,
 `make pex` extracts it through signoff and merges the MOS fingers, and `make picture` redraws
 `doc/orpid_core.png`. The drawn core and its sign-off configuration, `signoff/orpid_core.toml`, are
 described in `doc/layout.rst`.
+
+Two targets record checks that CI does not run. `make crossed` runs the supply, lock and start-up
+benches on the extracted core at four crossings of process, supply, temperature and passives,
+one log a crossing in `build/crossed`. `make startup-checks` runs the start-up bench at one corner
+with three seeds, ten times the tank noise, no noise, and IBIAS through an 8 ns RC.
 
 The test command, which `.ci/run` calls, is
 
@@ -113,8 +121,10 @@ The test command, which `.ci/run` calls, is
 make test
 ```
 
-It runs the unit tests of the measurement code, prints `signoff/pending`, and then
-`signoff run signoff/orpid.toml`, whole.
+It runs the unit tests of the measurement code, prints `signoff/pending`, extracts the core with
+`make pex`, and then runs `signoff run` whole on `signoff/orpid_core.toml` (DRC, LVS, extraction
+and the core's own helper-loop row) and on `signoff/orpid.toml` (every row of the specification,
+with the core extracted).
 
 ## Run times
 
