@@ -252,34 +252,29 @@ def run(folder, text):
     return log
 
 
-def vce_extremes(log, devices):
-    """{path: (highest, lowest)} from the VCE lines; every npn must report."""
+def device_values(log, devices, tag, count, what):
+    """{path: values} from the log's "TAG path value..." lines; every device must report."""
     found = {}
     for line in log.splitlines():
-        if line.startswith("VCE "):
+        if line.startswith(tag + " "):
             words = line.split()
-            if len(words) != 4:
+            if len(words) != count + 2:
                 raise BenchError(f"unparsed line: {line!r}")
-            found[words[1]] = (float(words[2]), float(words[3]))
+            found[words[1]] = tuple(float(word) for word in words[2:])
     missing = [d.path for d in devices if d.path not in found]
     if missing:
-        raise BenchError(f"no Vce for {', '.join(missing)}")
+        raise BenchError(f"no {what} for {', '.join(missing)}")
     return found
+
+
+def vce_extremes(log, devices):
+    """{path: (highest, lowest)} Vce of every npn."""
+    return device_values(log, devices, "VCE", 2, "Vce")
 
 
 def peak_currents(log, devices):
-    """{path: highest collector current} from the IC lines; every npn must report."""
-    found = {}
-    for line in log.splitlines():
-        if line.startswith("IC "):
-            words = line.split()
-            if len(words) != 3:
-                raise BenchError(f"unparsed line: {line!r}")
-            found[words[1]] = float(words[2])
-    missing = [d.path for d in devices if d.path not in found]
-    if missing:
-        raise BenchError(f"no collector current for {', '.join(missing)}")
-    return found
+    """{path: highest collector current} of every npn."""
+    return {path: values[0] for path, values in device_values(log, devices, "IC", 1, "collector current").items()}
 
 
 def ikf_ratio(peaks, devices, near=0.7):

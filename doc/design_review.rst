@@ -181,15 +181,17 @@ Review of the as-built first cut
    * - AB5
      - Injection pair and dummy near saturation at slow_hot.
      - serious
-     - Dummy collector resistor 100 to 50 ohm, least Vce 0.39 V at slow_hot. The injection pair
-       is unchanged at 0.24 V, and K at slow_hot is 0.76 to 0.84 against 1.18 to 1.22 at tt.
-     - lockpts and injection at slow_hot (scratch).
+     - Dummy collector resistor 100 to 50 ohm. In the extracted run the least Vce at slow_hot is
+       0.32 V for the dummy and 0.21 V for the injection pair, unchanged. Raising the quiet rail
+       to give the injection pair 0.26 V did not bring lock back at slow_hot (design failures
+       note), so its quasi-saturation is not what takes K down there.
+     - lockpts at every corner (extracted run); injection at slow_hot (scratch).
    * - AB6
      - Tail, pair and output pair run at or above ikf hot.
      - serious
      - None yet. The lock bench now lists every npn13G2 within 30% of its ikf and prints the highest
-       peak-to-ikf ratio: 1.03, 1.14, 0.77 and 0.96 at tt, slow_hot, slow_cold and fast_cold in the
-       extracted run, the output pair being the one over 1.
+       peak-to-ikf ratio: 1.01, 1.06, 0.76 and 1.00 at tt, slow_hot, slow_cold and fast_cold in the
+       extracted run, the output pair being the one at or over 1.
      - lockpts at every corner (extracted run).
    * - AB7
      - Reference npn close to 1.5 V.
@@ -222,8 +224,9 @@ Review of the first cut against the corners and the drawn core
      - serious
      - Tank with one phase zero: k = 0.4, 70 ohm secondary load, MIM 86 and 195 fF a side. On
        the schematic it locks 67.1 to 102.0 GHz at tt, 66.2 to 83.0 at slow_hot, 64.6 to 96.5 at
-       slow_cold and 68.4 to 112.5 at fast_cold. On the extracted core the range at tt is 65.25 to
-       86.75 GHz, and the upper edge is pending, because the drawn core's wiring takes K down.
+       slow_cold and 68.4 to 112.5 at fast_cold. On the extracted core, with the windings 2% smaller
+       and the injection path shortened, the range at tt is 65.9 to 89.0 GHz: the drawn core's
+       wiring takes K down, and lock at slow_hot is pending.
      - tankphase at every corner (one zero at each, row tank_single_zero); lockrange by hand at
        every corner on the schematic (scratch); lockrange at tt (extracted run).
    * - CR2
@@ -234,7 +237,7 @@ Review of the first cut against the corners and the drawn core
        follower helper), which made TB 4 to 6 dB quieter at 100 MHz, not 13; the output tail has
        half the density, twice the degeneration and a 5 pF filter. Divider-tail filters reached
        -48 dBc but slowed start-up past 18 ns, so they are out. Unmet and pending.
-     - ripple at every corner (extracted run: -37.9, -38.3 and -29.7 dBc at tt, fast_cold and
+     - ripple at every corner (extracted run: -38.1, -38.5 and -32.4 dBc at tt, fast_cold and
        slow_cold; slow_hot unlocked).
    * - CR3
      - No headroom for a better turn-round at slow_cold.
@@ -247,15 +250,19 @@ Review of the first cut against the corners and the drawn core
    * - CR4
      - Output swing has 6% margin before extraction.
      - serious
-     - Not taken yet beyond the output tail change. The extracted run gives 425 mVpp at slow_cold,
-       under the 440 mVpp aimed at, and 372 mVpp at the ss, cold, bcs-passive crossing.
-     - lockpts at every corner (extracted run); make crossed (scratch, listed).
+     - Output loads 98 to 131 ohm, once 83 GHz held at slow_cold on the extracted core with
+       only 364 mVpp. The extracted run gives 418 mVpp there, under the 440 mVpp aimed at, and
+       809, 694 and 655 mVpp at tt, slow_hot and fast_cold.
+     - lockpts at every corner (extracted run); lockpts at the ss, cold, bcs-passive crossing
+       (scratch, extracted core: 372 mVpp with the 98 ohm loads, 435 mVpp with 131 ohm).
    * - CR5
      - Crossed corners are not run.
      - serious
      - ``make crossed`` runs supply, lockpts and startup on the extracted core at ss/1.62 V/-40 C
        with bcs passives, ff/1.62 V/125 C, and tt with hbt against the passives both ways. Lock
-       holds at all three points in each; the swing and bias-shift misses are listed.
+       holds at all three points in each, start-up takes 6.1 to 8.5 ns, and the highest Vce is
+       1.41 V. The bias shift misses its 2% at two crossings (listed); the swing miss at the
+       cold crossing went with the 131 ohm loads (CR4).
      - make crossed (scratch, extracted core).
    * - CR6
      - Split devices could break the CPU budget.
@@ -265,7 +272,7 @@ Review of the first cut against the corners and the drawn core
        ``make pex`` (517 s against 122 s for one lockpts point). The transient step went from
        0.25 to 0.5 ps with the tank noise held 4 ps at the same density, which at tt moved the lock
        edges by under 0.1 GHz and the spur by 0.2 dB (scratch runs on the first cut).
-     - extracted run: 108 CPU-minutes for both configurations (README run times).
+     - extracted run: 97 CPU-minutes for both configurations (README run times).
    * - CR7
      - The benches probe devices by schematic path, which the flat extraction renames.
      - serious

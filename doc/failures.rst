@@ -311,3 +311,15 @@ Planted helper-loop fault no longer moved its row
 - **Fix:** the patch moves it in the drawing too, and the fault rebuilds the extraction with
   ``make pex``. A scratch run of the patched copy gave 56.4 and 56.5 degrees at slow_cold and
   fast_cold.
+
+Output swing under 400 mVpp at slow_cold on the drawn core
+----------------------------------------------------------
+
+- **Seen:** once 83 GHz held at slow_cold on the extracted core (windings 2% smaller, shorter
+  injection path), the output there read 364 mVpp, against at least 400.
+- **Cause:** 83 GHz sits near the slow_cold upper edge, where the core swings only 167 mV, and
+  the output buffer no longer limits at that input.
+- **Attempts**, lockpts at slow_cold on the extracted core, by hand: rsil loads 15% longer gave
+  391 mVpp; 33% longer (131 ohm) gave 418 mVpp at 83 GHz.
+- **Fix:** the 131 ohm loads stand in the sources. The output common mode is lower by the same
+  share, which the latch's AC coupling takes.

@@ -35,7 +35,8 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
 | orpid_core | spice/orpid_core.sp | the three blocks above, as the cell to be drawn |
 | orpid_tank | spice/orpid_tank.sp | coupled windings with series loss, Q = 12 at 40 GHz |
 | orpid_outbuf | spice/orpid_outbuf.sp | coupled npn13G2 pair, rsil loads, base node at VCC - 0.2 V |
-| orpid | spice/orpid.sp | top level with estimated wire loads |
+| orpid | spice/orpid.sp | top level with estimated wire loads on the nets outside the drawn core |
+| drawn core | layout/orpid_core.py | orpid_core drawn with klayout.db from the kit's fixed npn13G2 cell and its PCells |
 | cml_latch | benches/cml_latch.sp | bench load on its own supply, clock AC-coupled |
 
 ## Ports of orpid
@@ -45,44 +46,67 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
 | VCC, GND | supply | 1.62 to 1.98 V |
 | INP, INN | input | 74 to 83 GHz, 0 dBm differential from 100 ohm, AC-coupled and terminated inside |
 | IBIAS | bias | 100 uA at 27 C, PTAT, sunk from the pin; the pin is held one VGS below TB, 0.2 to 0.55 V above GND, so the sink needs that much compliance |
-| OUTP, OUTN | output | 37 to 41.5 GHz CML, common mode VCC - 0.2 V; the receiver must AC-couple its clock inputs and bias them itself |
+| OUTP, OUTN | output | 37 to 41.5 GHz CML, common mode about 0.34 V below VCC at tt (5.2 mA into two 131 ohm loads, by hand); the receiver must AC-couple its clock inputs and bias them itself |
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/orpid.toml` of this first cut, as
-run by `.ci/run` on a clean clone of the commit that took the output tail's base filter out
-again, whose last line was `SIGNOFF OPEN`. All are
-schematic figures with estimated wire loads: no layout is drawn yet, so nothing is extracted, and
-the model is not built. Rows marked pending stand in `signoff/pending` with their reason.
+The extracted figures below come from the whole `make signoff` in the work tree on the commit
+that set the output loads to 131 ohm, which ran `signoff run` on `signoff/orpid_core.toml` (last
+line `SIGNOFF PASS orpid_core`) and on `signoff/orpid.toml` (last line `SIGNOFF FAIL`, because the
+pending list of that commit still held two rows that it met and missed nothing else). The core is
+simulated from its extraction, and the tank and the output buffer, which are not drawn, from
+their schematics. The schematic figures come from `signoff sim BENCH --schematic` runs of the
+same commit, where the core carries no wiring at all. They are shown for comparison and judge
+nothing. Rows marked pending stand in `signoff/pending` with their reason. The model is not built
+yet.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| Lock points held, 74 / 78.5 / 83 GHz | 3 | 3 | 3 | 3 | 3 | met |
-| Lock points held, 10 mismatch samples at tt | 3 | 3 in every sample | | | | met |
-| Lower lock edge (GHz) | at most 70 | 72.1 | | | | pending |
-| Upper lock edge (GHz) | at least 89 | 93.9 | | | | met |
-| Output swing (mVpp) | at least 400 | 681 | 694 | 423 | 641 | met |
-| Output swing over mismatch, least (mVpp) | at least 400 | 624 | | | | met |
-| Highest Vce, locked (V) | at most 1.5 | 1.19 | 1.13 | 1.34 | 1.23 | met |
-| Highest Vce, with ripple (V) | at most 1.5 | 1.19 | 1.14 | 1.34 | 1.26 | met |
-| Highest Vce, supply ramp (V) | at most 1.5 | 1.27 | 1.23 | 1.35 | 1.37 | met |
-| Ripple spur, worse sideband (dBc) | at most -40 | -35.0 | -37.0 | -29.8 | -34.6 | pending |
-| Lock held under ripple, 76 / 81 GHz | 2 | 2 | 2 | 2 | 2 | met |
-| Start-up to 90% of the core amplitude (ns) | at most 20 | 5.8 | 5.9 | 8.3 | 5.5 | met |
-| Twice the free-running frequency (GHz) | 70 to 89 | 85.8 | 78.9 | 81.3 | 93.3 | pending |
-| Power (mW) | at most 45 | 36.0 | | | | met |
-| Helper-loop phase margin (deg) | at least 60 | 70.1 | 75.2 | 76.1 | 67.9 | met |
-| Bias shift at the ripple trough (%, own row) | at most 2 | | | 19.3 | | pending |
-| Tank noise current from .noise (uA, own row) | 4.15 to 16.6 | 8.3 | | | | met |
+| Lower lock edge, extracted (schematic) (GHz) | at most 70 | 65.9 (67.1) | | | | met |
+| Upper lock edge, extracted (schematic) (GHz) | at least 89 | 89.0 (103.5) | | | | met, no margin |
+| Lock points held, 74 / 78.5 / 83 GHz, extracted | 3 | 3 | 1 | 3 | 3 | pending at slow_hot |
+| Lock points held, schematic | 3 | 3 | 3 | 3 | 3 | |
+| Lock points held, 10 mismatch samples at tt, extracted | 3 | 3 in every sample | | | | met |
+| Output swing, extracted (mVpp) | at least 400 | 809 | 694 | 418 | 655 | met |
+| Output swing, schematic (mVpp) | at least 400 | 828 | 562 | 568 | 624 | |
+| Output swing over mismatch, least, extracted (mVpp) | at least 400 | 677 | | | | met |
+| Highest Vce, locked, extracted (V) | at most 1.5 | 1.07 | 0.91 | 1.08 | 1.22 | met |
+| Highest Vce, with ripple, extracted (V) | at most 1.5 | 1.07 | 0.92 | 1.07 | 1.22 | met |
+| Highest Vce, supply ramp, extracted (V) | at most 1.5 | 1.31 | 1.24 | 1.40 | 1.37 | met |
+| Ripple spur, worse sideband, extracted (dBc) | at most -40 | -38.1 | +1.2, unlocked | -32.4 | -38.5 | pending |
+| Ripple spur, schematic (dBc) | at most -40 | -43.2 | -41.0 | -38.8 | -43.4 | |
+| Lock held under ripple, 76 / 81 GHz, extracted | 2 | 2 | 0 | 2 | 2 | pending at slow_hot |
+| Lock held under ripple, schematic | 2 | 2 | 2 | 2 | 2 | |
+| Start-up to 90% of the core amplitude, extracted (ns) | at most 20 | 6.7 | 11.6 | 8.7 | 4.9 | met |
+| Start-up, schematic (ns) | at most 20 | 6.6 | 12.1 | 9.4 | 4.6 | |
+| Twice the free-running frequency, extracted (GHz) | 70 to 89 | 77.9 | 70.7 | 73.2 | 86.2 | met |
+| Twice the free-running frequency, schematic (GHz) | 70 to 89 | 84.2 | 74.7 | 78.1 | 95.5 | |
+| Power, extracted (schematic) (mW) | at most 45 | 34.3 (35.9) | | | | met |
+| Helper-loop phase margin, extracted (deg) | at least 60 | 75.9 | 116.8 | 69.3 | 69.0 | met |
+| Helper-loop phase margin, core alone, extracted (deg) | at least 60 | 76.0 | 116.6 | 69.4 | 69.2 | met |
+| Bias shift at the ripple trough (%, own row), extracted | at most 2 | | | 1.79 | | met |
+| Tank noise current from .noise (uA, own row), extracted | 4.15 to 16.6 | 7.6 | | | | met |
+| Tank phase zeros, 20 to 90 GHz (own row), extracted | 1 | 1 | 1 | 1 | 1 | met |
 | Model rows and goals | | | | | | pending, no model |
 
-Stretch rows, which gate nothing: the ripple spur at tt is -35.0 dBc against -50 dBc, and the
-model's lock at -6 dBm has no figure yet. The planted fault of the first cut (the helper's drain
-capacitor on the base line) failed the helper-loop row at every corner. That capacitor is gone
-with the rebuilt bias, and the fault now moves the compensation capacitor XCC onto the base
-line, which in scratch mirror runs fails the row at slow_cold and fast_cold.
+The drawn core passes the kit's DRC with no errors, matches its schematic in LVS, and measures
+191 x 357 um (`doc/orpid_core.png`). Its extraction puts 16 to 25 fF of wiring on each RF net
+against none on the schematic, which costs the injection ratio at slow_hot and is why lock is
+lost there (the design failures note). The planted faults both fail their rows: the helper-loop
+compensation capacitor moved onto the base line (in the schematic and the drawing alike) fails
+the helper-loop row at slow_cold and fast_cold, and the dummy tail's collector left open in the
+drawing fails LVS.
 
-The tail draws 3.78 mA on average while locked at 78.5 GHz and 3.17 mA free-running, at tt.
+Stretch rows, which gate nothing: the ripple spur at tt is -38.1 dBc against -50 dBc, and the
+model's lock at -6 dBm has no figure yet.
+
+The lock range on the schematic was also bisected at every corner by hand, before the bias was
+rebuilt and the core drawn, with the tank as it was then (2% larger windings): 67.1 to 102.0 GHz
+at tt, 66.2 to 83.0 GHz at slow_hot, 64.6 to 96.5 GHz at slow_cold and 68.4 to 112.5 GHz at
+fast_cold. On the extracted core only tt was bisected, in CI.
+
+The divider tail draws 3.31 mA on average while locked at 78.5 GHz and 3.01 mA free-running at tt
+on the extracted core (3.67 and 3.01 mA on the schematic).
 
 ## Running it
 
@@ -132,14 +156,17 @@ These measured figures replace the plan's estimates. Each ngspice run uses one t
 
 | What was timed | Result |
 |---|---|
-| One 10 ns lockpts run at tt, 78.5 GHz | 79 s of CPU (1 min 46 s wall on a core shared with a CI run) |
-| Whole `.ci/run` on a clean clone, all 8 cores of this machine | 21.3 min wall, 146 CPU-minutes |
-| Whole `.ci/run` on a clean clone, pinned to 6 cores | 28.1 min wall, 154 CPU-minutes |
-| Whole `signoff run` in the work tree on all 8 cores | 23.4 min wall, 156 CPU-minutes |
-| Whole `signoff run -j 2` on a clean clone pinned to 2 cores | 77.3 min wall, 151 CPU-minutes |
+| One 10 ns lockpts point at tt, 78.5 GHz, first-cut schematic, 0.25 ps step, noise drawn every 1 ps | 80 s of CPU |
+| The same at 0.5 ps with the noise held 4 ps | 51 s of CPU |
+| The same on the extracted core with the MOS fingers as Magic writes them (0.25 ps step) | 517 s of CPU, against 122 s with the fingers merged |
+| Whole `make signoff` in the work tree on all 8 cores, the commit of the results above | 14.5 min wall, 97 CPU-minutes |
 
-The `-j 2` run was made on the commit before the last circuit change (a 15 pF capacitor at the
-output tail's base, since taken out), so its verdict differs, but its work is the same. A 2-core
-CI machine therefore needs about 80 minutes, under the 120-minute limit. The lock benches
-dominate: 14 lockpts runs of three points each (four corners and ten mismatch samples), eight
-40 ns ripple runs and the lock-range bisection.
+The transient step is 0.5 ps, twice the first cut's, with the tank noise held for 4 ps at the
+same density. The first cut's breakpoint every picosecond set the step. On the first cut at tt
+the doubled step moved the lock edges from 72.1 and 93.9 GHz to 72.125 and 93.875 GHz and the
+spur from -35.0 to -35.2 dBc, inside their 0.5 GHz and 0.5 dB resolution (scratch lockrange and
+ripple runs). The whole run was not timed on 2 cores this time. By its 97 CPU-minutes a 2-core CI
+machine needs about 50 to 60 minutes, under the 120-minute limit, and the run stays well inside
+170 CPU-minutes. The lock benches dominate: 14 lockpts
+runs of three points each (four corners and ten mismatch samples), eight 40 ns ripple runs, the
+lock-range bisection and four 40 ns start-up runs.
