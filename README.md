@@ -110,7 +110,7 @@ on the extracted core (3.67 and 3.01 mA on the schematic).
 
 ## Running it
 
-Orpid needs ngspice with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, and `signoff`,
+Orpid needs ngspice and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, and `signoff`,
 the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
