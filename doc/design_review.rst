@@ -225,10 +225,12 @@ Review of the first cut against the corners and the drawn core
      - Tank with one phase zero: k = 0.4, 70 ohm secondary load, MIM 86 and 195 fF a side. On
        the schematic it locks 67.1 to 102.0 GHz at tt, 66.2 to 83.0 at slow_hot, 64.6 to 96.5 at
        slow_cold and 68.4 to 112.5 at fast_cold. On the extracted core, with the windings 2% smaller
-       and the injection path shortened, the range at tt is 65.9 to 89.0 GHz: the drawn core's
-       wiring takes K down, and lock at slow_hot is pending.
+       and the injection path shortened, the range is 65.9 to 89.0 GHz at tt, 63.5 to 83.4 at
+       slow_cold, 68.1 to 101.0 at fast_cold, and 65.5 GHz to under 78.5 GHz at slow_hot: the
+       drawn core's wiring takes K down, and lock at slow_hot is pending.
      - tankphase at every corner (one zero at each, row tank_single_zero); lockrange by hand at
-       every corner on the schematic (scratch); lockrange at tt (extracted run).
+       every corner on the schematic and on the extracted core (scratch); lockrange at tt
+       (extracted run).
    * - CR2
      - The ripple spur is amplitude modulation through both tails, whose bases hang from TB.
      - serious

@@ -100,10 +100,19 @@ drawing fails LVS.
 Stretch rows, which gate nothing: the ripple spur at tt is -38.1 dBc against -50 dBc, and the
 model's lock at -6 dBm has no figure yet.
 
-The lock range on the schematic was also bisected at every corner by hand, before the bias was
-rebuilt and the core drawn, with the tank as it was then (2% larger windings): 67.1 to 102.0 GHz
-at tt, 66.2 to 83.0 GHz at slow_hot, 64.6 to 96.5 GHz at slow_cold and 68.4 to 112.5 GHz at
-fast_cold. On the extracted core only tt was bisected, in CI.
+The lock range was bisected by hand at the other corners too, to 0.5 GHz. These edges are the
+lock-margin budget of the datasheet.
+
+| Corner | Extracted core (GHz) | Schematic, before the bias was rebuilt and the core drawn (GHz) |
+|---|---|---|
+| tt | 65.9 to 89.0 (in the whole run) | 67.1 to 102.0 |
+| slow_hot | 65.5 to under 78.5 (the upper search has no start, because 83 GHz is not held) | 66.2 to 83.0 |
+| slow_cold | 63.5 to 83.4 | 64.6 to 96.5 |
+| fast_cold | 68.1 to 101.0 | 68.4 to 112.5 |
+
+The extracted edges come from `python3 benches/lockrange.py --extracted` at each corner on the
+committed design; the schematic ones from the same bench on the tank of that time, whose windings
+were 2% larger.
 
 The divider tail draws 3.31 mA on average while locked at 78.5 GHz and 3.01 mA free-running at tt
 on the extracted core (3.67 and 3.01 mA on the schematic).
