@@ -169,6 +169,7 @@ These measured figures replace the plan's estimates. Each ngspice run uses one t
 | The same at 0.5 ps with the noise held 4 ps | 51 s of CPU |
 | The same on the extracted core with the MOS fingers as Magic writes them (0.25 ps step) | 517 s of CPU, against 122 s with the fingers merged |
 | Whole `make signoff` in the work tree on all 8 cores, the commit of the results above | 14.5 min wall, 97 CPU-minutes |
+| Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores, two commits later (CI changes only) | 15.2 min wall, 96 CPU-minutes, the same figures, last line `SIGNOFF OPEN` |
 
 The transient step is 0.5 ps, twice the first cut's, with the tank noise held for 4 ps at the
 same density. The first cut's breakpoint every picosecond set the step. On the first cut at tt
