@@ -22,7 +22,7 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
               │ divider: pair,   ├──┘ SP, SN             │
               │ tail, dummy      │                       │
               └────────▲─────────┘                       │
-  IBIAS ◄── bias: PMOS turn-round, beta-helper base line TB, quiet rail VQ
+  IBIAS ◄── bias: held pin, cascoded turn-round, PMOS-follower helper, base line TB, quiet rail VQ
 ```
 
 ## Blocks
