@@ -57,7 +57,8 @@ First review of the plan
      - Seeded noise current across the tank in every transient bench, sized by the tank noise
        bench; a silent core stops the start-up bench with no figure.
      - tanknoise (run, 8.3 uA at tt), startup at every corner (run). ``make startup-checks
-       EXTRACTED=1`` at tt (scratch, extracted core): seeds 1, 2 and 3 and ten times the noise all
+       EXTRACTED=1`` at tt (scratch, on the first drawn core, before the shorter injection path,
+       the 2% smaller windings and the 131 ohm output loads): seeds 1, 2 and 3 and ten times the noise all
        give t90 = 6.7 ns. With no noise the extracted core still starts (t90 = 6.9 ns), from the
        asymmetry of its own wiring (CP 22.1 fF, CN 22.4 fF), so a silent core can no longer be
        shown on the extraction.
@@ -65,7 +66,7 @@ First review of the plan
      - Start-up read after the limiting output buffer.
      - serious
      - t90 and amplitude on v(CP) - v(CN), frequency at the output.
-     - startup (run). IBIAS through an 8 ns RC (scratch, extracted core, tt): t90 stays at 6.7 ns
+     - startup (run). IBIAS through an 8 ns RC (scratch, first drawn core as in DR5, tt): t90 stays at 6.7 ns
        and the tail's 90% time too, against about 15 ns of delay expected. The rebuilt bias does
        not wait for IBIAS at power-up, and why was not found yet.
    * - DR7
@@ -265,7 +266,8 @@ Review of the first cut against the corners and the drawn core
        holds at all three points in each, start-up takes 6.1 to 8.5 ns, and the highest Vce is
        1.41 V. The bias shift misses its 2% at two crossings (listed); the swing miss at the
        cold crossing went with the 131 ohm loads (CR4).
-     - make crossed (scratch, extracted core).
+     - make crossed (scratch, on the first drawn core as in DR5; the cold crossing's lockpts again
+       on the committed design).
    * - CR6
      - Split devices could break the CPU budget.
      - blocking
