@@ -73,9 +73,14 @@ pex: layout
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/orpid_core.gds doc/orpid_core.png
 
-model sweep:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# The model bench at one corner (EXTRACTED=1 for the drawn core)
+model:
+	$(PYTHON) benches/model.py $(CORNER_ARGS)
+
+# Lock range against input power on the model at every corner, with transistor points at tt,
+# into doc/sweep.rst
+sweep: pex
+	$(PYTHON) benches/sweep.py
 
 clean:
 	rm -rf build

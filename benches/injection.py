@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import orpid_bench as bench
 from measure.lock import judge_lock
-from measure.tank import injection_ratio
+from measure.netlist import devices_of
+from measure.tank import held_loop_phase, injected_phase_swing, injection_ratio, ratio_from_swing
 from measure.wave import read_wave
 
 # The core locks within 3 ns of a 0 dBm input from its seeded noise, so K is read on the last 2 ns
@@ -13,6 +14,13 @@ STOP = 6e-9
 WINDOW = (4e-9, 6e-9)
 POINTS = {"k_74": 74e9, "k_78p5": 78.5e9, "k_83": 83e9}
 TAIL = "x1.xcore.xdiv.xqt"
+PAIR = ("x1.xcore.xdiv.xq1", "x1.xcore.xdiv.xq2")
+
+# K at the fundamental: the tank is held by sources at the core's amplitude, a beat of 2.5 GHz
+# away from half the input, and the pair's current is read over two turns of the injection's phase.
+HELD_OFFSET = 1.25e9
+HELD_STOP = 1.1e-9
+HELD_WINDOW = (0.3e-9, 1.1e-9)
 
 
 def injection_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
@@ -32,6 +40,41 @@ def injection_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
     time, vin, vout, vcore, tail = read_wave(folder / "wave.txt", ("vin", "vout", "vcore", "itail"), t_end=STOP)
     lock = judge_lock(time, vin, vout, vcore, fin, *WINDOW)
     return injection_ratio(time, tail, fin, *WINDOW), lock.locked
+
+
+def held_drive(corner, fin, core_amplitude, common_mode, power_dbm=0.0):
+    """(K, centre, loop) at the fundamental, from the pair's current with the tank held.
+
+    The current is what the pair draws from CP: the first transistor's collector and the second's
+    base. K is the ratio whose lock limit is half the swing of that current's phase, centre is the
+    middle of the swing, and loop is the phase round the loop at this amplitude (degrees), from the
+    pair's mean current and what the rest of the circuit draws from the holding source.
+    """
+    held = fin / 2 + HELD_OFFSET
+    devices = bench.npn_devices(corner)
+    probes = ([f"@q.{d.path}.qnpn13g2[ic]" for d in devices_of(devices, PAIR[0])]
+              + [f"@q.{d.path}.qnpn13g2[ib]" for d in devices_of(devices, PAIR[1])])
+    amplitude = bench.SOURCE_AMPLITUDE * 10 ** (power_dbm / 20)
+    body = bench.testbench(corner, fin, amplitude, noise=0) + "\n".join([
+        "* TANK HELD AT THE CORE'S AMPLITUDE",
+        f"VHOLDP x1.cp 0 dc {common_mode} sin({common_mode} {core_amplitude / 2} {held})",
+        f"VHOLDN x1.cn 0 dc {common_mode} sin({common_mode} {-core_amplitude / 2} {held})",
+        "",
+    ])
+    control = [
+        "save x1.cp x1.cn vholdp#branch " + " ".join(probes),
+        f"tran {bench.STEP} {HELD_STOP} 0 {bench.STEP}",
+        "let vcore = v(x1.cp)-v(x1.cn)",
+        "let ipair = " + " + ".join(probes),
+        "let itotal = -i(vholdp)",
+        "wrdata held.txt vcore ipair itotal",
+    ]
+    folder = corner.dir / f"held_{fin / 1e9:g}GHz_{power_dbm:g}dBm"
+    bench.run(folder, bench.deck(corner, body, control))
+    time, vcore, pair, total = read_wave(folder / "held.txt", ("vcore", "ipair", "itotal"), t_end=HELD_STOP)
+    high, low = injected_phase_swing(time, vcore, pair, held, 2 * HELD_OFFSET, *HELD_WINDOW)
+    loop = held_loop_phase(time, vcore, pair, total, held, 2 * HELD_OFFSET, *HELD_WINDOW)
+    return ratio_from_swing((high - low) / 2), (high + low) / 2, loop
 
 
 def injection_ratios(corner, jobs=2):

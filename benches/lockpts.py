@@ -9,8 +9,9 @@ STOP = 10e-9
 JUDGE = 3e-9
 
 
-def lock_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
-    folder = corner.dir / f"lock_{fin / 1e9:g}GHz"
+def lock_point(corner, fin, power_dbm=0.0):
+    folder = corner.dir / (f"lock_{fin / 1e9:g}GHz" + (f"_{power_dbm:g}dBm" if power_dbm else ""))
+    amplitude = bench.SOURCE_AMPLITUDE * 10 ** (power_dbm / 20)
     wave = "wave.txt"
     text = bench.deck(corner, bench.testbench(corner, fin, amplitude), bench.transient_control(corner, STOP, wave))
     log = bench.run(folder, text)

@@ -141,8 +141,12 @@ def vector(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None, noise=1.0, ibias_rc=None):
-    """The bench circuit around orpid: source, bias sink, latch load and tank noise."""
+def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None, noise=1.0, ibias_rc=None,
+              damping=0):
+    """The bench circuit around orpid: source, bias sink, latch load and tank noise.
+
+    A damping (1/s) makes the input a decaying burst, which starts the core without holding it.
+    """
     vdd = corner.vdd
     if supply is None and ramp is None:
         supply_lines = [f"VSUP vcc 0 {vdd}"]
@@ -155,8 +159,8 @@ def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None, n
         *supply_lines,
         "",
         "* INPUT, 100 ohm differential source",
-        f"VIP sinp 0 sin(0 {amplitude} {fin})",
-        f"VIN sinn 0 sin(0 {-amplitude} {fin})",
+        f"VIP sinp 0 sin(0 {amplitude} {fin} 0 {damping:g})",
+        f"VIN sinn 0 sin(0 {-amplitude} {fin} 0 {damping:g})",
         "RSP sinp inp 50",
         "RSN sinn inn 50",
         "",

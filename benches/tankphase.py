@@ -1,13 +1,11 @@
 import argparse
 import re
-import sys
 
 import numpy as np
 
 import orpid_bench as bench
-from injection import injection_ratios
 from measure.netlist import devices_of
-from measure.tank import lock_band, lock_phase_deg, phase_at, phase_zeros
+from measure.tank import phase_at, phase_zeros
 from measure.wave import read_wave
 
 PAIR = "x1.xcore.xdiv.xq1"
@@ -43,7 +41,8 @@ def operating_point(corner, nodes):
 
 
 def tank_phase(corner):
-    """Phase of the impedance that the pair works into, without its own transconductance.
+    """Frequency, magnitude and phase of the impedance that the pair works into, without its own
+    transconductance, and the pair's collector voltage at the operating point.
 
     The whole circuit is swept with the pair live, and two copies of one pair transistor, held
     by sources at its operating point, give its y21 and y12. Taking y21 - y12 (the transconductance,
@@ -93,31 +92,21 @@ def tank_phase(corner):
         raise bench.BenchError(f"{len(frequency)} sweep points, {points} asked for")
     # cph unwraps from the first point, which is inductive, so bring the phase back into +-180
     phase = (phase + 180) % 360 - 180
-    return frequency, magnitude, phase
+    return frequency, magnitude, phase, collector
 
 
 def main():
     parser = argparse.ArgumentParser()
     _, corner = bench.corner_from_arguments(parser)
 
-    ratios = injection_ratios(corner)
-    k = min(ratios.values())
-    limit = lock_phase_deg(k)
-    frequency, magnitude, phase = tank_phase(corner)
-    low, zero, high = lock_band(frequency, phase, limit, centre=CENTRE)
-    print(f"# K {k:.3f} from {min(ratios, key=ratios.get)}, lock phase {limit:.1f} deg, "
-          f"|Z| {np.interp(zero, frequency, magnitude):.1f} ohm at the zero", file=sys.stderr)
-
+    frequency, magnitude, phase, _ = tank_phase(corner)
+    zeros = phase_zeros(frequency, phase)
     figures = {name: phase_at(frequency, phase, where) for name, where in REPORTED.items()}
-    figures.update(ratios)
-    figures.update({
-        "k_min": k,
-        "lock_phase_deg": limit,
-        "f_plus_ghz": low / 1e9,
-        "f_zero_ghz": zero / 1e9,
-        "f_minus_ghz": high / 1e9,
-        "phase_zeros": len(phase_zeros(frequency, phase)),
-    })
+    figures["phase_zeros"] = len(zeros)
+    if zeros:
+        zero = min(zeros, key=lambda where: abs(where - CENTRE))
+        figures["f_zero_ghz"] = zero / 1e9
+        figures["z_zero_ohm"] = float(np.interp(zero, frequency, magnitude))
     bench.report(figures)
 
 

@@ -106,3 +106,70 @@ def injection_ratio(time, current, frequency, start, stop, samples=64):
         raise TankError(f"mean current {mean:.3e} is not positive")
     component = 2 * np.abs(np.mean(values * np.exp(-2j * np.pi * frequency * grid)))
     return float(component / mean)
+
+
+def _held_record(time, *signals):
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    if time.ndim != 1 or len(time) < 2 or any(signal.shape != time.shape for signal in signals):
+        raise TankError("time and the signals must be one-dimensional and of equal length")
+    if not all(np.all(np.isfinite(signal)) for signal in signals):
+        raise TankError("the record holds a value that is not a number")
+    return time, signals
+
+
+def held_lines(time, signal, frequency, beat, start, stop):
+    """Phasors of signal at frequency - beat, frequency and frequency + beat, by least squares.
+
+    With the tank held at frequency and the injection beat away from twice that, the injection's
+    phase against the tank turns once a beat period, and a quasi-static pair draws current on
+    exactly these three lines.
+    """
+    (time, (signal,)) = _held_record(time, signal)
+    if not (frequency > 0 and 0 < beat < frequency / 4):
+        raise TankError(f"frequency {frequency!r} and beat {beat!r} must be positive, the beat under a quarter")
+    check_span(time, start, stop)
+    if (stop - start) * beat < 1:
+        raise TankError("the window holds less than one beat period")
+    grid = np.arange(start, stop, 1 / (32 * frequency))
+    basis = np.column_stack([np.ones_like(grid)] + [
+        part for line in (frequency - beat, frequency, frequency + beat)
+        for part in (np.cos(2 * np.pi * line * grid), -np.sin(2 * np.pi * line * grid))])
+    solution = np.linalg.lstsq(basis, np.interp(grid, time, signal), rcond=None)[0]
+    return solution[1::2] + 1j * solution[2::2]
+
+
+def injected_phase_swing(time, voltage, current, frequency, beat, start, stop):
+    """Largest and least phase of the pair's current against the held voltage, about its centre, in
+    degrees, as the injection's phase turns once round."""
+    held = held_lines(time, voltage, frequency, beat, start, stop)[1]
+    if abs(held) == 0:
+        raise TankError("no voltage at the held frequency")
+    below, centre, above = held_lines(time, current, frequency, beat, start, stop) / held
+    if abs(centre) == 0:
+        raise TankError("no pair current at the held frequency")
+    turn = np.linspace(0, 2 * np.pi, 3601)
+    phase = np.degrees(np.angle((centre + above * np.exp(1j * turn) + below * np.exp(-1j * turn)) / centre))
+    return float(phase.max()), float(phase.min())
+
+
+def held_loop_phase(time, voltage, pair, total, frequency, beat, start, stop):
+    """Phase round the loop at the held amplitude, in degrees: the load's phase, from what the
+    rest of the circuit draws (total less pair), plus the phase of the pair's mean current.
+
+    It falls through zero where the core would run free at that amplitude.
+    """
+    held = held_lines(time, voltage, frequency, beat, start, stop)[1]
+    pair_mean = held_lines(time, pair, frequency, beat, start, stop)[1]
+    total_mean = held_lines(time, total, frequency, beat, start, stop)[1]
+    if abs(held) == 0 or abs(pair_mean) == 0 or abs(total_mean - pair_mean) == 0:
+        raise TankError("no voltage, pair current or load current at the held frequency")
+    return float(np.degrees(np.angle(-pair_mean / (total_mean - pair_mean))))
+
+
+def ratio_from_swing(half_swing_deg):
+    """Injection ratio K whose lock limit, atan(K / sqrt(1 - K^2/4)), is half_swing_deg."""
+    if not 0 < half_swing_deg < 90:
+        raise TankError(f"half swing {half_swing_deg!r} is outside 0 to 90 degrees")
+    slope = math.tan(math.radians(half_swing_deg))
+    return slope / math.sqrt(1 + slope * slope / 4)

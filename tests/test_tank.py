@@ -6,11 +6,15 @@ import pytest
 from measure.tank import (
     TankError,
     crossings,
+    held_lines,
+    held_loop_phase,
+    injected_phase_swing,
     injection_ratio,
     lock_band,
     lock_phase_deg,
     phase_at,
     phase_zeros,
+    ratio_from_swing,
 )
 from measure.wave import WaveError
 
@@ -128,3 +132,102 @@ def test_missing_record_fails():
         injection_ratio(time, current, 78.5e9, 1e-9, 3e-9)
     with pytest.raises(TankError):
         injection_ratio(time, -current, 78.5e9, 1e-9, 2e-9)
+
+
+# PHASE SWING OF A HELD TANK
+
+HELD = 39.25e9
+TURN = 2.5e9  # the injection's phase against the held voltage turns at this rate
+
+
+def held_pair(k, tilt=0.0, sign=1.0, amplitude=0.3, stop=1.2e-9, step=0.25e-12):
+    """A voltage held at HELD and a pair current whose phasor against it runs round the ellipse
+    1 + (k/2) cos a + j (k sin a + tilt cos a) as a turns."""
+    time = np.arange(0, stop + step / 2, step)
+    turn = 2 * np.pi * TURN * time + 0.4
+    phasor = 1 + 0.5 * k * np.cos(turn) + 1j * (sign * k * np.sin(turn) + tilt * np.cos(turn))
+    carrier = np.exp(2j * np.pi * HELD * time)
+    voltage = amplitude * np.real(carrier)
+    current = 4e-3 * np.real(phasor * carrier)
+    return time, voltage, current
+
+
+def ellipse_extremes(k, tilt):
+    turn = np.linspace(0, 2 * np.pi, 20001)
+    phase = np.degrees(np.angle(1 + 0.5 * k * np.cos(turn) + 1j * (k * np.sin(turn) + tilt * np.cos(turn))))
+    return phase.max(), phase.min()
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("k", [0.3, 0.7, 1.2])
+def test_swing_of_a_known_ellipse(k, sign):
+    # two whole turns from 0.3 ns
+    time, voltage, current = held_pair(k, sign=sign)
+    high, low = injected_phase_swing(time, voltage, current, HELD, TURN, 0.3e-9, 1.1e-9)
+    assert high == pytest.approx(lock_phase_deg(k), abs=0.3)
+    assert low == pytest.approx(-lock_phase_deg(k), abs=0.3)
+    assert ratio_from_swing((high - low) / 2) == pytest.approx(k, rel=0.01)
+
+
+def test_tilted_ellipse_swings_unequally():
+    time, voltage, current = held_pair(0.6, tilt=0.15)
+    high, low = injected_phase_swing(time, voltage, current, HELD, TURN, 0.3e-9, 1.1e-9)
+    expected_high, expected_low = ellipse_extremes(0.6, 0.15)
+    assert expected_high - expected_low > 0 and abs(expected_high + expected_low) > 3
+    assert high == pytest.approx(expected_high, abs=0.3)
+    assert low == pytest.approx(expected_low, abs=0.3)
+
+
+def test_swing_does_not_depend_on_scale():
+    time, voltage, current = held_pair(0.5)
+    window = (TURN, 0.3e-9, 1.1e-9)
+    assert injected_phase_swing(time, 2 * voltage, current / 3, HELD, *window) == pytest.approx(
+        injected_phase_swing(time, voltage, current, HELD, *window), abs=1e-6)
+
+
+def test_ratio_from_swing_inverts_the_lock_limit():
+    for k in (0.1, 0.5, 1.0, 1.6):
+        assert ratio_from_swing(lock_phase_deg(k)) == pytest.approx(k, rel=1e-9)
+    with pytest.raises(TankError):
+        ratio_from_swing(0.0)
+    with pytest.raises(TankError):
+        ratio_from_swing(95.0)
+
+
+def test_broken_held_record_fails():
+    time, voltage, current = held_pair(0.5)
+    with pytest.raises(TankError):
+        injected_phase_swing(time, voltage, current[:-1], HELD, TURN, 0.3e-9, 1.1e-9)
+    with pytest.raises(TankError):
+        injected_phase_swing(time, 0 * voltage, current, HELD, TURN, 0.3e-9, 1.1e-9)
+    with pytest.raises(TankError):
+        injected_phase_swing(time, voltage, current, HELD, TURN, 0.3e-9, 0.6e-9)
+    with pytest.raises(WaveError):
+        injected_phase_swing(time, voltage, current, HELD, TURN, 0.3e-9, 1.5e-9)
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(TankError):
+        injected_phase_swing(time, voltage, broken, HELD, TURN, 0.3e-9, 1.1e-9)
+
+
+def test_held_lines_of_known_phasors():
+    time = np.arange(0, 1.2e-9, 0.25e-12)
+    phasors = [0.2 - 0.1j, 1.0 + 0.5j, -0.3 + 0.05j]
+    lines = [HELD - TURN, HELD, HELD + TURN]
+    signal = 0.7 + sum(np.real(a * np.exp(2j * np.pi * f * time)) for a, f in zip(phasors, lines))
+    signal = signal + 0.4 * np.cos(2 * np.pi * 3 * HELD * time)
+    found = held_lines(time, signal, HELD, TURN, 0.3e-9, 1.1e-9)
+    assert np.allclose(found, phasors, atol=2e-3)
+
+
+@pytest.mark.parametrize("load_deg", [25.0, -25.0])
+def test_loop_phase_of_a_known_load(load_deg):
+    # The pair draws -G V, the rest of the circuit V / Z with Z at load_deg, and the source the sum.
+    time, voltage, _ = held_pair(0.5)
+    held = np.exp(2j * np.pi * HELD * time)
+    pair_draw = -8e-3 * np.real(0.3 * np.exp(1j * np.radians(-4.0)) * held)
+    rest_draw = np.real(0.3 / (100 * np.exp(1j * np.radians(load_deg))) * held)
+    phase = held_loop_phase(time, voltage, pair_draw, pair_draw + rest_draw, HELD, TURN, 0.3e-9, 1.1e-9)
+    assert phase == pytest.approx(load_deg - 4.0, abs=0.05)
+    with pytest.raises(TankError):
+        held_loop_phase(time, voltage, pair_draw, pair_draw, HELD, TURN, 0.3e-9, 1.1e-9)

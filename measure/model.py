@@ -1,0 +1,99 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class Sweep:
+    """What the phase model's testbench printed: {power: [(GHz, locked, margin deg)]} and
+    {power: (low GHz, high GHz) or None}."""
+    points: dict = field(default_factory=dict)
+    edges: dict = field(default_factory=dict)
+
+
+def write_parameters(path, vcc, pushing, tank_frequency, tank_phase, powers, frequencies, ratio, offset):
+    """The model's parameter file; ratio and offset are indexed [power][frequency]."""
+    tank_frequency = np.asarray(tank_frequency, dtype=float)
+    tank_phase = np.asarray(tank_phase, dtype=float)
+    ratio = np.asarray(ratio, dtype=float)
+    offset = np.asarray(offset, dtype=float)
+    if tank_frequency.shape != tank_phase.shape or tank_frequency.ndim != 1:
+        raise ModelError("tank frequency and phase must be one-dimensional and of equal length")
+    if ratio.shape != (len(powers), len(frequencies)) or offset.shape != ratio.shape:
+        raise ModelError("ratio and offset must be powers by frequencies")
+    values = [vcc, pushing, *tank_frequency, *tank_phase, *ratio.ravel(), *offset.ravel()]
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError("a parameter is not a number")
+    lines = [f"vcc {vcc:.6g}", f"pushing {pushing:.6e}", f"tank {len(tank_frequency)}"]
+    lines += [f"{f:.6e} {p:.5f}" for f, p in zip(tank_frequency, tank_phase)]
+    lines.append(f"drive {len(powers)} {len(frequencies)}")
+    for i, power in enumerate(powers):
+        for j, frequency in enumerate(frequencies):
+            lines.append(f"{power:g} {frequency:.6e} {ratio[i][j]:.5f} {offset[i][j]:.4f}")
+    lines.append("end")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_sweep(text):
+    """Parse the testbench's POINT and EDGES lines; any other line but Icarus's own end is an error."""
+    sweep = Sweep()
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "POINT" and len(words) == 5:
+                locked = int(words[3])
+                if locked not in (0, 1):
+                    raise ValueError(words[3])
+                point = (float(words[2]), bool(locked), float(words[4]))
+                if not (math.isfinite(point[0]) and math.isfinite(point[2])):
+                    raise ValueError("not a number")
+                sweep.points.setdefault(float(words[1]), []).append(point)
+            elif words[0] == "EDGES" and len(words) == 4:
+                power = float(words[1])
+                if power in sweep.edges:
+                    raise ValueError("edges given twice")
+                if words[2:] == ["none", "none"]:
+                    sweep.edges[power] = None
+                else:
+                    low, high = float(words[2]), float(words[3])
+                    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+                        raise ValueError("edges out of order")
+                    sweep.edges[power] = (low, high)
+            elif "$finish called" in line:
+                continue
+            else:
+                raise ValueError("unknown line")
+        except ValueError as error:
+            raise ModelError(f"unparsed model line {line!r}: {error}") from None
+    if not sweep.edges or not set(sweep.points) <= set(sweep.edges):
+        raise ModelError("the model printed no lock range, or points at a power with none")
+    return sweep
+
+
+def band_points(sweep, power, low, high, step=0.1):
+    """The sweep's points from low to high GHz at power; every step must be there."""
+    if power not in sweep.points:
+        raise ModelError(f"no sweep at {power:g} dBm")
+    wanted = np.round(np.arange(low, high + step / 2, step), 6)
+    found = {round(point[0], 6): point for point in sweep.points[power]}
+    missing = [f for f in wanted if f not in found]
+    if missing:
+        raise ModelError(f"{len(missing)} points missing at {power:g} dBm, first {missing[0]:g} GHz")
+    return [found[f] for f in wanted]
+
+
+def unlocked_count(sweep, power, low, high, step=0.1):
+    return sum(not locked for _, locked, _ in band_points(sweep, power, low, high, step))
+
+
+def least_margin(sweep, power, low, high, step=0.1):
+    """(GHz, margin deg) of the band point with the least phase margin."""
+    frequency, _, margin = min(band_points(sweep, power, low, high, step), key=lambda point: point[2])
+    return frequency, margin
