@@ -14,7 +14,7 @@ CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP) --seed $(SEED) \
 CROSSED = "ss 1.62 -40 --res bcs --cap bcs" "ff 1.62 125" "tt 1.8 27 --hbt wcs --res bcs --cap bcs" \
 	"tt 1.8 27 --hbt bcs --res wcs --cap wcs"
 
-.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model sweep clean
+.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model sweep budget plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -81,6 +81,16 @@ model:
 # into doc/sweep.rst
 sweep: pex
 	$(PYTHON) benches/sweep.py
+
+# Lock edges on the model with one of process, temperature, supply or extraction moved from tt,
+# into doc/budget.rst
+budget: pex
+	$(PYTHON) benches/budget.py
+
+# Datasheet plots from the runs of make sweep, make startup and make ripple on the extracted core
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -30,8 +30,9 @@ First review of the plan
      - Injection ratio falls at slow_hot, so the upper edge lands near 79 GHz.
      - blocking
      - PTAT IBIAS holds gm, the tank was tuned by transistor runs at slow_hot and fast_cold.
-     - lockpts at every corner (run, 3 points held at each); lockrange at tt (run); model's K per
-       corner (not yet, no model).
+     - lockpts at every corner (run, 3 points held at each); lockrange at tt (run); the model
+       bench prints K at 74, 78.5 and 83 GHz at every corner (scratch model bench on the extracted
+       core: 0.53, 0.50, 0.47 at tt and 0.25, 0.24, 0.22 at slow_hot, where lock is pending).
    * - DR2
      - Free-running frequency off centre, process term additive.
      - serious
@@ -134,9 +135,12 @@ Second reading of the plan
    * - SR3
      - asin(K) is too loose a phase limit and can hide an in-band gap.
      - serious
-     - Not built yet. The model must use atan(K / sqrt(1 - K^2/4)) and be followed by a
-       transistor run at its least-margin frequency.
-     - model (not yet, pending).
+     - Fixed. The model's limit is atan(K / sqrt(1 - K^2/4)), with K read from the pair with the
+       tank held, and the model bench runs the extracted transistors at the input of least phase
+       margin in 74 to 83 GHz.
+     - tests/test_model.py (edges of a known tank against atan, not asin); model bench at every
+       corner, own row model_margin_point (run: held at tt, slow_cold and fast_cold, lost at
+       83 GHz at slow_hot, pending).
    * - SR4
      - The output common mode saturates the clock pair of a latch on the same supply.
      - serious

@@ -323,3 +323,24 @@ Output swing under 400 mVpp at slow_cold on the drawn core
   391 mVpp; 33% longer (131 ohm) gave 418 mVpp at 83 GHz.
 - **Fix:** the 131 ohm loads stand in the sources. The output common mode is lower by the same
   share, which the latch's AC coupling takes.
+
+Model edges off the transistors by up to 20%
+--------------------------------------------
+
+- **Seen:** at tt on the extracted core, the transistor lock edges are 65.9 and 89.0 GHz. The
+  first phase model, driven by the tail's 2f current over its mean as K and by the small-signal
+  tank phase, put them at 62.6 and 106.4 GHz (model bench by hand, ``--extracted``).
+- **Cause:** the tail's ratio is not K at the fundamental. Through a switching pair only part of
+  it reaches the fundamental, and the share falls with frequency.
+- **Attempt 2:** K read from the pair itself with the tank held by sources at the core's
+  amplitude, a beat away from half the input, so the injection's phase turns once round in 0.4 ns
+  and the phase swing of the pair's current gives K (``held_drive``). The model then gave 68.7
+  and 91.5 GHz, 4.2% and 2.8% off. The width was right to 1% but the band sat 2.7 GHz high.
+- **Cause:** the small-signal tank phase is not the phase round the loop at full amplitude. The
+  held runs show the pair's mean current and the load on it at 0.22 V lagging the small-signal
+  tank by 5 to 14 degrees, most below the band.
+- **Fix:** the same held runs give the loop phase at the core's amplitude (from the holding
+  source's current less the pair's), and its difference from the small-signal tank phase is added
+  at each drive point. The model gives 65.07 and 88.00 GHz, 1.3% and 1.1% off (model bench at tt,
+  and ``signoff sim signoff/orpid.toml model --corner tt``). Neither K nor the loop phase moved by
+  more than 3 degrees for core amplitudes of 0.15 to 0.40 V or for a beat of half the size.

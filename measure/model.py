@@ -97,3 +97,52 @@ def least_margin(sweep, power, low, high, step=0.1):
     """(GHz, margin deg) of the band point with the least phase margin."""
     frequency, _, margin = min(band_points(sweep, power, low, high, step), key=lambda point: point[2])
     return frequency, margin
+
+
+@dataclass
+class Parameters:
+    vcc: float
+    pushing: float
+    tank_frequency: np.ndarray
+    tank_phase: np.ndarray
+    powers: list
+    frequencies: np.ndarray
+    ratio: np.ndarray
+    offset: np.ndarray
+
+
+def read_parameters(path):
+    """The model's parameter file, as write_parameters writes it."""
+    words = path.read_text().split()
+    position = 0
+
+    def take(count=1, kind=float):
+        nonlocal position
+        if position + count > len(words):
+            raise ModelError(f"{path.name}: ends early")
+        try:
+            values = [kind(word) for word in words[position:position + count]]
+        except ValueError:
+            raise ModelError(f"{path.name}: unreadable entry near word {position}") from None
+        position += count
+        return values
+
+    def expect(word):
+        if take(1, str)[0] != word:
+            raise ModelError(f"{path.name}: {word} expected near word {position}")
+
+    expect("vcc")
+    vcc = take()[0]
+    expect("pushing")
+    pushing = take()[0]
+    expect("tank")
+    points = take(1, int)[0]
+    tank = np.array(take(2 * points)).reshape(points, 2)
+    expect("drive")
+    powers, frequencies = take(2, int)
+    grid = np.array(take(4 * powers * frequencies)).reshape(powers, frequencies, 4)
+    expect("end")
+    if position != len(words):
+        raise ModelError(f"{path.name}: words after the end")
+    return Parameters(vcc, pushing, tank[:, 0], tank[:, 1], list(grid[:, 0, 0]), grid[0, :, 1],
+                      grid[:, :, 2], grid[:, :, 3])

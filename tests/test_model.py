@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure.model import ModelError, least_margin, read_sweep, unlocked_count, write_parameters
+from measure.model import ModelError, least_margin, read_parameters, read_sweep, unlocked_count, write_parameters
 from measure.tank import lock_phase_deg
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
@@ -161,3 +161,16 @@ def test_missing_band_point_fails():
         unlocked_count(sweep, 0.0, 74.0, 74.3)
     with pytest.raises(ModelError):
         unlocked_count(sweep, -6.0, 74.0, 74.2)
+
+
+def test_parameter_file_reads_back(tmp_path):
+    path = parameters(tmp_path / "p.txt", ratios=(0.3, 0.8), offset=2.5, pushing=1e8, powers=[-6.0, 0.0])
+    read = read_parameters(path)
+    frequency, phase = linear_tank()
+    assert read.vcc == 1.8 and read.pushing == pytest.approx(1e8)
+    assert np.allclose(read.tank_frequency, frequency) and np.allclose(read.tank_phase, phase, atol=1e-4)
+    assert read.powers == [-6.0, 0.0]
+    assert np.allclose(read.ratio, [[0.3] * 3, [0.8] * 3]) and np.allclose(read.offset, 2.5)
+    path.write_text(path.read_text().replace("end\n", ""))
+    with pytest.raises(ModelError):
+        read_parameters(path)
