@@ -76,9 +76,10 @@ def phase_limit():
         ratio = np.interp(fin, parameters.frequencies, parameters.ratio[row])
         limit = np.degrees(np.arctan(ratio / np.sqrt(1 - ratio ** 2 / 4)))
         colour = COLOURS[corner]
-        axes.plot(fin / 1e9, detuning, color=colour, label=corner)
+        axes.plot(fin / 1e9, detuning, color=colour, label=f"loop phase, {corner}")
         axes.plot(fin / 1e9, limit, color=colour, linestyle="--", linewidth=0.8)
         axes.plot(fin / 1e9, -limit, color=colour, linestyle="--", linewidth=0.8)
+    axes.plot([], [], color="0.4", linestyle="--", linewidth=0.8, label="lock limit, 0 dBm")
     band(axes)
     axes.set_xlim(60, 104)
     axes.set_ylim(-60, 60)

@@ -174,3 +174,29 @@ def test_parameter_file_reads_back(tmp_path):
     path.write_text(path.read_text().replace("end\n", ""))
     with pytest.raises(ModelError):
         read_parameters(path)
+
+
+# THE MODEL BENCH'S RUNNER
+
+@pytest.fixture()
+def bench_runner(monkeypatch):
+    monkeypatch.syspath_prepend(str(ROOT / "benches"))
+    import model as model_bench
+    import orpid_bench
+    return model_bench, orpid_bench
+
+
+def test_runner_reads_the_model(bench_runner, tmp_path):
+    model_bench, _ = bench_runner
+    sweep = model_bench.run_model(tmp_path, parameters(tmp_path / "p.txt", ratios=(0.3,)))
+    assert sweep.edges[0.0] == pytest.approx(expected_edges(0.3), abs=0.05)
+    assert len(sweep.points[0.0]) == 91
+
+
+def test_runner_fails_on_a_broken_file_or_no_icarus(bench_runner, tmp_path, monkeypatch):
+    model_bench, orpid_bench = bench_runner
+    with pytest.raises(orpid_bench.BenchError):
+        model_bench.run_model(tmp_path, broken(tmp_path, lambda lines: lines[:-1]))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(orpid_bench.BenchError):
+        model_bench.run_model(tmp_path, parameters(tmp_path / "p.txt"))

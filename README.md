@@ -39,6 +39,35 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
 | drawn core | layout/orpid_core.py | orpid_core drawn with klayout.db from the kit's fixed npn13G2 cell and its PCells |
 | cml_latch | benches/cml_latch.sp | bench load on its own supply, clock AC-coupled |
 
+## Model
+
+`model/orpid.sv` is a real-number phase model of the divider, run in Icarus Verilog
+(`model/orpid_tb.sv` is its lock sweep). The output phase theta against half the input phase
+follows
+
+    d theta / dt = 2 pi (f_T(-offset - psi(theta)) + pushing (VCC - VCC0) - fin / 2)
+    psi(theta) = atan2(K sin 2 theta, 1 + (K/2) cos 2 theta)
+
+where f_T inverts the tank phase around its zero, so the core runs where the tank phase cancels
+the phase that the injection pulls. The largest phase that K can pull is atan(K / sqrt(1 - K^2/4)),
+which sets the lock edges. Near the tank's zero this is Adler's equation.
+
+The model bench (`benches/model.py`, bench `model`) takes every parameter from block simulations
+at the corner that it runs, through the netlist that signoff hands it:
+
+- the tank phase as the pair sees it, from the tankphase AC sweep,
+- K and the phase offset at the fundamental, at 60 to 104 GHz in 4 GHz steps and at 0 and
+  -6 dBm, from transients in which CP and CN are held by sources at the core's amplitude a beat
+  away from half the input, so that the injection's phase turns once round against the tank
+  (the pair's current gives K, the holding source's current gives the loop phase at full
+  amplitude),
+- the supply pushing and the core amplitude, from two free-running runs 50 mV apart.
+
+It writes the parameter file, runs the model and prints the lock edges at 0 dBm, the unlocked
+inputs over the two bands of the rows, and the input with the least phase margin, where it then
+runs the transistors (`least_margin_held`). The model's parameter reader stops on a missing,
+short or garbled file, and the bench fails when Icarus or any block simulation fails.
+
 ## Ports of orpid
 
 | Port | Direction | Description |
@@ -119,7 +148,7 @@ on the extracted core (3.67 and 3.01 mA on the schematic).
 
 ## Running it
 
-Orpid needs ngspice and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, and `signoff`,
+Orpid needs ngspice, KLayout and Icarus Verilog with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, and `signoff`,
 the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
@@ -142,6 +171,16 @@ the tank noise seed.
 `make pex` extracts it through signoff and merges the MOS fingers, and `make picture` redraws
 `doc/orpid_core.png`. The drawn core and its sign-off configuration, `signoff/orpid_core.toml`, are
 described in `doc/layout.rst`.
+
+`make model` runs the model bench at one corner, in the same way as `make lock`, and prints the
+model's lock edges, K and the transistor run at its least-margin input. Three targets record
+longer runs on the extracted core, each into a page of `doc/` that names its run: `make sweep`
+(lock range against input power, -12 to +3 dBm, on the model at every corner with K measured at
+each power, and on the transistors at tt at -6, -3 and 0 dBm, into `doc/sweep.rst`; about 15
+minutes on 8 cores), `make budget` (the model's edges with one of process, temperature, supply or
+extraction moved from tt, into `doc/budget.rst`) and `make plots` (the datasheet's plots, from the
+runs of those two and of `make startup` and `make ripple` with EXTRACTED=1; it installs matplotlib).
+The datasheet is `doc/datasheet.rst`.
 
 Two targets record checks that CI does not run. `make crossed` runs the supply, lock and start-up
 benches on the extracted core at four crossings of process, supply, temperature and passives,
