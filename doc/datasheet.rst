@@ -1,0 +1,426 @@
+Orpid datasheet
+===============
+
+Orpid is a divide-by-two injection-locked prescaler for a 76 to 81 GHz automotive radar on IHP
+SG13G2. It takes the chirped VCO output at 74 to 83 GHz and hands half that frequency to the PLL's
+first static divider, with no band select. A common-emitter npn13G2 pair injects the input into
+the tail of a cross-coupled npn13G2 pair, which is loaded by a transformer fourth-order tank whose
+phase stays flat across the band. A coupled pair restores the swing for the CML latch that follows,
+and a beta-helper mirror biases all three from one PTAT current.
+
+Every figure below says whether it comes from the extracted core (the drawn core's extraction with
+the tank and output buffer as schematics), the schematic, or the phase model, and names its run:
+
+- **CI run:** ``signoff run`` of ``signoff/orpid.toml``, whole, in the work tree on the commit
+  that this page describes (``make signoff``), at the four corners of the table below.
+- **Sweep run:** ``make sweep`` on the same circuits, whose table is in the lock-range page
+  (doc/sweep.rst).
+- **Budget run:** ``make budget`` on the same circuits, whose table is in doc/budget.rst.
+- **Scratch runs:** single benches started by hand on the extracted core (``--extracted``).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply VCC
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Input
+     - 74 to 83 GHz, 0 dBm available from 100 ohm differential
+   * - Supply ripple
+     - 50 mVpp square wave at 100 MHz, 200 ps edges, through 0.5 ohm
+   * - Bias current into IBIAS
+     - 100 uA at 27 C, proportional to absolute temperature
+   * - Load
+     - CML latch clock pair, AC-coupled, on its own supply
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process (MOS, HBT, R, C)
+     - VCC
+     - Temperature
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+   * - slow_hot
+     - ss, wcs
+     - 1.62 V
+     - 125 C
+   * - slow_cold
+     - ss, wcs
+     - 1.62 V
+     - -40 C
+   * - fast_cold
+     - ff, bcs
+     - 1.98 V
+     - -40 C
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VCC, GND
+     - supply
+     - 1.62 to 1.98 V
+   * - INP, INN
+     - input
+     - 100 ohm differential termination inside, AC-coupled
+   * - IBIAS
+     - bias
+     - current sunk from the pin, which sits one VGS below the base line, 0.2 to 0.55 V above GND
+   * - OUTP, OUTN
+     - output
+     - half the input frequency, CML from 131 ohm loads, common mode about 0.34 V below VCC at tt
+
+Performance
+-----------
+
+Every figure in this table comes from the CI run, whole, on the extracted core (``make signoff``,
+last line ``SIGNOFF OPEN``: only rows of the pending list failed), except the K and pushing rows,
+which the model bench of the same run prints. Rows marked pending stand in the pending list with
+their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Lock edges at 0 dBm (GHz)
+     - extracted
+     - at most 70 and at least 89 at tt
+     - 65.9 to 89.0
+     -
+     -
+     -
+   * - Lock edges at 0 dBm (GHz)
+     - model
+     - at most 74 and at least 83 at tt
+     - 65.07 to 88.00
+     - 63.57 to 73.02
+     - 60.93 to 83.02
+     - 67.82 to 99.13
+   * - Model error against the extracted edges (%)
+     - model
+     - at most 3
+     - 1.23 and 1.12
+     -
+     -
+     -
+   * - Inputs held, 74, 78.5 and 83 GHz
+     - extracted
+     - 3
+     - 3
+     - 1 (pending)
+     - 3
+     - 3
+   * - Inputs held over 10 mismatch samples
+     - extracted
+     - 3
+     - 3 in every sample
+     -
+     -
+     -
+   * - Unlocked inputs, 74 to 83 GHz in 0.1 GHz steps
+     - model
+     - 0
+     - 0
+     - 91 (pending)
+     - 0
+     - 0
+   * - Unlocked inputs at -6 dBm, 76 to 81 GHz (stretch)
+     - model
+     - 0
+     - 0
+     - 51
+     - 30
+     - 0
+   * - Least-margin input of the model, held on transistors
+     - extracted
+     - held
+     - 83 GHz, held
+     - 83 GHz, lost (pending)
+     - 83 GHz, held
+     - 74 GHz, held
+   * - K at the fundamental, 74 / 78.5 / 83 GHz
+     - model bench
+     -
+     - 0.53 / 0.50 / 0.47
+     - 0.25 / 0.24 / 0.22
+     - 0.52 / 0.49 / 0.45
+     - 0.69 / 0.66 / 0.63
+   * - Output swing, least of the three inputs (mVpp)
+     - extracted
+     - at least 400
+     - 809
+     - 694
+     - 418
+     - 655
+   * - Output swing over mismatch, least (mVpp)
+     - extracted
+     - at least 400
+     - 677
+     -
+     -
+     -
+   * - Highest Vce locked / with ripple / during the ramp (V)
+     - extracted
+     - at most 1.5
+     - 1.07 / 1.07 / 1.31
+     - 0.91 / 0.92 / 1.24
+     - 1.08 / 1.07 / 1.40
+     - 1.22 / 1.22 / 1.37
+   * - Ripple spur, worse sideband at 100 MHz (dBc)
+     - extracted
+     - at most -40
+     - -38.1 (pending)
+     - +1.2, unlocked (pending)
+     - -32.4 (pending)
+     - -38.5 (pending)
+   * - Inputs held under ripple, 76 and 81 GHz
+     - extracted
+     - 2
+     - 2
+     - 0 (pending)
+     - 2
+     - 2
+   * - Start-up to 90% of the core amplitude (ns)
+     - extracted
+     - at most 20
+     - 6.7
+     - 11.6
+     - 8.7
+     - 4.9
+   * - Twice the free-running frequency (GHz)
+     - extracted
+     - 70 to 89
+     - 77.9
+     - 70.7
+     - 73.2
+     - 86.2
+   * - Supply pushing of the output (MHz/V)
+     - model bench
+     -
+     - 132
+     - 48
+     - 115
+     - 186
+   * - Power, locked at 78.5 GHz (mW)
+     - extracted
+     - at most 45
+     - 34.3
+     -
+     -
+     -
+   * - Helper-loop phase margin (deg)
+     - extracted
+     - at least 60
+     - 75.9
+     - 116.8
+     - 69.3
+     - 69.0
+
+Lock range
+----------
+
+The lock range at 0 dBm on the extracted core at tt is 65.9 to 89.0 GHz (CI run, bisected to
+0.5 GHz). The model gives 65.07 to 88.00 GHz at the same corner, 1.3% and 1.1% inside.
+
+.. image:: lock_range.png
+   :width: 450
+
+The curves are the model's edges at -12 to +3 dBm at each corner, with K measured at each power,
+and the dots the extracted transistors at tt at -6, -3 and 0 dBm (sweep run). At -6 dBm the
+transistors hold 70.9 to 84.5 GHz and the model 68.65 to 83.15 GHz, so the model's error grows to
+3.1% at the lower edge as the power falls. At slow_hot the model holds no lock under -6 dBm.
+
+.. image:: phase_limit.png
+   :width: 450
+
+The solid curves are the phase round the loop at the core's amplitude, which is the tank phase of
+the AC sweep corrected by the held runs, and the dashed ones the lock limit,
+atan(K / sqrt(1 - K^2/4)), from K at the fundamental at 0 dBm (sweep run, model parameter files).
+Lock holds where the solid curve lies between its dashed pair. K at 78.5 GHz is 0.50 at tt, 0.49 at
+slow_cold, 0.66 at fast_cold and 0.24 at slow_hot, where the loop phase also crosses zero lowest,
+so the band there ends at 73 GHz on the model.
+
+Lock-margin budget
+------------------
+
+Each term moves one condition from tt, 1.8 V, 27 C on the model at 0 dBm, with every parameter
+measured again at that condition (budget run). The margins are the model's edges against the 74
+and 83 GHz of the band. The ripple term is the supply pushing times the 25 mV ripple amplitude, at
+the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Lower edge (GHz)
+     - Move of the lower edge (GHz)
+     - Margin to 74 GHz
+     - Upper edge (GHz)
+     - Move of the upper edge (GHz)
+     - Margin to 83 GHz
+   * - Typical (tt, 1.8 V, 27 C)
+     - 65.07
+     -
+     - 8.93
+     - 88.00
+     -
+     - 5.00
+   * - Process ss (wcs passives and HBT)
+     - 61.30
+     - -3.77
+     - 12.70
+     - 79.10
+     - -8.90
+     - -3.90
+   * - Process ff (bcs passives and HBT)
+     - 68.28
+     - +3.21
+     - 5.72
+     - 96.08
+     - +8.08
+     - 13.08
+   * - Temperature -40 C
+     - 64.85
+     - -0.22
+     - 9.15
+     - 91.78
+     - +3.78
+     - 8.78
+   * - Temperature 125 C
+     - 66.88
+     - +1.81
+     - 7.12
+     - 80.70
+     - -7.30
+     - -2.30
+   * - Supply 1.62 V
+     - 65.08
+     - +0.01
+     - 8.92
+     - 87.85
+     - -0.15
+     - 4.85
+   * - Supply 1.98 V
+     - 65.07
+     - +0.00
+     - 8.93
+     - 88.08
+     - +0.08
+     - 5.08
+   * - Extraction (schematic core 65.03 to 102.58 GHz)
+     - 65.07
+     - +0.04
+     - 8.93
+     - 88.00
+     - -14.58
+     - 5.00
+   * - Ripple, 132 MHz/V of pushing at tt times 25 mV, at the input
+     -
+     - +-0.007
+     -
+     -
+     - +-0.007
+     -
+
+The terms do not add. The signed corners combine them, and there the model gives 63.6 to 73.0 GHz
+at slow_hot, 60.9 to 83.0 GHz at slow_cold and 67.8 to 99.1 GHz at fast_cold (sweep run). The
+extracted transistors, bisected to 0.5 GHz by hand on the same circuits (scratch lockrange runs),
+gave 65.5 to under 78.5 GHz, 63.5 to 83.4 GHz and 68.1 to 101.0 GHz there. The
+process and temperature terms both take the upper edge below 83 GHz on their own, and the drawn
+core's wiring costs 14.6 GHz at the top. That is why lock at 78.5 and 83 GHz is lost at slow_hot on
+the extracted core, as the pending list records.
+
+The transistors agree with these two terms. On the extracted core at tt, 1.8 V and 125 C, lock
+holds at 80 GHz and is lost at 83 GHz (10 slips), and at ss, 1.8 V and 27 C it holds at 78.5 GHz
+and is lost at 83 GHz (23 slips) (scratch lockpts runs). Neither condition is a signed corner, so
+no row judges it, and the pending list carries it as a finding.
+
+Output swing and power
+----------------------
+
+The output is a CML pair with 131 ohm rsil loads. It drives 809 mVpp differential at tt and at
+least 418 mVpp at slow_cold, where 83 GHz sits near the upper lock edge and the core's own swing
+is small (CI run). The common mode sits about 0.34 V below VCC at tt, so the receiving latch
+must AC-couple its clock inputs.
+
+The supply power while locked at 78.5 GHz at tt is 34.3 mW on the extracted core (CI run) and
+35.9 mW on the schematic core (``signoff sim signoff/orpid.toml power --corner tt --schematic``,
+on the sources before the model was added, whose circuits are the same). The latch load sits on
+its own supply and is not counted.
+
+Supply ripple
+-------------
+
+.. image:: ripple_spectrum.png
+   :width: 450
+
+Output spectrum at 76 GHz input, tt, extracted core, with the supply ripple on (``make ripple
+CORNER=tt EXTRACTED=1``, scratch run). The sidebands at 100 MHz read -38.6 and -39.1 dBc at 76 GHz
+and -38.1 and -38.8 dBc at 81 GHz, against the -40 dBc of the specification. They come mostly from
+the output buffer's swing following its tail current, and the row is pending.
+
+Start-up
+--------
+
+.. image:: startup.png
+   :width: 450
+
+Envelope of the core's differential voltage after a 2 ns supply ramp with no input, extracted core
+(``make startup CORNER=... EXTRACTED=1`` at the four corners, scratch runs). The core reaches 90% of
+its final amplitude in 6.7 ns at tt, 11.6 ns at slow_hot, 8.7 ns at slow_cold and 4.9 ns at
+fast_cold, against 20 ns. Each transient carries a seeded noise current across the tank, sized
+from the tank's .noise, because ngspice's devices are silent in transient.
+
+Phase noise (estimate)
+----------------------
+
+Phase noise is not simulated. ngspice has no periodic noise analysis and its devices are silent
+in transient, so the figures below are estimates.
+
+- Inside the lock range the output follows the input, so its phase noise is the input's less
+  6 dB. The lock range is about 23 GHz wide at tt, so every offset of interest for the radar lies
+  inside it.
+- Far out, the output buffer adds a floor. A .noise run of the buffer at its operating point, fed
+  from 110 ohm for the tank and loaded by the latch (``signoff sim signoff/orpid.toml outbuf_noise
+  --corner tt``), gives 4.14 nV/sqrt(Hz) at the output at 39.25 GHz, which against the 0.40 V peak
+  output at tt is a floor of -159.7 dBc/Hz. At fast_cold and slow_hot, against their own swings
+  (``--at carrier=0.3275`` and ``--at carrier=0.347``), it is -159.8 and -158.3 dBc/Hz. The floor
+  is L = Sv / A^2 for a one-sided density Sv against a carrier of amplitude A. The bench's bias
+  line lacks the core's base currents, which makes the slow_hot figure about 0.24 dB too low. At
+  tt the buffer's pair makes 66% of the output noise power, the 110 ohm that stands for the tank
+  20% and the rsil loads 9% (a scratch run of the deck with a noise summary). A lone rppd and rsil
+  give 4kT Re(Z) in .noise, and a lone npn13G2 gives 2qIc, so the estimate rests on noisy devices.
+- The divider's own noise outside the lock range and any noise that the limiting buffer folds
+  down are not in this estimate.
+
+Layout
+------
+
+.. image:: orpid_core.png
+   :width: 300
+
+The drawn core is 191 x 357 um and contains the injection buffer, the divider pair and tail with
+the dummy, the resonator capacitors and the bias. It passes the kit's DRC with no errors and matches
+its schematic in LVS (CI run of ``signoff/orpid_core.toml``). The windings are kept outside the
+drawn core. The drawing is described in doc/layout.rst.

@@ -80,19 +80,23 @@ short or garbled file, and the bench fails when Icarus or any block simulation f
 ## Results
 
 The extracted figures below come from the whole `make signoff` in the work tree on the commit
-that set the output loads to 131 ohm, which ran `signoff run` on `signoff/orpid_core.toml` (last
-line `SIGNOFF PASS orpid_core`) and on `signoff/orpid.toml` (last line `SIGNOFF FAIL`, because the
-pending list of that commit still held two rows that it met and missed nothing else). The core is
+that added the model, which ran `signoff run` on `signoff/orpid_core.toml` (last line `SIGNOFF
+PASS orpid_core`) and on `signoff/orpid.toml` (last line `SIGNOFF OPEN`: the goals and both
+planted circuit faults passed, and every row that failed is on the pending list). The core is
 simulated from its extraction, and the tank and the output buffer, which are not drawn, from
-their schematics. The schematic figures come from `signoff sim BENCH --schematic` runs of the
-same commit, where the core carries no wiring at all. They are shown for comparison and judge
-nothing. Rows marked pending stand in `signoff/pending` with their reason. The model is not built
-yet.
+their schematics. The schematic figures come from `signoff sim BENCH --schematic` runs on the
+circuits of this commit before the model was added, where the core carries no wiring at all.
+They judge nothing. The datasheet (`doc/datasheet.rst`) has the model's figures at every corner,
+the lock range against input power and the lock-margin budget.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | Lower lock edge, extracted (schematic) (GHz) | at most 70 | 65.9 (67.1) | | | | met |
 | Upper lock edge, extracted (schematic) (GHz) | at least 89 | 89.0 (103.5) | | | | met, no margin |
+| Model lock edges at 0 dBm (GHz) | at most 74, at least 83 at tt | 65.07 to 88.00 | 63.57 to 73.02 | 60.93 to 83.02 | 67.82 to 99.13 | met at tt |
+| Model against extracted edges (%) | at most 3 | 1.23 and 1.12 | | | | met |
+| Model's unlocked inputs, 74 to 83 GHz | 0 | 0 | 91 | 0 | 0 | pending at slow_hot |
+| Lock at the model's least-margin input, extracted | held | 83 GHz held | 83 GHz lost | 83 GHz held | 74 GHz held | pending at slow_hot |
 | Lock points held, 74 / 78.5 / 83 GHz, extracted | 3 | 3 | 1 | 3 | 3 | pending at slow_hot |
 | Lock points held, schematic | 3 | 3 | 3 | 3 | 3 | |
 | Lock points held, 10 mismatch samples at tt, extracted | 3 | 3 in every sample | | | | met |
@@ -105,46 +109,26 @@ yet.
 | Ripple spur, worse sideband, extracted (dBc) | at most -40 | -38.1 | +1.2, unlocked | -32.4 | -38.5 | pending |
 | Ripple spur, schematic (dBc) | at most -40 | -43.2 | -41.0 | -38.8 | -43.4 | |
 | Lock held under ripple, 76 / 81 GHz, extracted | 2 | 2 | 0 | 2 | 2 | pending at slow_hot |
-| Lock held under ripple, schematic | 2 | 2 | 2 | 2 | 2 | |
 | Start-up to 90% of the core amplitude, extracted (ns) | at most 20 | 6.7 | 11.6 | 8.7 | 4.9 | met |
-| Start-up, schematic (ns) | at most 20 | 6.6 | 12.1 | 9.4 | 4.6 | |
 | Twice the free-running frequency, extracted (GHz) | 70 to 89 | 77.9 | 70.7 | 73.2 | 86.2 | met |
-| Twice the free-running frequency, schematic (GHz) | 70 to 89 | 84.2 | 74.7 | 78.1 | 95.5 | |
 | Power, extracted (schematic) (mW) | at most 45 | 34.3 (35.9) | | | | met |
 | Helper-loop phase margin, extracted (deg) | at least 60 | 75.9 | 116.8 | 69.3 | 69.0 | met |
-| Helper-loop phase margin, core alone, extracted (deg) | at least 60 | 76.0 | 116.6 | 69.4 | 69.2 | met |
 | Bias shift at the ripple trough (%, own row), extracted | at most 2 | | | 1.79 | | met |
 | Tank noise current from .noise (uA, own row), extracted | 4.15 to 16.6 | 7.6 | | | | met |
 | Tank phase zeros, 20 to 90 GHz (own row), extracted | 1 | 1 | 1 | 1 | 1 | met |
-| Model rows and goals | | | | | | pending, no model |
 
 The drawn core passes the kit's DRC with no errors, matches its schematic in LVS, and measures
 191 x 357 um (`doc/orpid_core.png`). Its extraction puts 16 to 25 fF of wiring on each RF net
-against none on the schematic, which costs the injection ratio at slow_hot and is why lock is
-lost there (the design failures note). The planted faults both fail their rows: the helper-loop
-compensation capacitor moved onto the base line (in the schematic and the drawing alike) fails
-the helper-loop row at slow_cold and fast_cold, and the dummy tail's collector left open in the
-drawing fails LVS.
+against none on the schematic, which costs the injection ratio at slow_hot, and lock is lost there
+(the design failures note). On the model the wiring costs 14.6 GHz of the upper edge at tt. The
+planted faults all fail their rows: the injection coupling capacitors left at a 3.3 um side (in the
+schematic and the drawing) take the model's upper edge at tt to 81.95 GHz, the helper-loop
+compensation capacitor moved onto the base line fails the helper-loop row at slow_cold (56.4
+degrees), and the dummy tail's collector left open in the drawing fails LVS.
 
 Stretch rows, which gate nothing: the ripple spur at tt is -38.1 dBc against -50 dBc, and the
-model's lock at -6 dBm has no figure yet.
-
-The lock range was bisected by hand at the other corners too, to 0.5 GHz. These edges are the
-lock-margin budget of the datasheet.
-
-| Corner | Extracted core (GHz) | Schematic, before the bias was rebuilt and the core drawn (GHz) |
-|---|---|---|
-| tt | 65.9 to 89.0 (in the whole run) | 67.1 to 102.0 |
-| slow_hot | 65.5 to under 78.5 (the upper search has no start, because 83 GHz is not held) | 66.2 to 83.0 |
-| slow_cold | 63.5 to 83.4 | 64.6 to 96.5 |
-| fast_cold | 68.1 to 101.0 | 68.4 to 112.5 |
-
-The extracted edges come from `python3 benches/lockrange.py --extracted` at each corner on the
-committed design; the schematic ones from the same bench on the tank of that time, whose windings
-were 2% larger.
-
-The divider tail draws 3.31 mA on average while locked at 78.5 GHz and 3.01 mA free-running at tt
-on the extracted core (3.67 and 3.01 mA on the schematic).
+model loses 51 and 30 inputs of 76 to 81 GHz at -6 dBm at slow_hot and slow_cold (none at tt and
+fast_cold).
 
 ## Running it
 
@@ -207,15 +191,18 @@ These measured figures replace the plan's estimates. Each ngspice run uses one t
 | One 10 ns lockpts point at tt, 78.5 GHz, first-cut schematic, 0.25 ps step, noise drawn every 1 ps | 80 s of CPU |
 | The same at 0.5 ps with the noise held 4 ps | 51 s of CPU |
 | The same on the extracted core with the MOS fingers as Magic writes them (0.25 ps step) | 517 s of CPU, against 122 s with the fingers merged |
-| Whole `make signoff` in the work tree on all 8 cores, the commit of the results above | 14.5 min wall, 97 CPU-minutes |
-| Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores, two commits later (CI changes only) | 15.2 min wall, 96 CPU-minutes, the same figures, last line `SIGNOFF OPEN` |
+| The model bench at one corner, extracted core (tank AC, 24 held runs of 1.1 ns, two free runs, Icarus, one lock point) | 3.9 CPU-minutes at tt, 2.6 min wall |
+| Whole `make signoff` in the work tree on all 8 cores, the commit of the results above | 21.3 min wall, 128 CPU-minutes |
+| Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores | not run yet on this commit |
+| `make sweep`, all 8 cores | 14.5 min wall, 71 CPU-minutes |
 
 The transient step is 0.5 ps, twice the first cut's, with the tank noise held for 4 ps at the
 same density. The first cut's breakpoint every picosecond set the step. On the first cut at tt
 the doubled step moved the lock edges from 72.1 and 93.9 GHz to 72.125 and 93.875 GHz and the
 spur from -35.0 to -35.2 dBc, inside their 0.5 GHz and 0.5 dB resolution (scratch lockrange and
-ripple runs). The whole run was not timed on 2 cores this time. By its 97 CPU-minutes a 2-core CI
-machine needs about 50 to 60 minutes, under the 120-minute limit, and the run stays well inside
-170 CPU-minutes. The lock benches dominate: 14 lockpts
-runs of three points each (four corners and ten mismatch samples), eight 40 ns ripple runs, the
-lock-range bisection and four 40 ns start-up runs.
+ripple runs). The whole run was not timed on 2 cores. By its 128 CPU-minutes a 2-core CI machine
+needs about 65 to 75 minutes, under the 120-minute limit, and the run stays inside 170
+CPU-minutes. The lock benches dominate: 14 lockpts runs of three points each (four corners and ten
+mismatch samples), eight 40 ns ripple runs, the lock-range bisection and four 40 ns start-up
+runs. The model bench adds about 4 CPU-minutes a corner, and the injection-cap fault one more
+model run at tt.
