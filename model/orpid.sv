@@ -18,7 +18,7 @@ module orpid #(
     localparam int MAX_POWERS = 16;
     localparam int MAX_FREQUENCIES = 64;
     localparam real PI = 3.14159265358979;
-    localparam real DEG = 180.0 / 3.14159265358979;
+    localparam real DEG = 180.0 / PI;
 
     // PARAMETERS FROM THE BLOCK SIMULATIONS
     real vcc_nominal;
