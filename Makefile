@@ -63,8 +63,12 @@ startup-checks:
 	-$(PYTHON) benches/startup.py $(CORNER_ARGS) --noise 0  # a core that never starts prints no figure
 	$(PYTHON) benches/startup.py $(CORNER_ARGS) --ibias-rc 8e-9
 
+# The kit's PCell library writes its preprocessed code under a fixed name in the temporary
+# folder, so two layouts built at once (the planted faults) get a private one each.
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=build/gds/orpid_core.gds -r layout/orpid_core.py
+	scratch=$$(mktemp -d) && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=build/gds/orpid_core.gds -r layout/orpid_core.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 pex: layout
 	signoff extract signoff/orpid_core.toml -D merged= orpid_core

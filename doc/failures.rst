@@ -577,3 +577,18 @@ Feed filters short of the spur on the drawn core
   row stays pending. The rest of the spur at fast_cold does not come through the divider feeds,
   so that path must be found first. At slow_cold larger filters need a faster charge of the base
   line at power-up.
+
+Two planted faults raced on the kit's PCell code
+------------------------------------------------
+
+- **Seen:** the clean-clone ``.ci/run`` with the injection-cap fault added ended ``SIGNOFF FAIL``
+  on faults. The fault's ``make pex`` stopped in ``make layout``: the kit's PCell library raised
+  FileNotFoundError for ``/tmp/via_stack_code_pre.py``. The same commit had passed the whole run
+  in the work tree.
+- **Cause:** the kit's PCell library writes its preprocessed code to a fixed name in the
+  temporary folder and deletes it after loading. Both circuit faults now rebuild the drawing,
+  and signoff builds them at the same time, so one KLayout deleted the file while the other read
+  it.
+- **Fix:** ``make layout`` gives each KLayout its own temporary folder (TMPDIR) and removes it
+  after. The race did not show in four pairs of concurrent builds by hand, with or without the
+  fix, so the clean-clone run is the check.

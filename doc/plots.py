@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.model import read_parameters  # noqa: E402
 from measure.startup import envelope  # noqa: E402
+from measure.tank import lock_phase_deg  # noqa: E402
 from measure.spur import spur_window  # noqa: E402
 from measure.wave import read_wave  # noqa: E402
 
@@ -74,7 +75,7 @@ def phase_limit():
         tank = np.interp(fin / 2, parameters.tank_frequency, parameters.tank_phase)
         detuning = tank + np.interp(fin, parameters.frequencies, parameters.offset[row])
         ratio = np.interp(fin, parameters.frequencies, parameters.ratio[row])
-        limit = np.degrees(np.arctan(ratio / np.sqrt(1 - ratio ** 2 / 4)))
+        limit = np.array([lock_phase_deg(k) for k in ratio])
         colour = COLOURS[corner]
         axes.plot(fin / 1e9, detuning, color=colour, label=f"loop phase, {corner}")
         axes.plot(fin / 1e9, limit, color=colour, linestyle="--", linewidth=0.8)

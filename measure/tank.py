@@ -51,31 +51,6 @@ def phase_zeros(frequency, phase_deg):
     return [where for where, falling in crossings(frequency, phase_deg, 0.0) if falling]
 
 
-def lock_band(frequency, phase_deg, limit_deg, centre=None):
-    """Band around a phase zero where |phase| stays within limit_deg: (low, zero, high).
-
-    The zero is the one nearest centre, or the only one. A band that runs off the sweep is an
-    error, not an edge.
-    """
-    frequency, phase = _sweep(frequency, phase_deg)
-    if not limit_deg > 0:
-        raise TankError(f"phase limit {limit_deg!r} must be positive")
-    zeros = phase_zeros(frequency, phase)
-    if not zeros:
-        raise TankError("the phase never falls through zero in the sweep")
-    if centre is None:
-        if len(zeros) > 1:
-            raise TankError(f"{len(zeros)} phase zeros and no centre to choose one")
-        zero = zeros[0]
-    else:
-        zero = min(zeros, key=lambda where: abs(where - centre))
-    below = [where for where, _ in crossings(frequency, np.abs(phase), limit_deg) if where < zero]
-    above = [where for where, _ in crossings(frequency, np.abs(phase), limit_deg) if where > zero]
-    if not below or not above:
-        raise TankError(f"the band around {zero:.6g} runs off the sweep")
-    return max(below), zero, min(above)
-
-
 def phase_at(frequency, phase_deg, where):
     frequency, phase = _sweep(frequency, phase_deg)
     if not frequency[0] <= where <= frequency[-1]:

@@ -10,7 +10,6 @@ from measure.tank import (
     held_loop_phase,
     injected_phase_swing,
     injection_ratio,
-    lock_band,
     lock_phase_deg,
     phase_at,
     phase_zeros,
@@ -61,15 +60,6 @@ def test_zero_of_a_parallel_tank():
     assert phase_zeros(frequency, phase) == [pytest.approx(F0, rel=1e-5)]
 
 
-def test_band_edges_of_a_parallel_tank():
-    frequency, phase = parallel_rlc()
-    low, zero, high = lock_band(frequency, phase, 30.0)
-    expected_low, expected_high = rlc_edge(30.0)
-    assert low == pytest.approx(expected_low, rel=1e-4)
-    assert zero == pytest.approx(F0, rel=1e-5)
-    assert high == pytest.approx(expected_high, rel=1e-4)
-
-
 def test_positive_phase_lies_below_the_zero():
     frequency, phase = parallel_rlc()
     rising = [where for where, falling in crossings(frequency, phase, 30.0)]
@@ -77,33 +67,24 @@ def test_positive_phase_lies_below_the_zero():
     assert phase_at(frequency, phase, 37e9) > 0 > phase_at(frequency, phase, 41.5e9)
 
 
-def test_two_modes_need_a_centre():
+def test_two_modes_give_two_zeros():
     frequency = np.linspace(25e9, 60e9, 1401)
     _, low_mode = parallel_rlc(f0=34e9, q=8)
     _, high_mode = parallel_rlc(f0=46e9, q=8)
     phase = np.where(frequency < 40e9, low_mode, high_mode)
-    assert len(phase_zeros(frequency, phase)) == 2
-    with pytest.raises(TankError):
-        lock_band(frequency, phase, 30.0)
-    assert lock_band(frequency, phase, 30.0, centre=45e9)[1] == pytest.approx(46e9, rel=1e-4)
-
-
-def test_band_off_the_sweep_fails():
-    frequency, phase = parallel_rlc(q=0.5)
-    with pytest.raises(TankError):
-        lock_band(frequency, phase, 60.0)
+    assert phase_zeros(frequency, phase) == [pytest.approx(34e9, rel=1e-4), pytest.approx(46e9, rel=1e-4)]
 
 
 def test_garbled_sweep_fails():
     frequency, phase = parallel_rlc()
     with pytest.raises(TankError):
-        lock_band(frequency[::-1], phase[::-1], 30.0)
+        phase_zeros(frequency[::-1], phase[::-1])
     with pytest.raises(TankError):
-        lock_band(frequency, phase[:-1], 30.0)
+        crossings(frequency, phase[:-1], 30.0)
     broken = phase.copy()
     broken[100] = np.nan
     with pytest.raises(TankError):
-        lock_band(frequency, broken, 30.0)
+        phase_zeros(frequency, broken)
     with pytest.raises(TankError):
         phase_zeros([], [])
 

@@ -193,7 +193,8 @@ These measured figures replace the plan's estimates. Each ngspice run uses one t
 | The same on the extracted core with the MOS fingers as Magic writes them (0.25 ps step) | 517 s of CPU, against 122 s with the fingers merged |
 | The model bench at one corner, extracted core (tank AC, 24 held runs of 1.1 ns, two free runs, Icarus, one lock point) | 3.9 CPU-minutes at tt, 2.6 min wall |
 | Whole `make signoff` in the work tree on all 8 cores, the commit of the results above | 21.3 min wall, 128 CPU-minutes |
-| Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores | not run yet on this commit |
+| Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores, the commit before the TMPDIR fix | 17.3 min wall, 113 CPU-minutes, the same figures, last line `SIGNOFF FAIL` on faults (the PCell race in the design failures note) |
+| The same on the final commit | not run yet on this commit |
 | `make sweep`, all 8 cores | 14.5 min wall, 71 CPU-minutes |
 
 The transient step is 0.5 ps, twice the first cut's, with the tank noise held for 4 ps at the
