@@ -241,7 +241,7 @@ Lock range
 ----------
 
 The lock range at 0 dBm on the extracted core at tt is 65.9 to 89.0 GHz (CI run, bisected to
-0.5 GHz). The model gives 65.07 to 88.00 GHz at the same corner, 1.3% and 1.1% inside.
+0.5 GHz). The model gives 65.07 to 88.00 GHz at the same corner, 1.2% and 1.1% below those.
 
 .. image:: lock_range.png
    :width: 450
