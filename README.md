@@ -194,15 +194,15 @@ These measured figures replace the plan's estimates. Each ngspice run uses one t
 | The model bench at one corner, extracted core (tank AC, 24 held runs of 1.1 ns, two free runs, Icarus, one lock point) | 3.9 CPU-minutes at tt, 2.6 min wall |
 | Whole `make signoff` in the work tree on all 8 cores, the commit of the results above | 21.3 min wall, 128 CPU-minutes |
 | Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores, the commit before the TMPDIR fix | 17.3 min wall, 113 CPU-minutes, the same figures, last line `SIGNOFF FAIL` on faults (the PCell race in the design failures note) |
-| The same on the final commit | not run yet on this commit |
+| The same on the commit with the TMPDIR fix (later commits change docs only) | 20.8 min wall, 125 CPU-minutes, exit 0, the same figures, last line `SIGNOFF OPEN` |
 | `make sweep`, all 8 cores | 14.5 min wall, 71 CPU-minutes |
 
 The transient step is 0.5 ps, twice the first cut's, with the tank noise held for 4 ps at the
 same density. The first cut's breakpoint every picosecond set the step. On the first cut at tt
 the doubled step moved the lock edges from 72.1 and 93.9 GHz to 72.125 and 93.875 GHz and the
 spur from -35.0 to -35.2 dBc, inside their 0.5 GHz and 0.5 dB resolution (scratch lockrange and
-ripple runs). The whole run was not timed on 2 cores. By its 128 CPU-minutes a 2-core CI machine
-needs about 65 to 75 minutes, under the 120-minute limit, and the run stays inside 170
+ripple runs). The whole run was not timed on 2 cores. By its 125 to 128 CPU-minutes a 2-core CI
+machine needs about 65 to 75 minutes, under the 120-minute limit, and the run stays inside 170
 CPU-minutes. The lock benches dominate: 14 lockpts runs of three points each (four corners and ten
 mismatch samples), eight 40 ns ripple runs, the lock-range bisection and four 40 ns start-up
 runs. The model bench adds about 4 CPU-minutes a corner, and the injection-cap fault one more
