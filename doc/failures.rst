@@ -275,6 +275,14 @@ Drawn core lost lock at slow_hot
      that CP, CN and E matter as much as the injection path: lock at slow_hot comes back only
      with both cleared.
 
+- **Analysis with the model:** at slow_hot the model bench puts the upper edge at 73.0 GHz on the
+  extracted core and at 81.4 GHz on the schematic core with no wiring at all (K 0.24 and 0.34 at
+  78.5 GHz, model bench by hand at 0 dBm). Where the transistors can be compared it is pessimistic
+  by 1 to 5 GHz there (74 GHz holds on the extracted core), so even no wiring leaves little
+  margin, and halving the pair nets' wiring would recover roughly half of the 8.4 GHz between the
+  two. The budget run shows why: ss alone takes the upper edge at tt to 79.1 GHz and 125 C alone
+  to 80.7 GHz, so the slow_hot corner asks for more K than this tail and buffer give once
+  anything is drawn.
 - **Status:** unmet and pending. Attempt 6 stands in the drawing, and the windings sit 2% under
   their schematic tuning for the slow_hot free-running frequency. The next step is in the drawing
   again: two-row common-centroid arrays for the pair, the tail and the injection pair, which would
@@ -470,6 +478,14 @@ Drawn core lost lock at slow_hot
      that CP, CN and E matter as much as the injection path: lock at slow_hot comes back only
      with both cleared.
 
+- **Analysis with the model:** at slow_hot the model bench puts the upper edge at 73.0 GHz on the
+  extracted core and at 81.4 GHz on the schematic core with no wiring at all (K 0.24 and 0.34 at
+  78.5 GHz, model bench by hand at 0 dBm). Where the transistors can be compared it is pessimistic
+  by 1 to 5 GHz there (74 GHz holds on the extracted core), so even no wiring leaves little
+  margin, and halving the pair nets' wiring would recover roughly half of the 8.4 GHz between the
+  two. The budget run shows why: ss alone takes the upper edge at tt to 79.1 GHz and 125 C alone
+  to 80.7 GHz, so the slow_hot corner asks for more K than this tail and buffer give once
+  anything is drawn.
 - **Status:** unmet and pending. Attempt 6 stands in the drawing, and the windings sit 2% under
   their schematic tuning for the slow_hot free-running frequency. The next step is in the drawing
   again: two-row common-centroid arrays for the pair, the tail and the injection pair, which would
