@@ -284,213 +284,10 @@ Drawn core lost lock at slow_hot
   to 80.7 GHz, so the slow_hot corner asks for more K than this tail and buffer give once
   anything is drawn.
 - **Status:** unmet and pending. Attempt 6 stands in the drawing, and the windings sit 2% under
-  their schematic tuning for the slow_hot free-running frequency. The next step is in the drawing
-  again: two-row common-centroid arrays for the pair, the tail and the injection pair, which would
-  about halve each pair net's length, and cap_cmim turned over so that no bottom plate sits on
-  INJ, DUM, BP or BN.
-
-Helper-loop margin short on the drawn core
-------------------------------------------
-
-- **Seen:** the core's own helper-loop row read 57.8 degrees at slow_cold and 58.4 degrees at
-  fast_cold on the extracted core, against at least 60.
-- **Cause:** the core-alone bench loads TB with a copy of the output tail's base network, and that
-  copy was still the first cut's (Nx = 4, 6.2 ohm, no capacitor), while the output tail now has
-  Nx = 8, 12 ohm and 5 pF at its base.
-- **Fix:** the bench carries the real network. The extracted core then gives 69.4, 69.2, 76.0 and
-  116.6 degrees at slow_cold, fast_cold, tt and slow_hot, and the mirror bench on the whole
-  prescaler agrees within 0.3 degrees. A larger compensation (0.35 pF and 2.1 kohm) was tried
-  first and gave 68 to 69 degrees, so the first-cut compensation was kept.
-
-Benches that probed inner nets by schematic path
-------------------------------------------------
-
-- **Seen:** with the core judged on its extraction, the mirror deck stopped with "RHS
-  v(xtb_forced.xcore.xbias.ref) invalid", and the injection and tank phase benches found no tail
-  or pair device.
-- **Cause:** the flat extraction writes xbias_ref for xbias.ref and xdiv_xqt for xdiv.xqt.
-- **Fix:** the mirror deck names the extracted net, and the benches find devices by instance
-  prefix in whichever netlist they are given.
-
-Planted helper-loop fault no longer moved its row
--------------------------------------------------
-
-- **Seen:** the fault patch moves XCC onto VB in spice/orpid_bias.sp, which the extracted core no
-  longer follows, so the row could not move.
-- **Fix:** the patch moves it in the drawing too, and the fault rebuilds the extraction with
-  ``make pex``. A scratch run of the patched copy gave 56.4 and 56.5 degrees at slow_cold and
-  fast_cold.
-
-Output swing under 400 mVpp at slow_cold on the drawn core
-----------------------------------------------------------
-
-- **Seen:** once 83 GHz held at slow_cold on the extracted core (windings 2% smaller, shorter
-  injection path), the output there read 364 mVpp, against at least 400.
-- **Cause:** 83 GHz sits near the slow_cold upper edge, where the core swings only 167 mV, and
-  the output buffer no longer limits at that input.
-- **Attempts**, lockpts at slow_cold on the extracted core, by hand: rsil loads 15% longer gave
-  391 mVpp; 33% longer (131 ohm) gave 418 mVpp at 83 GHz.
-- **Fix:** the 131 ohm loads stand in the sources. The output common mode is lower by the same
-  share, which the latch's AC coupling takes.
-
-Model edges off the transistors by up to 20%
---------------------------------------------
-
-- **Seen:** at tt on the extracted core, the transistor lock edges are 65.9 and 89.0 GHz. The
-  first phase model, driven by the tail's 2f current over its mean as K and by the small-signal
-  tank phase, put them at 62.6 and 106.4 GHz (model bench by hand, ``--extracted``).
-- **Cause:** the tail's ratio is not K at the fundamental. Through a switching pair only part of
-  it reaches the fundamental, and the share falls with frequency.
-- **Attempt 2:** K read from the pair itself with the tank held by sources at the core's
-  amplitude, a beat away from half the input, so the injection's phase turns once round in 0.4 ns
-  and the phase swing of the pair's current gives K (``held_drive``). The model then gave 68.7
-  and 91.5 GHz, 4.2% and 2.8% off. The width was right to 1% but the band sat 2.7 GHz high.
-- **Cause:** the small-signal tank phase is not the phase round the loop at full amplitude. The
-  held runs show the pair's mean current and the load on it at 0.22 V lagging the small-signal
-  tank by 5 to 14 degrees, most below the band.
-- **Fix:** the same held runs give the loop phase at the core's amplitude (from the holding
-  source's current less the pair's), and its difference from the small-signal tank phase is added
-  at each drive point. The model gives 65.07 and 88.00 GHz, 1.3% and 1.1% off (model bench at tt,
-  and ``signoff sim signoff/orpid.toml model --corner tt``). Neither K nor the loop phase moved by
-  more than 3 degrees for core amplitudes of 0.15 to 0.40 V or for a beat of half the size.
-
-Feed filters short of the spur on the drawn core"). Ripple runs by hand on
-  the extracted core with them give -40.2 dBc at tt, -39.0 at fast_cold and -34.9 at slow_cold,
-  against -38.1, -38.5 and -32.4 without, with lock held at 76 and 81 GHz at each corner.
-  slow_hot, which loses lock for another reason, was not run.
-
-Bias currents move with the supply at slow_cold
------------------------------------------------
-
-- **Seen:** in the CI run, the supply bench's operating points at slow_cold move the bias currents by 19.3%
-  between 1.8 V and the 1.595 V ripple trough, against 2%.
-- **Cause:** three effects add up. The IBIAS pin sat one PMOS VGS below VCC, so the bench's
-  NMOS sink saw the whole supply step and its own output conductance moved the reference by 12%
-  at slow_cold (5 to 6% at the other corners, where the PMOS had room). The turn-round PMOS had
-  0.1 to 0.2 V and ran near triode. The loads then amplified the reference error 1.4 to 2.3
-  times, because the reference was degenerated by 109 mV against 25 to 55 mV in the loads, and
-  the tails add self-heating, whose collector voltage follows VCC.
-- **Fix:** the pin is held one VGS below TB by a long NMOS (XMNC), the turn-round is a
-  low-voltage cascode mirror, the beta helper is a PMOS follower that puts ref 0.6 V below VB
-  (so the cascode fits at the trough), and the reference runs at 0.5 mA with 150 ohm. The output
-  tail runs at half its density with twice the degeneration. The supply bench then gives 1.79%
-  at slow_cold, 0.23% at tt, 2.43% at slow_hot and 1.76% at fast_cold.
-- **Left:** the pin still moves 5 to 6 mV with the supply through the hold device's drain, and
-  the bench sink's output conductance at 0.4 V turns that into 0.5% of reference current. The
-  row holds by 0.2%.
-
-Start-up stuck once the pin was held
-------------------------------------
-
-- **Seen:** the first start-up run with the held pin (scratch, slow_cold) never oscillated, and
-  TB rose by 20 mV in 30 ns.
-- **Cause:** the pin hold needs VB, and VB needs mirror current, so the circuit rested at zero.
-  A 100 kohm resistor from VCC to VB was far too weak for the base line's capacitance.
-- **Fix:** XRSU, XMSD and XMSU draw mirror input current until VB turns XMSD on, and XMCL
-  clamps ref to one VGS above VB, which holds the reference npn13G2 under 1.5 V during the ramp.
-  An NMOS kicker from ref to VB was tried first and left a second operating point with ref at
-  1.4 V, so it was taken out.
-
-Tail filters slowed start-up
-----------------------------
-
-- **Seen:** with 5 pF (then 3 pF) behind 500 ohm in the middle of the divider tail's and the
-  dummy's 1 kohm feeds and 10 pF (then 5 pF) at the output tail's base, the tail current took
-  18 to 20 ns to reach 90% in scratch transients at slow_cold and slow_hot, and the reference
-  npn13G2 reached 1.51 V.
-- **Cause:** the base line has to charge 11 to 21 pF from the mirror's own currents.
-- **Fix:** the divider and dummy feeds are back to 1 kohm with no capacitor, and only the output
-  tail keeps a 5 pF filter, whose start-up does not set the core's t90. A 40 ns ripple run at tt
-  with the divider filters gave -48.0 dBc at 76 GHz, so the filters are worth another look once
-  the start-up has margin. With 3 pF each (and the output tail's 5 pF) the start-up bench at
-  slow_cold gave t90 = 18.1 ns against 20 ns, so they were left out. On the drawn core the feeds
-  carry MOS capacitors again, which take less charge at power-up (last entry).
-
-Free-running frequency too high at fast_cold
---------------------------------------------
-
-- **Seen:** in the CI run, the start-up bench reads 93.3 GHz (twice the free-running frequency) at fast_cold,
-  against at most 89 GHz. tt reads 85.8 GHz.
-- **Cause:** the tank's phase zero sits above the centre of the lock range, and the fast corner
-  moves it up by about 9%. The second tank mode is out of band (k = 0.55), so the phase is not
-  flat around the zero.
-- **Status:** unmet and pending. With the single-zero tank the startup bench, run by hand, reads
-  95.4 GHz at fast_cold and 74.5 GHz at slow_hot, a spread of 0.89 to 1.14 of tt. The range at
-  slow_hot is only 8.4 GHz either side of f2, because K falls hot, so f2 there cannot go lower
-  while 83 GHz must hold.
-
-Flat-phase tank lost 83 GHz at slow_hot
----------------------------------------
-
-- **Seen:** the first tank with k.Qs under 1 (windings resonating alone at 39.75 GHz, primary
-  200 pH with 86 fF MIM a side, secondary 160 pH with 195 fF a side, k = 0.4, 70 ohm load) held
-  68 and 91 GHz at tt and 74 GHz at fast_cold, but lost 83 GHz at slow_hot (22 slips). The core
-  ran on at 37.7 GHz and beat against the input. Each was a single-point lockpts run by hand.
-- **Cause:** the lock window is not symmetric in tank phase. Against the tankphase AC sweep, the
-  first-cut tank held lock down to +44 degrees at tt (72.1 GHz) and +50 degrees at fast_cold
-  (74 GHz), but only to -22 degrees at tt (93.9 GHz) and -11 degrees at slow_hot (83 GHz). The
-  new tank put 83 GHz at -15 degrees at slow_hot. The injection bench gives K = 0.76 there
-  (1.19 at tt), so the atan(K / sqrt(1 - K^2/4)) limit of 40 degrees does not describe the
-  upper edge.
-- **Attempts**, each lockpts at 83 GHz, slow_hot:
-
-  1. Every inductance scaled by 0.93: 10 slips.
-  2. Injection coupling caps raised from 0.3 to 0.45 pF: 24 slips.
-  3. k = 0.5 with k.Qs = 1 (90 ohm load, 54 and 155 fF MIM a side), phase zero at 80.5 GHz at
-     tt: 30 slips, while 68 GHz still held at tt.
-  4. The first tank with every inductance scaled by 0.873, so that both windings resonate alone
-     near 42.5 GHz: held (0.5 degrees drift), and 68 and 91 GHz held at tt and 74 GHz at
-     fast_cold.
-
-- **Fix:** attempt 4 stands in the sources. Its windings are within 1.5% of the first cut's, so
-  the change against the first cut is k (0.55 to 0.4), the secondary load (100 to 70 ohm) and
-  the MIM (55 to 86 fF and 120 to 195 fF a side).
-
-Drawn core lost lock at slow_hot
---------------------------------
-
-- **Seen:** lockpts by hand on the extracted core held 3, 2 and 3 points at tt, slow_cold and
-  fast_cold, and none at slow_hot (4, 28 and 30 slips), where the schematic without wire loads
-  holds all three. At slow_cold 83 GHz slipped 17 times.
-- **Cause:** the drawn core puts 18 to 23 fF of wiring on every RF net, against the 2 to 5 fF
-  that the schematic estimated. The injection bench at slow_hot reads K = 0.81 on the schematic
-  and 0.54 with the lumped loads. Taking the loads off INJ, DUM and the injection collectors
-  alone brings it back to 0.72, taking them off BP and BN alone to 0.56, off E alone to 0.54.
-  The injection path from the injection collectors through XCCP and XCCN to the tail's base is
-  the long run in the drawing.
-- **Attempts**, lockpts at slow_hot with the lumped loads unless an entry says otherwise:
-
-  1. Every tank inductance and its loss resistor scaled by 0.90: 74 GHz held, 78.5 and 83 GHz
-     lost (13 and 30 slips).
-  2. The same with the injection coupling caps raised from 0.3 to 0.45 pF: the same (13 and 30
-     slips), K 0.55 at 74 GHz.
-  3. The same with the injection loads raised from 60 to 75 ohm: the same (14 and 30 slips).
-  4. The quiet rail raised by a 1 kohm stack resistor (injection pair least Vce 0.21 to 0.26 V),
-     with and without the 0.93 tank scale: no point held, and 74 GHz only.
-  5. The tank scaled by 0.93 on the extracted core itself: 83 GHz held at slow_cold but with
-     322 mVpp at the output, 74 GHz held at fast_cold, and the upper edge at tt fell to 87.5 to
-     89 GHz in a lockrange run, so the range narrowed from the top as it moved up.
-
-  6. The drawing's injection path shortened (XCCP and XCCN beside the dummy capacitor, the base
-     feeds in the tail row, 1 um more clearance on RF tracks): INJ, DUM and the injection
-     collectors went from 18 to 22 fF to 16 to 18 fF, K at slow_hot from 0.53 to 0.55, and
-     74 GHz held there. Removing the wiring of chosen nets from copies of the extraction showed
-     that CP, CN and E matter as much as the injection path: lock at slow_hot comes back only
-     with both cleared.
-
-- **Analysis with the model:** at slow_hot the model bench puts the upper edge at 73.0 GHz on the
-  extracted core and at 81.4 GHz on the schematic core with no wiring at all (K 0.24 and 0.34 at
-  78.5 GHz, model bench by hand at 0 dBm). Where the transistors can be compared it is pessimistic
-  by 1 to 5 GHz there (74 GHz holds on the extracted core), so even no wiring leaves little
-  margin, and halving the pair nets' wiring would recover roughly half of the 8.4 GHz between the
-  two. The budget run shows why: ss alone takes the upper edge at tt to 79.1 GHz and 125 C alone
-  to 80.7 GHz, so the slow_hot corner asks for more K than this tail and buffer give once
-  anything is drawn.
-- **Status:** unmet and pending. Attempt 6 stands in the drawing, and the windings sit 2% under
-  their schematic tuning for the slow_hot free-running frequency. The next step is in the drawing
-  again: two-row common-centroid arrays for the pair, the tail and the injection pair, which would
-  about halve each pair net's length, and cap_cmim turned over so that no bottom plate sits on
-  INJ, DUM, BP or BN.
+  their schematic tuning for the slow_hot free-running frequency. Two-row common-centroid arrays
+  for the pair, the tail and the injection pair would about halve each pair net's length, and
+  cap_cmim turned over would take the bottom plates off INJ, DUM, BP and BN. They were not drawn,
+  because by the analysis above they would recover about half of the gap at most.
 
 Helper-loop margin short on the drawn core
 ------------------------------------------
