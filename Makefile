@@ -8,11 +8,18 @@ PYTHON_EXE ?= python3
 
 SEED ?= 1
 CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP) --seed $(SEED) \
-	$(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP)) $(if $(HBT),--hbt $(HBT)) $(if $(EXTRACTED),--extracted)
+	$(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP)) $(if $(HBT),--hbt $(HBT)) $(if $(SCHEMATIC),--schematic)
 
 # Crossings of process, supply, temperature and passives that the signed corners leave out
 CROSSED = "ss 1.62 -40 --res bcs --cap bcs" "ff 1.62 125" "tt 1.8 27 --hbt wcs --res bcs --cap bcs" \
 	"tt 1.8 27 --hbt bcs --res wcs --cap wcs"
+
+# By hand the benches simulate the extracted core, as signoff does, and build it when it is missing
+# or older than its sources; SCHEMATIC=1 simulates the schematic core instead.
+EXTRACTED_CORE = build/extracted/orpid_core.merged.spice
+CORE_SOURCES = spice/orpid_core.sp spice/orpid_bias.sp spice/orpid_injbuf.sp spice/orpid_divider.sp \
+	layout/orpid_core.py layout/kit.py layout/merge_fingers.py
+NETLIST = $(if $(SCHEMATIC),,$(EXTRACTED_CORE))
 
 .PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model sweep budget plots clean
 
@@ -30,16 +37,16 @@ signoff: pex
 	signoff run signoff/orpid_core.toml
 	signoff run signoff/orpid.toml
 
-lock:
+lock: $(NETLIST)
 	$(PYTHON) benches/lockpts.py --fin $(FIN) $(CORNER_ARGS)
 
-ripple:
+ripple: $(NETLIST)
 	$(PYTHON) benches/ripple.py $(CORNER_ARGS)
 
-startup:
+startup: $(NETLIST)
 	$(PYTHON) benches/startup.py $(CORNER_ARGS)
 
-lockrange:
+lockrange: $(NETLIST)
 	$(PYTHON) benches/lockrange.py $(CORNER_ARGS)
 
 # Every block's shortest benches at each crossing on the extracted core, one log a crossing in build/crossed
@@ -47,7 +54,7 @@ crossed: pex
 	mkdir -p build/crossed
 	for crossing in $(CROSSED); do \
 		set -- $$crossing; process=$$1 vdd=$$2 temp=$$3; shift 3; \
-		arguments="--process $$process --vdd $$vdd --temp $$temp --extracted $$*"; \
+		arguments="--process $$process --vdd $$vdd --temp $$temp $$*"; \
 		log=build/crossed/$$(echo $$arguments | tr -d ' -' ).log; \
 		{ echo "# $$arguments" && \
 		  $(PYTHON) benches/supply.py $$arguments && \
@@ -57,7 +64,7 @@ crossed: pex
 	done
 
 # Start-up with three seeds, ten times the tank noise, no noise and a slow IBIAS, at one corner
-startup-checks:
+startup-checks: $(NETLIST)
 	for seed in 1 2 3; do $(PYTHON) benches/startup.py $(CORNER_ARGS) --seed $$seed || exit 1; done
 	$(PYTHON) benches/startup.py $(CORNER_ARGS) --noise 10
 	-$(PYTHON) benches/startup.py $(CORNER_ARGS) --noise 0  # a core that never starts prints no figure
@@ -74,11 +81,14 @@ pex: layout
 	signoff extract signoff/orpid_core.toml -D merged= orpid_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/orpid_core.spice build/extracted/orpid_core.merged.spice
 
+$(EXTRACTED_CORE): $(CORE_SOURCES)
+	$(MAKE) pex
+
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/orpid_core.gds doc/orpid_core.png
 
-# The model bench at one corner (EXTRACTED=1 for the drawn core)
-model:
+# The model bench at one corner
+model: $(NETLIST)
 	$(PYTHON) benches/model.py $(CORNER_ARGS)
 
 # Lock range against input power on the model at every corner, with transistor points at tt,

@@ -22,8 +22,8 @@ TABLE = bench.ROOT / "doc" / "budget.rst"
 
 def model_case(name):
     arguments = CASES[name] + ["--no-transistor-point", "--powers", "0"]
-    if name != "schematic core":
-        arguments.append("--extracted")
+    if name == "schematic core":
+        arguments.append("--schematic")
     code, figures, log = sweep.run("budget_" + name.replace(" ", "_"), ["benches/model.py", *arguments])
     if code != 0 or "lock_low_ghz" not in figures:
         return name, None, f"failed: exit {code}, see build/sweep/{log}"

@@ -4,6 +4,8 @@ Orpid core beta-helper loop gain, core alone
 * replaced by its winding resistances, which is all the loop sees near its crossing (0.17 to
 * 0.6 GHz), and TB carries the output buffer's tail base network as its load.
 
+.include benches/ptat_sink.sp
+
 * SUPPLY
 Vcc vcc 0 {vdd}
 
@@ -23,9 +25,7 @@ XCtb_a tail_base_a 0 cap_cmim w=58u l=58u
 XQtail_a tail_collector_a tail_base_a tail_emitter_a 0 npn13G2 Nx=8
 XRet_a tail_emitter_a 0 0 rppd w=40u l=1.9u
 Rpair_a vcc tail_collector_a 100
-Bsink_a 0 sink_gate_a I = 100u*(temper+273.15)/300.15
-XMsink_diode_a sink_gate_a sink_gate_a 0 0 sg13_lv_nmos w=20u l=10u ng=2
-XMsink_a ibias_a sink_gate_a 0 0 sg13_lv_nmos w=20u l=10u ng=2
+Xsink_a ibias_a 0 ptat_sink
 
 * COPY WITH REF FORCED
 Xref_forced vcc 0 input_p_b input_n_b ibias_b cp_b cn_b sp_b sn_b tb_b obb_b orpid_core
@@ -43,9 +43,7 @@ XCtb_b tail_base_b 0 cap_cmim w=58u l=58u
 XQtail_b tail_collector_b tail_base_b tail_emitter_b 0 npn13G2 Nx=8
 XRet_b tail_emitter_b 0 0 rppd w=40u l=1.9u
 Rpair_b vcc tail_collector_b 100
-Bsink_b 0 sink_gate_b I = 100u*(temper+273.15)/300.15
-XMsink_diode_b sink_gate_b sink_gate_b 0 0 sg13_lv_nmos w=20u l=10u ng=2
-XMsink_b ibias_b sink_gate_b 0 0 sg13_lv_nmos w=20u l=10u ng=2
+Xsink_b ibias_b 0 ptat_sink
 
 .control
 ac dec 50 1k 100g

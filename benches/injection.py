@@ -36,7 +36,8 @@ def injection_point(corner, fin, amplitude=bench.SOURCE_AMPLITUDE):
         f"let itail = {tail}",
         "wrdata wave.txt vin vout vcore itail",
     ]
-    bench.run(folder, bench.deck(corner, bench.testbench(corner, fin, amplitude), control))
+    title = f"injection, {fin / 1e9:g} GHz"
+    bench.run(folder, bench.deck(corner, title, control, {"fin": fin, "amplitude": amplitude}))
     time, vin, vout, vcore, tail = read_wave(folder / "wave.txt", ("vin", "vout", "vcore", "itail"), t_end=STOP)
     lock = judge_lock(time, vin, vout, vcore, fin, *WINDOW)
     return injection_ratio(time, tail, fin, *WINDOW), lock.locked
@@ -55,12 +56,8 @@ def held_drive(corner, fin, core_amplitude, common_mode, power_dbm=0.0):
     probes = ([f"@q.{d.path}.qnpn13g2[ic]" for d in devices_of(devices, PAIR[0])]
               + [f"@q.{d.path}.qnpn13g2[ib]" for d in devices_of(devices, PAIR[1])])
     amplitude = bench.SOURCE_AMPLITUDE * 10 ** (power_dbm / 20)
-    body = bench.testbench(corner, fin, amplitude, noise=0) + "\n".join([
-        "* TANK HELD AT THE CORE'S AMPLITUDE",
-        f"VHOLDP x1.cp 0 dc {common_mode} sin({common_mode} {core_amplitude / 2} {held})",
-        f"VHOLDN x1.cn 0 dc {common_mode} sin({common_mode} {-core_amplitude / 2} {held})",
-        "",
-    ])
+    parameters = {"fin": fin, "amplitude": amplitude, "noise": 0.0, "hold_amplitude": core_amplitude,
+                  "hold_cm": common_mode, "hold_frequency": held}
     control = [
         "save x1.cp x1.cn vholdp#branch " + " ".join(probes),
         f"tran {bench.STEP} {HELD_STOP} 0 {bench.STEP}",
@@ -70,7 +67,8 @@ def held_drive(corner, fin, core_amplitude, common_mode, power_dbm=0.0):
         "wrdata held.txt vcore ipair itotal",
     ]
     folder = corner.dir / f"held_{fin / 1e9:g}GHz_{power_dbm:g}dBm"
-    bench.run(folder, bench.deck(corner, body, control))
+    title = f"injection, {fin / 1e9:g} GHz at {power_dbm:g} dBm with the tank held at {held / 1e9:g} GHz"
+    bench.run(folder, bench.deck(corner, title, control, parameters))
     time, vcore, pair, total = read_wave(folder / "held.txt", ("vcore", "ipair", "itotal"), t_end=HELD_STOP)
     high, low = injected_phase_swing(time, vcore, pair, held, 2 * HELD_OFFSET, *HELD_WINDOW)
     loop = held_loop_phase(time, vcore, pair, total, held, 2 * HELD_OFFSET, *HELD_WINDOW)

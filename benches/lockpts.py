@@ -13,7 +13,8 @@ def lock_point(corner, fin, power_dbm=0.0):
     folder = corner.dir / (f"lock_{fin / 1e9:g}GHz" + (f"_{power_dbm:g}dBm" if power_dbm else ""))
     amplitude = bench.SOURCE_AMPLITUDE * 10 ** (power_dbm / 20)
     wave = "wave.txt"
-    text = bench.deck(corner, bench.testbench(corner, fin, amplitude), bench.transient_control(corner, STOP, wave))
+    title = f"lockpts, {fin / 1e9:g} GHz at {power_dbm:g} dBm"
+    text = bench.deck(corner, title, bench.transient_control(corner, STOP, wave), {"fin": fin, "amplitude": amplitude})
     log = bench.run(folder, text)
     devices = bench.npn_devices(corner)
     extremes = bench.vce_extremes(log, devices)
@@ -27,6 +28,8 @@ def lock_point(corner, fin, power_dbm=0.0):
         "swing": bench.swing_pp(time, vout, STOP - JUDGE, STOP),
         "extremes": extremes,
         "ikf_ratio": bench.ikf_ratio(peaks, devices),
+        "injbuf_vbc_max": bench.injection_vbc_max(log, devices),
+        "ibias": bench.ibias_figures(log),
     }
 
 
@@ -52,6 +55,9 @@ def main():
         "ikf_ratio_max": max(point["ikf_ratio"] for point in points),
     }
     figures.update(bench.tail_figures(extremes))
+    figures["injbuf_vbc_max_v"] = max(point["injbuf_vbc_max"] for point in points)
+    figures["ibias_ua"] = min(point["ibias"]["ibias_ua"] for point in points)
+    figures["ibias_pin_v"] = min(point["ibias"]["ibias_pin_v"] for point in points)
     bench.report(figures)
 
 

@@ -6,6 +6,7 @@ Orpid bias beta-helper loop gain
 * 1 F. The loop gain is minus the product of the two one-way gains. The reference collector is
 * named as the drawn core's extraction names it (xbias_ref), so the deck runs on the extracted core.
 .include spice/orpid.sp
+.include benches/ptat_sink.sp
 
 * SUPPLY
 Vcc vcc 0 {vdd}
@@ -18,9 +19,7 @@ Rsource_p_a input_p_a 0 50
 Rsource_n_a input_n_a 0 50
 
 * PTAT sink
-Bsink_a 0 sink_gate_a I = 100u*(temper+273.15)/300.15
-XMsink_diode_a sink_gate_a sink_gate_a 0 0 sg13_lv_nmos w=20u l=10u ng=2
-XMsink_a ibias_a sink_gate_a 0 0 sg13_lv_nmos w=20u l=10u ng=2
+Xsink_a ibias_a 0 ptat_sink
 
 * COPY WITH REF FORCED
 Xref_forced vcc 0 input_p_b input_n_b ibias_b out_p_b out_n_b orpid
@@ -30,9 +29,7 @@ Rsource_p_b input_p_b 0 50
 Rsource_n_b input_n_b 0 50
 
 * PTAT sink
-Bsink_b 0 sink_gate_b I = 100u*(temper+273.15)/300.15
-XMsink_diode_b sink_gate_b sink_gate_b 0 0 sg13_lv_nmos w=20u l=10u ng=2
-XMsink_b ibias_b sink_gate_b 0 0 sg13_lv_nmos w=20u l=10u ng=2
+Xsink_b ibias_b 0 ptat_sink
 
 .control
 ac dec 50 1k 100g

@@ -32,14 +32,15 @@ KICK_DAMPING = 3e9
 
 def free_running(corner, vdd, kick):
     folder = corner.dir / f"model_free_{vdd:.3f}V"
-    body = bench.testbench(corner, kick, supply=f"{vdd}", damping=KICK_DAMPING)
+    parameters = {"fin": kick, "damping": KICK_DAMPING, "supply_mode": bench.SUPPLY_MODES["source"], "supply_dc": vdd}
     control = [
         "save x1.cp x1.cn",
         f"tran {bench.STEP} {FREE_STOP} 0 {bench.STEP}",
         "let vcore = v(x1.cp)-v(x1.cn)",
         "wrdata free.txt vcore",
     ]
-    bench.run(folder, bench.deck(corner, body, control))
+    bench.run(folder, bench.deck(corner, f"model, free-running at {vdd:.3f} V after a burst at {kick / 1e9:g} GHz",
+                                 control, parameters))
     time, vcore = read_wave(folder / "free.txt", ("vcore",), t_end=FREE_STOP)
     window = (time >= FREE_WINDOW[0]) & (time <= FREE_WINDOW[1])
     amplitude = float(np.ptp(vcore[window])) / 2

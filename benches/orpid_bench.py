@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,22 +16,19 @@ KIT_MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["orpid_core", "orpid_tank", "orpid_outbuf"]
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "orpid_core.merged.spice"  # written by make pex
+CORE_SOURCES = ["spice/orpid_core.sp", "spice/orpid_bias.sp", "spice/orpid_injbuf.sp", "spice/orpid_divider.sp",
+                "layout/orpid_core.py", "layout/kit.py", "layout/merge_fingers.py"]
+TESTBENCH = ROOT / "benches" / "orpid_tb.sp"
+BENCH_CIRCUITS = [ROOT / "spice" / "orpid.sp", ROOT / "benches" / "cml_latch.sp", ROOT / "benches" / "ptat_sink.sp"]
 PROCESS_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}  # res, cap and hbt follow the process unless crossed
 PASSIVES = ("res", "cap", "hbt")
 TOP_NETS = ["vcc", "0", "inp", "inn", "ibias", "outp", "outn"]
 
 # Available power 0 dBm from 100 ohm differential: 0.894 V open-circuit, split over both sides.
 SOURCE_AMPLITUDE = 0.4472
+SUPPLY_MODES = {"steady": 0, "ramp": 1, "source": 2}  # supply_mode of the testbench
 
 IKF_PER_EMITTER = 2.25e-3  # npn13G2 model card, 9 mA at Nx = 4
-
-# Seeded noise current across the tank. The tank noise bench gives 8.3 uA for one draw per
-# picosecond: the same density, over the tank's own |Z|^2, as the 281 uV rms that .noise finds
-# on the tank. Each draw is held for 4 ps with sigma scaled to keep that density, because a
-# breakpoint every picosecond set the transient's step and doubled its cost.
-NOISE_SIGMA = 8.3e-6
-NOISE_STEP = 4e-12
-NOISE_DRAW = NOISE_SIGMA * (1e-12 / NOISE_STEP) ** 0.5
 
 # Largest transient step, twice the first cut's, which moved the lock edges and the spur by
 # less than their resolution at tt
@@ -42,9 +40,12 @@ class BenchError(RuntimeError):
 
 
 class Corner:
-    """The corner from signoff's environment, or one given by hand for make targets."""
+    """The corner from signoff's environment, or one given by hand for make targets.
 
-    def __init__(self, process=None, vdd=None, temp=None, passives=None, seed=1, extracted=False):
+    By hand the core is the extraction of make pex, as signoff simulates it, unless schematic is set.
+    """
+
+    def __init__(self, process=None, vdd=None, temp=None, passives=None, seed=1, schematic=False):
         env = os.environ
         if "SIGNOFF_HEADER" in env and process is None:
             self.name = env["SIGNOFF_CORNER"]
@@ -53,16 +54,22 @@ class Corner:
             self.dir = Path(env["SIGNOFF_DIR"])
             self.header = Path(env["SIGNOFF_HEADER"]).read_text()
             self.cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+            # signoff marks a cell that is not its schematic with a comment such as "* orpid_core, extracted by ..."
+            marked = [line[2:] for line in self.cells.splitlines() if re.match(r"\* \w+, ", line)]
+            self.netlist = f"{env['SIGNOFF_NETLIST']} ({'; '.join(marked) or 'schematics'})"
         else:
             passives = {kind: PROCESS_CORNERS[process] for kind in PASSIVES} | (passives or {})
             crossed = "".join(f"_{kind}_{value}" for kind, value in passives.items() if value != PROCESS_CORNERS[process])
             self.name = f"{process}_{vdd}V_{temp}C{crossed}" + (f"_seed{seed}" if seed != 1 else "")
             sources = [ROOT / "spice" / f"{cell}.sp" for cell in CELLS]
-            if extracted:
-                if not EXTRACTED_CORE.exists():
-                    raise BenchError(f"no {EXTRACTED_CORE.relative_to(ROOT)}: run make pex first")
+            if schematic:
+                self.name += "_schematic"
+                self.netlist = "spice/orpid_core.sp, the schematic core with no wiring"
+            else:
+                check_extraction()
                 sources[0] = EXTRACTED_CORE
                 self.name += "_extracted"
+                self.netlist = f"{EXTRACTED_CORE.relative_to(ROOT)}, the extracted core"
             self.vdd = float(vdd)
             self.temp = float(temp)
             self.dir = ROOT / "build" / "bench" / self.name
@@ -70,14 +77,23 @@ class Corner:
             self.cells = "".join(inline_includes(source) for source in sources)
         self.dir.mkdir(parents=True, exist_ok=True)
 
-    @property
-    def ibias(self):
-        # PTAT reference, 100 uA at 27 C
-        return 100e-6 * (self.temp + 273.15) / 300.15
+
+def check_extraction(netlist=EXTRACTED_CORE, root=ROOT):
+    """Refuse a missing extraction, or one older than the core's sources."""
+    shown = netlist.relative_to(root)
+    if not netlist.exists():
+        raise BenchError(f"no {shown}: run make pex, or give --schematic")
+    built = netlist.stat().st_mtime
+    stale = [source for source in CORE_SOURCES if (root / source).stat().st_mtime > built]
+    if stale:
+        raise BenchError(f"{shown} is older than {', '.join(stale)}: run make pex")
 
 
 def corner_from_arguments(parser):
-    """Add the hand-given corner options to parser, parse, and return (arguments, corner)."""
+    """Add the hand-given corner options to parser, parse, and return (arguments, corner).
+
+    The first line printed names the netlist that is simulated.
+    """
     parser.add_argument("--process", choices=sorted(PROCESS_CORNERS))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -85,14 +101,19 @@ def corner_from_arguments(parser):
         parser.add_argument(f"--{kind}", choices=sorted(set(PROCESS_CORNERS.values())),
                             help=f"{kind} corner when crossed against the process")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--extracted", action="store_true", help="simulate the extracted core of make pex")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematic core instead of make pex's")
     arguments = parser.parse_args()
     given = [arguments.process, arguments.vdd, arguments.temp]
     if "SIGNOFF_HEADER" not in os.environ and None in given:
         parser.error("outside signoff, give the corner as --process, --vdd and --temp")
     passives = {kind: getattr(arguments, kind) for kind in PASSIVES if getattr(arguments, kind)}
-    return arguments, Corner(arguments.process, arguments.vdd, arguments.temp, passives, arguments.seed,
-                             arguments.extracted)
+    try:
+        corner = Corner(arguments.process, arguments.vdd, arguments.temp, passives, arguments.seed,
+                        arguments.schematic)
+    except BenchError as error:
+        parser.exit(1, f"{parser.prog}: {error}\n")
+    print(f"# netlist: {corner.netlist}", file=sys.stderr, flush=True)
+    return arguments, corner
 
 
 def kit_header(process, vdd, temp, passives=None, seed=1):
@@ -117,7 +138,9 @@ def inline_includes(path):
     text = []
     for line in Path(path).read_text().splitlines():
         if line.lower().startswith(".include"):
-            text.append(inline_includes(Path(path).parent / line.split()[1].strip("'\"")))
+            name = line.split()[1].strip("'\"")
+            beside = Path(path).parent / name
+            text.append(inline_includes(beside if beside.exists() else ROOT / name))
         else:
             text.append(line)
     return "\n".join(text) + "\n"
@@ -130,7 +153,7 @@ def write_spiceinit(folder):
 
 
 def netlist_text(corner):
-    return corner.cells + (ROOT / "spice" / "orpid.sp").read_text() + (ROOT / "benches" / "cml_latch.sp").read_text()
+    return corner.cells + "".join(path.read_text() for path in BENCH_CIRCUITS)
 
 
 def npn_devices(corner):
@@ -141,67 +164,19 @@ def vector(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def testbench(corner, fin, amplitude=SOURCE_AMPLITUDE, supply=None, ramp=None, noise=1.0, ibias_rc=None,
-              damping=0):
-    """The bench circuit around orpid: source, bias sink, latch load and tank noise.
+def deck(corner, title, control, parameters=None, fixtures=()):
+    """The testbench deck with its parameters set, any fixture decks, and the control block.
 
-    A damping (1/s) makes the input a decaying burst, which starts the core without holding it.
+    title names the bench and its input; the corner is added to the title line.
     """
-    vdd = corner.vdd
-    if supply is None and ramp is None:
-        supply_lines = [f"VSUP vcc 0 {vdd}"]
-    elif ramp is not None:
-        supply_lines = [f"VSUP vcc 0 pwl(0 0 {ramp} {vdd})"]
-    else:
-        supply_lines = [f"VSUP vsup 0 {supply}", "RSUP vsup vcc 0.5"]
+    settings = [f"{name}={float(value)!r}" for name, value in (parameters or {}).items()]
     return "\n".join([
-        "* SUPPLY",
-        *supply_lines,
-        "",
-        "* INPUT, 100 ohm differential source",
-        f"VIP sinp 0 sin(0 {amplitude} {fin} 0 {damping:g})",
-        f"VIN sinn 0 sin(0 {-amplitude} {fin} 0 {damping:g})",
-        "RSP sinp inp 50",
-        "RSN sinn inn 50",
-        "",
-        "* IBIAS SINK, a real NMOS mirror with a PTAT reference",
-        f"IREF 0 nref {corner.ibias:.6e}",
-        "XMR nref nref 0 0 sg13_lv_nmos w=20u l=1u ng=4",
-        *sink_lines(ibias_rc),
-        "",
-        "* DEVICE UNDER TEST",
-        "X1 vcc 0 inp inn ibias outp outn orpid",
-        "",
-        "* LATCH LOAD ON ITS OWN SUPPLY",
-        f"VLATCH vddl 0 {vdd}",
-        "XLATCH vddl 0 outp outn dl dlb ql qlb cml_latch",
-        "RDL vddl dl 1k",
-        "RDLB vddl dlb 1k",
-        "IDL dl 0 0.3m",
-        "",
-        "* TANK NOISE",
-        *([f"INOISE x1.cp x1.cn dc 0 trrandom(2 {NOISE_STEP} 0 {noise * NOISE_DRAW:.6e} 0)"] if noise else []),
-        "",
-    ])
-
-
-def sink_lines(time_constant):
-    if time_constant is None:
-        return ["XMS ibias nref 0 0 sg13_lv_nmos w=20u l=1u ng=4"]
-    # A slow bias source for the start-up check: the sink's gate follows through an RC.
-    return [
-        "XMS ibias nref_slow 0 0 sg13_lv_nmos w=20u l=1u ng=4",
-        "RREF_SLOW nref nref_slow 10k",
-        f"CREF_SLOW nref_slow 0 {time_constant / 10e3:.6e}",
-    ]
-
-
-def deck(corner, body, control):
-    return "\n".join([
-        "orpid bench",
+        f"orpid {title}, {corner.name}",
         corner.header,
         netlist_text(corner),
-        body,
+        inline_includes(TESTBENCH),
+        *(inline_includes(ROOT / "benches" / fixture) for fixture in fixtures),
+        *([".param " + " ".join(settings)] if settings else []),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -217,11 +192,12 @@ def transient_control(corner, stop, wave, step=STEP, extra=()):
     devices = npn_devices(corner)
     nodes = {"inp", "inn", "x1.cp", "x1.cn", "outp", "outn"}
     for device in devices:
-        nodes.update(n for n in (device.nodes[0], device.nodes[2]) if n != "0")
+        nodes.update(n for n in device.nodes[:3] if n != "0")
     probes = npn_collector_probes(devices)
     lines = [
-        "save " + " ".join(sorted(nodes) + probes + list(extra)),
+        "save " + " ".join(sorted(nodes) + probes + ["ibias", "vibias#branch"] + list(extra)),
         f"tran {step} {stop} 0 {step}",
+        *ibias_control(0.75 * stop, stop),
         "let vin = v(inp)-v(inn)",
         "let vcore = v(x1.cp)-v(x1.cn)",
         "let vout = v(outp)-v(outn)",
@@ -233,10 +209,33 @@ def transient_control(corner, stop, wave, step=STEP, extra=()):
         lines.append("let hi = vecmax(vce)")
         lines.append("let lo = vecmin(vce)")
         lines.append(f'echo "VCE {device.path} $&hi $&lo"')
+        lines.append(f"let vbc = vecmax({vector(base)}-{vector(collector)})")
+        lines.append(f'echo "VBC {device.path} $&vbc"')
     for device, probe in zip(devices, probes):
         lines.append(f"let peak = vecmax({probe})")
         lines.append(f'echo "IC {device.path} $&peak"')
     return lines
+
+
+def ibias_control(start, stop):
+    """Control lines that print the mean current drawn from the IBIAS pin and the pin's voltage."""
+    return [
+        f"meas tran ibias_drawn avg i(vibias) from={start:g} to={stop:g}",
+        f"meas tran ibias_pin avg v(ibias) from={start:g} to={stop:g}",
+        'echo "IBIAS $&ibias_drawn $&ibias_pin"',
+    ]
+
+
+def ibias_figures(log):
+    """ibias_ua and ibias_pin_v from the last IBIAS line of a log."""
+    found = [line.split() for line in log.splitlines() if line.startswith("IBIAS ")]
+    if not found or len(found[-1]) != 3:
+        raise BenchError("no IBIAS line in the log")
+    try:
+        current, pin = float(found[-1][1]), float(found[-1][2])
+    except ValueError:
+        raise BenchError(f"unparsed IBIAS line: {' '.join(found[-1])!r}") from None
+    return {"ibias_ua": current * 1e6, "ibias_pin_v": pin}
 
 
 def run(folder, text):
@@ -274,6 +273,15 @@ def device_values(log, devices, tag, count, what):
 def vce_extremes(log, devices):
     """{path: (highest, lowest)} Vce of every npn."""
     return device_values(log, devices, "VCE", 2, "Vce")
+
+
+def injection_vbc_max(log, devices):
+    """Largest base-collector voltage of the injection pair, forward when positive."""
+    found = device_values(log, devices, "VBC", 1, "Vbc")
+    pair = [value for path, (value,) in found.items() if any(belongs_to(path, i) for i in TAIL_DEVICES["injbuf_vce_min_v"])]
+    if not pair:
+        raise BenchError("no injection pair device in the Vbc lines")
+    return max(pair)
 
 
 def peak_currents(log, devices):

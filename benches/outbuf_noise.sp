@@ -5,6 +5,7 @@ orpid output buffer additive noise
 .include spice/orpid_outbuf.sp
 .include spice/orpid_bias.sp
 .include benches/cml_latch.sp
+.include benches/ptat_sink.sp
 
 .param carrier=0.40       ; V peak differential at OUTP, OUTN, the tt swing of 809 mVpp
 .csparam carrier={carrier}
@@ -25,11 +26,7 @@ XROB obb 0 0 rppd w=1u l=53.5u    ; the core's OBB sink, 14 kohm
 RQ vq 0 200                       ; the injection buffer's 4.4 mA on the quiet rail
 
 * PTAT SINK
-* Sized as in the transient testbench, because the mirror bench's 10 um long pair sinks 6% less
-* at the pin's 0.37 V.
-BSINK 0 sink_gate I = 100u*(temper+273.15)/300.15
-XMSINK_DIODE sink_gate sink_gate 0 0 sg13_lv_nmos w=20u l=1u ng=4
-XMSINK ibias sink_gate 0 0 sg13_lv_nmos w=20u l=1u ng=4
+XSINK ibias 0 ptat_sink
 
 * DEVICE UNDER TEST
 XOUT vcc 0 inp inn outp outn tb obb orpid_outbuf

@@ -22,7 +22,7 @@ def currents(corner, amplitude, name):
     tail, probes = bench.collector_current(corner, TAIL)
     control = bench.transient_control(corner, STOP, "wave.txt", extra=["vsup#branch", *probes])
     control += ["let isup = -i(vsup)", f"let itail = {tail}", "wrdata currents.txt isup itail"]
-    bench.run(folder, bench.deck(corner, bench.testbench(corner, FIN, amplitude), control))
+    bench.run(folder, bench.deck(corner, f"power, {FIN / 1e9:g} GHz, {name}", control, {"fin": FIN, "amplitude": amplitude}))
     time, supply, tail = read_wave(folder / "currents.txt", ("isup", "itail"), t_end=STOP)
     return folder, mean(time, supply, *MEAN), mean(time, tail, *MEAN)
 
@@ -34,7 +34,7 @@ def main():
     folder, supply, tail = currents(corner, bench.SOURCE_AMPLITUDE, "locked")
     time, vin, vout, vcore = bench.read(folder / "wave.txt", STOP)
     lock = judge_lock(time, vin, vout, vcore, FIN, *MEAN)
-    _, _, tail_free = currents(corner, 0, "free")
+    _, _, tail_free = currents(corner, 0.0, "free")
     bench.report({
         "power_mw": supply * corner.vdd * 1e3,
         "locked": int(lock.locked),

@@ -6,11 +6,7 @@ from measure.lock import judge_lock
 from measure.spur import measure_spur, spur_window
 
 SETTLE = 10e-9
-
-
-def supply(vdd):
-    # 50 mV peak-to-peak, 100 MHz square wave with 200 ps edges, through 0.5 ohm in the bench
-    return f"pulse({vdd - 0.025} {vdd + 0.025} 2.5n 200p 200p 4.8n 10n)"
+RIPPLE = 0.05  # V peak-to-peak
 
 
 def ripple_point(corner, fin):
@@ -19,15 +15,18 @@ def ripple_point(corner, fin):
 
     # Three ripple periods after settling where the carrier falls on a whole bin, else more
     stop = SETTLE + spur_window(fin / 2)
-    body = bench.testbench(corner, fin, supply=supply(corner.vdd))
-    log = bench.run(folder, bench.deck(corner, body, bench.transient_control(corner, stop, wave)))
-    extremes = bench.vce_extremes(log, bench.npn_devices(corner))
+    # 50 mV peak-to-peak, 100 MHz square wave with 200 ps edges, through 0.5 ohm
+    parameters = {"fin": fin, "supply_mode": bench.SUPPLY_MODES["source"], "ripple": RIPPLE}
+    control = bench.transient_control(corner, stop, wave)
+    log = bench.run(folder, bench.deck(corner, f"ripple, {fin / 1e9:g} GHz at 0 dBm", control, parameters))
+    devices = bench.npn_devices(corner)
+    extremes = bench.vce_extremes(log, devices)
     time, vin, vout, vcore = bench.read(folder / wave, stop)
     lock = judge_lock(time, vin, vout, vcore, fin, SETTLE, stop)
     spur = measure_spur(time, vout, fin / 2, SETTLE, stop)
     print(f"# {fin / 1e9:g} GHz: locked {int(lock.locked)}, drift {lock.drift_deg:.2f} deg, slips {lock.slips}, "
           f"spur lower {spur.lower_dbc:.1f} dBc, upper {spur.upper_dbc:.1f} dBc", file=sys.stderr)
-    return lock.locked, spur.spur_dbc, extremes
+    return lock.locked, spur.spur_dbc, extremes, bench.injection_vbc_max(log, devices), bench.ibias_figures(log)
 
 
 def main():
@@ -36,13 +35,15 @@ def main():
     args, corner = bench.corner_from_arguments(parser)
 
     points = [ripple_point(corner, fin) for fin in args.fin]
-    extremes = bench.merge_extremes(found for _, _, found in points)
+    extremes = bench.merge_extremes(point[2] for point in points)
     figures = {
-        "spur_dbc": max(spur for _, spur, _ in points),
-        "points_held": sum(locked for locked, _, _ in points),
+        "spur_dbc": max(point[1] for point in points),
+        "points_held": sum(point[0] for point in points),
         "vce_max_v": max(high for high, _ in extremes.values()),
     }
     figures.update(bench.tail_figures(extremes))
+    figures["injbuf_vbc_max_v"] = max(point[3] for point in points)
+    figures["ibias_ua"] = min(point[4]["ibias_ua"] for point in points)
     bench.report(figures)
 
 

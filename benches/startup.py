@@ -20,11 +20,12 @@ def main():
     variant = "" if args.noise == 1.0 and args.ibias_rc is None else f"_noise{args.noise:g}_rc{args.ibias_rc or 0:g}"
     folder = corner.dir / f"startup{variant}"
     wave = "wave.txt"
-    body = bench.testbench(corner, 78.5e9, amplitude=0, ramp=RAMP, noise=args.noise, ibias_rc=args.ibias_rc)
+    parameters = {"amplitude": 0.0, "supply_mode": bench.SUPPLY_MODES["ramp"], "ramp": RAMP, "noise": args.noise,
+                  "ibias_tau": args.ibias_rc or 0.0}
     tail, _ = bench.collector_current(corner, TAIL)
     control = bench.transient_control(corner, STOP, wave)
     control += [f"let itail = {tail}", "wrdata tail.txt itail"]
-    log = bench.run(folder, bench.deck(corner, body, control))
+    log = bench.run(folder, bench.deck(corner, "startup, supply ramp with no input", control, parameters))
     extremes = bench.vce_extremes(log, bench.npn_devices(corner))
     time, vout, vcore = read_wave(folder / wave, ("vout", "vcore"), t_end=STOP)
     tail_time, itail = read_wave(folder / "tail.txt", ("itail",), t_end=STOP)
@@ -37,6 +38,7 @@ def main():
         "core_amplitude_mv": final * 1e3,
         "f2_ghz": 2 * frequency(time, vout, *FINAL) / 1e9,
         "vce_max_v": max(high for high, _ in extremes.values()),
+        **bench.ibias_figures(log),
     })
 
 

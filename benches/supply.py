@@ -36,20 +36,23 @@ def main():
     _, corner = bench.corner_from_arguments(parser)
     currents = bias_currents(corner)
 
-    body = bench.testbench(corner, 78.5e9, amplitude=0).replace(
-        f"VSUP vcc 0 {corner.vdd}", f"VSUP vcc 0 dc {corner.vdd - TROUGH} ac 1")
-    control = ["save all " + " ".join(currents.values()), "op"]
+    control = ["save all " + " ".join(currents.values()), f"alter vsup dc = {corner.vdd - TROUGH}", "op"]
     control += [f'echo "TROUGH {i} $&{v}"' for i, v in enumerate(currents.values())]
     control += [f"alter vsup dc = {NOMINAL}", "op"]
     control += [f'echo "NOMINAL {i} $&{v}"' for i, v in enumerate(currents.values())]
     control += [
         f"alter vsup dc = {corner.vdd}",
+        "op",
+        "let ibias_drawn = i(vibias)",
+        "let ibias_pin = v(ibias)",
+        'echo "IBIAS $&ibias_drawn $&ibias_pin"',
         "ac lin 801 100e6 80.1e9",
         f"let tail_db = db(v({TAIL_BASE}))",
         f"let rail_db = db(v({QUIET_RAIL}))",
         "wrdata ac.txt tail_db rail_db",
     ]
-    log = bench.run(corner.dir / "supply", bench.deck(corner, body, control))
+    title = "supply, operating points at the ripple trough and 1.8 V, and rejection from VCC"
+    log = bench.run(corner.dir / "supply", bench.deck(corner, title, control, {"amplitude": 0.0}))
 
     values = {"TROUGH": {}, "NOMINAL": {}}
     for line in log.splitlines():
@@ -67,6 +70,7 @@ def main():
         "vcc_to_tail_100mhz_db": ac[0],
         "vcc_to_tail_80ghz_db": ac[1],
         "vcc_to_rail_100mhz_db": ac[2],
+        **bench.ibias_figures(log),
     })
 
 

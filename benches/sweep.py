@@ -35,10 +35,10 @@ def run(name, command):
 
 
 def model_corner(corner):
-    arguments = CORNERS[corner] + ["--extracted", "--no-transistor-point", "--powers", *map(str, POWERS)]
+    arguments = CORNERS[corner] + ["--no-transistor-point", "--powers", *map(str, POWERS)]
     code, figures, log = run(f"model_{corner}", ["benches/model.py", *arguments])
     process, vdd, temp = (CORNERS[corner][i] for i in (1, 3, 5))
-    folder = bench.Corner(process, float(vdd), float(temp), extracted=True).dir / "model"
+    folder = bench.Corner(process, float(vdd), float(temp)).dir / "model"
     rows = []
     try:
         if code != 0:
@@ -53,7 +53,7 @@ def model_corner(corner):
 
 
 def transistor_edges(power):
-    arguments = CORNERS["tt"] + ["--extracted", "--power", str(power)]
+    arguments = CORNERS["tt"] + ["--power", str(power)]
     code, figures, log = run(f"lockrange_tt_{power:g}dBm", ["benches/lockrange.py", *arguments])
     if code != 0 or "f_low_ghz" not in figures:
         return ("tt", power, "extracted", "", "", f"failed: exit {code}, see build/sweep/{log}")

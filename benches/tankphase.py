@@ -15,18 +15,20 @@ CENTRE = 39.25e9
 
 
 def pair_device(corner):
-    """Nodes and instance parameters of the pair's first transistor, from whatever netlist is simulated."""
+    """Nodes and emitter count of the pair's first transistor, from whatever netlist is simulated."""
     devices = devices_of(bench.npn_devices(corner), PAIR)
     if len(devices) != 1:
         raise bench.BenchError(f"{len(devices)} devices for {PAIR}, one expected")
-    return devices[0].nodes, " ".join(devices[0].parameters)
+    others = [word for word in devices[0].parameters if not word.startswith("nx=")]
+    if others:
+        raise bench.BenchError(f"{PAIR} has parameters that the probe copies lack: {' '.join(others)}")
+    return devices[0].nodes, devices[0].emitters
 
 
 def operating_point(corner, nodes):
     folder = corner.dir / "tankphase_op"
-    body = bench.testbench(corner, 78.5e9, amplitude=0)
     control = ["op"] + [f'echo "OP {node} $&v({node})"' for node in nodes[:3]]
-    log = bench.run(folder, bench.deck(corner, body, control))
+    log = bench.run(folder, bench.deck(corner, "tankphase, operating point with no input", control, {"amplitude": 0.0}))
     found = {}
     for line in log.splitlines():
         match = re.fullmatch(r"OP (\S+) (\S+)", line.strip())
@@ -49,27 +51,12 @@ def tank_phase(corner):
     with its delay) back out of the measured admittance leaves the pair's junction and diffusion
     loading on the tank but no negative conductance.
     """
-    nodes, parameters = pair_device(corner)
+    nodes, nx = pair_device(corner)
     collector, base, emitter = operating_point(corner, nodes)
 
     # AC RUN
-    body = bench.testbench(corner, 78.5e9, amplitude=0) + "\n".join([
-        "* DIFFERENTIAL PROBE CURRENT INTO CP",
-        "IPROBE x1.cn x1.cp dc 0 ac 1",
-        "",
-        "* PAIR COPY DRIVEN ON ITS BASE",
-        f"VAC ac_c 0 dc {collector}",
-        f"VAB ac_b 0 dc {base} ac 1",
-        f"VAE ac_e 0 dc {emitter}",
-        f"XREPA ac_c ac_b ac_e 0 npn13G2 {parameters}",
-        "",
-        "* PAIR COPY DRIVEN ON ITS COLLECTOR",
-        f"VBC bc_c 0 dc {collector} ac 1",
-        f"VBB bc_b 0 dc {base}",
-        f"VBE bc_e 0 dc {emitter}",
-        f"XREPB bc_c bc_b bc_e 0 npn13G2 {parameters}",
-        "",
-    ])
+    parameters = {"amplitude": 0.0, "probe_collector": collector, "probe_base": base, "probe_emitter": emitter,
+                  "probe_nx": nx}
     start, stop, points = SWEEP
     # The copies, pinned on every terminal, make the first Newton step singular at some
     # corners, so the operating point goes straight to gmin stepping.
@@ -86,7 +73,8 @@ def tank_phase(corner):
         "wrdata tank.txt zmag zphase",
     ]
     folder = corner.dir / "tankphase_ac"
-    bench.run(folder, bench.deck(corner, body, control))
+    title = "tankphase, AC of the tank as the pair sees it"
+    bench.run(folder, bench.deck(corner, title, control, parameters, fixtures=["tank_probe.sp"]))
     frequency, magnitude, phase = read_wave(folder / "tank.txt", ("zmag", "zphase"), scale="frequency")
     if len(frequency) != points:
         raise bench.BenchError(f"{len(frequency)} sweep points, {points} asked for")

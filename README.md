@@ -38,6 +38,8 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
 | orpid | spice/orpid.sp | top level with estimated wire loads on the nets outside the drawn core |
 | drawn core | layout/orpid_core.py | orpid_core drawn with klayout.db from the kit's fixed npn13G2 cell and its PCells |
 | cml_latch | benches/cml_latch.sp | bench load on its own supply, clock AC-coupled |
+| ptat_sink | benches/ptat_sink.sp | bench IBIAS sink, an NMOS mirror on a PTAT reference (100 uA at 27 C), with an optional slow gate |
+| testbench | benches/orpid_tb.sp | supply (steady, ramp, or 0.5 ohm source with ripple), 100 ohm input source, sink, latch load and tank noise around orpid, with `.param` defaults that the Python benches set |
 
 ## Model
 
@@ -146,10 +148,11 @@ make lock FIN=81e9 CORNER=ss VCC=1.62 TEMP=125
 `make lock` runs the lock bench at one input frequency (FIN, default 78.5e9) and corner (CORNER is
 the process, tt, ss or ff; VCC and TEMP default to 1.8 V and 27 C) and prints whether lock is held,
 the output swing and the highest Vce. `make ripple`, `make startup` and `make lockrange` run those
-benches at one corner in the same way. By hand the core is the schematic, which carries no wiring
-since the core is drawn; EXTRACTED=1 simulates the extracted core of `make pex` instead. RES, CAP
-and HBT (typ, wcs or bcs) cross the passives and the bipolars against the process, and SEED sets
-the tank noise seed.
+benches at one corner in the same way. By hand the core is its extraction, as in sign-off, and the
+targets run `make pex` first when the extraction is missing or older than the core's sources.
+SCHEMATIC=1 simulates the schematic core instead, which carries no wiring. Every bench names the
+netlist that it simulates in its first line (`# netlist: ...`). RES, CAP and HBT (typ, wcs or bcs)
+cross the passives and the bipolars against the process, and SEED sets the tank noise seed.
 
 `make layout` draws the core into `build/gds/orpid_core.gds` with KLayout and the kit's PCells,
 `make pex` extracts it through signoff and merges the MOS fingers, and `make picture` redraws
@@ -163,7 +166,7 @@ longer runs on the extracted core, each into a page of `doc/` that names its run
 each power, and on the transistors at tt at -6, -3 and 0 dBm, into `doc/sweep.rst`; about 15
 minutes on 8 cores), `make budget` (the model's edges with one of process, temperature, supply or
 extraction moved from tt, into `doc/budget.rst`) and `make plots` (the datasheet's plots, from the
-runs of those two and of `make startup` and `make ripple` with EXTRACTED=1; it installs matplotlib).
+runs of those two and of `make startup` and `make ripple`; it installs matplotlib).
 The datasheet is `doc/datasheet.rst`.
 
 Two targets record checks that CI does not run. `make crossed` runs the supply, lock and start-up
