@@ -221,7 +221,7 @@ class Cluster:
         """XCCP (side -1) or XCCN (side 1) beside the tail, its MIM level with the tail's top.
 
         The bottom plate reaches the base track by a Metal5 tab. The top plate leaves downwards to
-        a landing level with the injection pair's upper collector track. Returns the landing's x.
+        a landing beside the injection pair's collector track.
         """
         base = "INJ" if side < 0 else "DUM"
         collector = "xcp" if side < 0 else "xcn"
@@ -232,12 +232,7 @@ class Cluster:
         device = cap(self.drawing, x, y, width)
 
         # BOTTOM PLATE TO THE BASE TRACK
-        track = self.tail_tracks[base]
-        tip = edge - side * 0.8
-        via = tip + side * WIDTH / 2
-        self.horizontal(base, "Metal5", edge, tip, track.y - 0.3, track.y + 0.3)
-        self.stack(base, "Metal3", "Metal5", via, track.y)
-        track.extend(via - WIDTH / 2, via + WIDTH / 2)
+        self.plate_tab(device, -side, self.tail_tracks[base])
 
         # TOP PLATE DOWN TO THE COLLECTOR TRACKS
         centre = inner + side * 1.5
@@ -247,6 +242,36 @@ class Cluster:
         self.vertical(collector, "Metal4", centre, landing + 1.0, track.y)
         self.land(collector, track, centre, "Metal4")
         return device
+
+    # CAPACITOR TERMINALS
+
+    def plate_tab(self, device, direction, track):
+        """A Metal5 tab from the bottom plate's side towards `direction` (+1 right), stacked down to a track."""
+        edge = device.plate[2] if direction > 0 else device.plate[0]
+        tip = edge + direction * 0.8
+        via = tip - direction * WIDTH / 2
+        self.horizontal(track.net, "Metal5", edge, tip, track.y - 0.3, track.y + 0.3)
+        self.stack(track.net, "Metal3", "Metal5", via, track.y)
+        track.extend(via - WIDTH / 2, via + WIDTH / 2)
+        return via
+
+    def side_landing(self, device, direction, y, net):
+        """The top plate leaves sideways on TopMetal1 to a landing beside the plate, centred at height y.
+
+        Returns the landing's centre; its Metal4 pad takes a via from a Metal3 track.
+        """
+        edge = device.plate[2] if direction > 0 else device.plate[0]
+        inner = device.top_plate[2] if direction > 0 else device.top_plate[0]
+        near = edge + direction * device.GAP
+        far = near + direction * device.TAB
+        half = device.TAB / 2
+        self.drawing.box("TopMetal1", min(inner, far), y - half, max(inner, far), y + half)
+        landing = (min(near, far), y - half, max(near, far), y + half)
+        self.drawing.box("Metal5", *landing)
+        self.drawing.cuts("TopVia1", *landing)
+        self.drawing.cuts("Via4", *landing)
+        self.router.shapes.append(("Metal4", _dbox(*landing), net))
+        return snap((near + far) / 2)
 
     def finish(self):
         for track in self.tracks:

@@ -3,7 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from layout.kit import Cap, Drawing, Mos, Npn, Resistor, Router, snap  # noqa: E402
+from layout.cluster import QUAD, Cluster  # noqa: E402
+from layout.kit import Cap, Drawing, Mos, Npn, Resistor, Router  # noqa: E402
 
 # DEVICE SIZES (um), as in spice/orpid_*.sp
 INPUT_CAP = 15.0  # XCIP, XCIN
@@ -54,16 +55,14 @@ RF_CLEARANCE = 1.0  # added space beside an RF track
 RF_NETS = {"CP", "CN", "SP", "SN", "INJ", "DUM", "xcp", "xcn", "BP", "BN", "INP", "INN"}
 LOOP_NETS = {"VB", "ref", "comp", "mirror_gate", "cascode_gate"}  # narrow in the bias, for the helper loop's margin
 
-# Interleaving of the Nx = 4 pairs. Each pattern is common-centroid about CENTRE.
-QUAD = "ABBABAAB"
-
-
-def array_x(index):
-    return snap(CENTRE + (index - 3.5) * PITCH)
-
-
-ARRAY_LEFT = array_x(0) - 3.35
-ARRAY_RIGHT = array_x(7) + 3.35
+# RF SIDES, as distances out from the cluster's edge
+PRIMARY_EDGE = 3.5  # room for the top plate's landing towards the pair
+FEED_TERMINAL = 0.45  # the base feed meets the coupling capacitor's plate tab
+LOAD_TERMINAL = 0.8
+BYPASS_EDGE = 20.8
+EMITTER_RESISTOR = 48.5
+DUMMY_CAP_EDGE = 55.0
+RESISTOR_GAP = 1.0
 
 
 class Core:
@@ -83,7 +82,11 @@ class Core:
         return channel
 
     def next_channel(self, nets):
-        return self.channel(f"k{len(self.router.channels) + 1}", nets)
+        names = {channel.name for channel in self.router.channels}
+        number = len(self.router.channels) + 1
+        while f"k{number}" in names:
+            number += 1
+        return self.channel(f"k{number}", nets)
 
     def grow(self, *outlines):
         for outline in outlines:
@@ -115,20 +118,6 @@ class Core:
         self.grow(device.outline)
         return device
 
-    def npn_row(self, y, pattern, nets, above, below):
-        """One npn13G2 cell per letter at the array pitch; nets maps a letter to (collector, base, emitter)."""
-        cells = []
-        for index, key in enumerate(pattern):
-            collector, base, emitter = nets[key]
-            cell = Npn(self.drawing, array_x(index), y)
-            x = cell.x
-            self.router.drop(collector, "Metal1", x - 0.975, x - 0.45, cell.collector[1], above[collector])
-            self.router.drop(base, "Metal1", x - 0.925, x - 0.4, cell.base[3], below[base])
-            self.router.drop(emitter, "Metal2", x + 0.25, x + 0.925, cell.y, below[emitter])
-            cells.append(cell)
-            self.grow(cell.outline)
-        return cells
-
     def tap(self, kind, x, y, net, channel, side):
         """A 1 x 3 um substrate or well tie with its Metal1 run to `channel`."""
         self.drawing.place(self.drawing.pcell(kind, w="1u", l="3u"), x, y)
@@ -150,114 +139,155 @@ class Core:
         self.grow(transistor.outline)
         return transistor
 
+    def outward(self, side, distance):
+        """x at `distance` out from the cluster's left (side -1) or right (side 1) edge."""
+        edge = self.cluster.left if side < 0 else self.cluster.right
+        return edge + side * distance
+
+    def turned(self, side, inner, size, y, inner_net, outer_net):
+        """A turned rppd beside the cluster, its inner terminal's outer edge at `inner` from the edge."""
+        w, l = size
+        x = self.outward(side, inner + 0.43 + l) if side < 0 else self.outward(side, inner + 0.43)
+        device = Resistor(self.drawing, x, y, w, l)
+        self.grow(device.outline)
+        left, right = Resistor.run(device.left, -1), Resistor.run(device.right, 1)
+        runs = (right, left) if side < 0 else (left, right)
+        terminals = (device.right, device.left) if side < 0 else (device.left, device.right)
+        return {net: (run, terminal) for net, run, terminal in zip((inner_net, outer_net), runs, terminals)}
+
+    def terminal_to_track(self, net, terminal, track):
+        (x1, x2), _ = terminal
+        self.router.vias("Metal1", "Metal3", x1, track.y - 0.25, x2, track.y + 0.25, net)
+        track.extend(x1, x2)
+
+    def terminal_to_channel(self, net, terminal, channel, side):
+        (x1, x2), box = terminal
+        start = box[3] if side > 0 else box[1]
+        self.router.drop(net, "Metal1", x1, x2, start, channel[net])
+
+    def grounded_tab(self, device, centre, side, channel):
+        x1, x2, start = device.tab("bottom", centre, side)
+        self.router.drop("GND", "Metal4", x1, x2, start, channel["GND"])
+
     # DIVIDER
 
     def resonator(self):
-        bottom = self.y - max(PRIMARY_CAP, SECONDARY_CAP, SECONDARY_LOAD[0]) - 1.2
+        bottom = self.y - max(SECONDARY_CAP, SECONDARY_LOAD[0]) - 1.2
         secondary_x = CENTRE - 4.0 - SECONDARY_CAP
-        primary_x = secondary_x - 4.0 - PRIMARY_CAP
         self.y = bottom - 3.0 - GAP
-        k0 = self.channel("k0", ["GND", "SP", "SN", "GND#shield", "CN", "CP"])
+        above = self.channel("k0", ["SP", "SN", "GND", "VB"])
         plate = bottom + 0.6
-        self.cap(primary_x, plate, PRIMARY_CAP, "CP", "GND", k0, k0, -1, -1)
-        self.cap(secondary_x, plate, SECONDARY_CAP, "SP", "GND", k0, k0, -1, -1)
-        self.cap(2 * CENTRE - secondary_x - SECONDARY_CAP, plate, SECONDARY_CAP, "SN", "GND", k0, k0, -1, -1,
+        self.cap(secondary_x, plate, SECONDARY_CAP, "SP", "GND", above, above, -1, -1)
+        self.cap(2 * CENTRE - secondary_x - SECONDARY_CAP, plate, SECONDARY_CAP, "SN", "GND", above, above, -1, -1,
                  mirror=True)
-        self.cap(2 * CENTRE - primary_x - PRIMARY_CAP, plate, PRIMARY_CAP, "CN", "GND", k0, k0, -1, -1, mirror=True)
         w, l = SECONDARY_LOAD
-        self.resistor(CENTRE - l / 2, plate, SECONDARY_LOAD, "SP", "SN", k0, -1)
-        return k0
+        self.resistor(CENTRE - l / 2, plate, SECONDARY_LOAD, "SP", "SN", above, -1)
+        return above
 
-    def switching_pair(self, k0):
-        row = self.y - 3.78
-        self.y = row - 3.33 - GAP
-        k1 = self.channel("k1", ["CN", "CP", "GND#shield", "E", "DC"])
-        nets = {"A": ("CP", "CN", "E"), "B": ("CN", "CP", "E")}
-        self.npn_row(row, QUAD, nets, k0, k1)
+    def rf_cluster(self, above):
+        # The bypass capacitors' ground tabs rise 3.2 um above the pair's top row.
+        self.cluster = cluster = Cluster(self.drawing, self.router, CENTRE, above.bottom - GAP - 5.5)
+        cluster.pair()
+        cluster.tail()
+        cluster.injection()
+        for side in (-1, 1):
+            cluster.coupling(Cap, side, COUPLING_CAP)
+        self.grow((cluster.left, cluster.bottom, cluster.right, cluster.top))
 
-        # A ground track beside CN above the pair and beside CP below it gives both nets the same
-        # neighbours. Without it CP alone ran beside the emitter node E.
-        for channel in (k0, k1):
-            channel["GND#shield"].extend(ARRAY_LEFT - 3.0, ARRAY_RIGHT + 3.0)
-        self.router.link("CP", ARRAY_LEFT - 2.0, [k0["CP"], k1["CP"]])
-        self.router.link("CN", ARRAY_RIGHT + 2.0, [k0["CN"], k1["CN"]])
-        return k1
+        # The input capacitors reach 13 um below the injection pair's top row, their tabs 3 um more.
+        self.y = cluster.y - 2 * QUAD - 16.5 + GAP
+        below = self.channel("k1", ["INP", "INN", "VQ", "GND", "VB"])
+        for side in (-1, 1):
+            self.rf_side(side, above, below)
+        self.dummy_load(below, above)
+        cluster.finish()
+        return below
 
-    def tail(self, k1):
-        row = self.y - 3.78
-        self.y = row - 3.33 - GAP
-        k2 = self.channel("k2", ["INJ", "DUM", "DC", "ET", "ED", "VQ", "GND", "VB"])
-        nets = {"A": ("E", "INJ", "ET"), "B": ("DC", "DUM", "ED")}
-        self.npn_row(row, QUAD, nets, k1, k2)
-        self.router.link("DC", ARRAY_RIGHT + 5.0, [k1["DC"], k2["DC"]])
+    def rf_side(self, side, above, below):
+        """Passives on one side of the cluster, mirrored about the axis."""
+        cluster = self.cluster
+        pair_y, tail_y, injection_y = cluster.y, cluster.y - QUAD, cluster.y - 2 * QUAD
+        primary, base, collector = ("CP", "INJ", "xcp") if side < 0 else ("CN", "DUM", "xcn")
+        input_base, emitter = ("BP", 0) if side < 0 else ("BN", 1)
 
-        # The base feeds sit in the tail row beside the array, so INJ and DUM end a few micrometres
-        # past the outer bases.
+        # PRIMARY CAPACITOR BESIDE THE PAIR
+        plate = PRIMARY_CAP + 1.2
+        x = self.outward(side, PRIMARY_EDGE + plate - 0.6) if side < 0 else self.outward(side, PRIMARY_EDGE + 0.6)
+        device = Cap(self.drawing, x, pair_y - 3.55 - PRIMARY_CAP / 2, PRIMARY_CAP)
+        bar = cluster.bars[primary]
+        landing = cluster.side_landing(device, -side, bar.y, primary)
+        cluster.land(primary, bar, landing, "Metal4")
+        self.grounded_tab(device, self.outward(side, PRIMARY_EDGE + plate - 2.0), 1, above)
+        self.grow(device.outline)
+
+        # BASE FEED ABOVE THE COUPLING CAPACITOR
         w, l = TAIL_FEED
-        self.resistor(ARRAY_LEFT - 3.0 - l, row - w / 2, TAIL_FEED, "VB", "INJ", k2, -1)
-        self.resistor(ARRAY_RIGHT + 3.0, row - w / 2, TAIL_FEED, "DUM", "VB", k2, -1)
-        return k2
+        feed_y = tail_y + 4.9
+        terminals = self.turned(side, FEED_TERMINAL - 0.15, TAIL_FEED, feed_y, base, "VB")
+        x = self.outward(side, FEED_TERMINAL)
+        track = cluster.tail_tracks[base]
+        (x1, x2), _ = terminals[base]
+        self.router.vias("Metal1", "Metal4", x1, feed_y + 0.25, x2, feed_y + 0.75, base)
+        cluster.vertical(base, "Metal4", x, feed_y + 0.5, track.y)
+        self.terminal_to_channel("VB", terminals["VB"], above, 1)
 
-    def tail_passives(self, k2):
-        top = self.y - 3.0
-        bottom = top - max(TAIL_BYPASS, DUMMY_CAP, COUPLING_CAP, TAIL_DEGENERATION[0]) - 1.2
-        self.y = bottom - 3.0 - GAP
-        k3 = self.channel("k3", ["xcp", "xcn", "VQ"])
+        # LOAD, TERMINATION AND EMITTER RESISTOR BESIDE THE INJECTION PAIR
+        distance = LOAD_TERMINAL
+        tracks = cluster.injection_tracks
+        for size, inner_net, track, outer_net in ((INJECTION_LOAD, collector, tracks[collector], "VQ"),
+                                                   (TERMINATION, input_base, tracks[input_base], "VB"),
+                                                   (INJECTION_DEGENERATION, None, cluster.injection_rows[0][emitter],
+                                                    "GND")):
+            inner_net = inner_net or track.net
+            w, l = size
+            terminals = self.turned(side, distance, size, injection_y - 5.2, inner_net, outer_net)
+            self.terminal_to_track(inner_net, terminals[inner_net], track)
+            self.terminal_to_channel(outer_net, terminals[outer_net], below, -1)
+            distance += 0.3 + 0.56 + l + RESISTOR_GAP + 0.2
 
-        # TAIL SIDE, LEFT
-        # The coupling capacitor sits next to the dummy capacitor, where INJ and the injection
-        # collector reach it in a few micrometres. The bypass and degeneration go outside.
-        self.cap(CENTRE - DUMMY_CAP / 2, top - 0.6 - DUMMY_CAP, DUMMY_CAP, "DC", "GND", k2, k2, 1, 1)
-        ccp_x = CENTRE - DUMMY_CAP / 2 - 3.0 - COUPLING_CAP
-        self.cap(ccp_x, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcp", "INJ", k3, k2, -1, 1, mirror=True)
-        cet_x = ccp_x - 3.0 - TAIL_BYPASS
-        self.cap(cet_x, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ET", "GND", k2, k2, 1, 1)
+        # TAIL BYPASS AND DEGENERATION
+        emitter_track = cluster.tail_rows[0][emitter]
+        plate = TAIL_BYPASS + 1.2
+        x = self.outward(side, BYPASS_EDGE + plate - 0.6) if side < 0 else self.outward(side, BYPASS_EDGE + 0.6)
+        device = Cap(self.drawing, x, tail_y - 9.2, TAIL_BYPASS)
+        landing = cluster.side_landing(device, -side, emitter_track.y, emitter_track.net)
+        cluster.land(emitter_track.net, emitter_track, landing, "Metal4")
+        self.grounded_tab(device, self.outward(side, BYPASS_EDGE + plate - 3.0), 1, above)
+        self.grow(device.outline)
         w, l = TAIL_DEGENERATION
-        ret_x = cet_x - 3.0 - l
-        self.resistor(ret_x, top - 0.2 - w, TAIL_DEGENERATION, "ET", "GND", k2, 1)
+        terminals = self.turned(side, EMITTER_RESISTOR, TAIL_DEGENERATION, emitter_track.y - w / 2,
+                                   emitter_track.net, "GND")
+        self.terminal_to_track(emitter_track.net, terminals[emitter_track.net], emitter_track)
+        self.terminal_to_channel("GND", terminals["GND"], above, 1)
 
-        # DUMMY SIDE, RIGHT
-        self.cap(2 * CENTRE - ccp_x - COUPLING_CAP, top - 0.6 - COUPLING_CAP, COUPLING_CAP, "xcn", "DUM", k3, k2, -1,
-                 1)
-        self.cap(2 * CENTRE - cet_x - TAIL_BYPASS, top - 0.6 - TAIL_BYPASS, TAIL_BYPASS, "ED", "GND", k2, k2, 1, 1,
-                 mirror=True)
-        w, l = TAIL_DEGENERATION
-        self.resistor(2 * CENTRE - ret_x - l, top - 0.2 - w, TAIL_DEGENERATION, "GND", "ED", k2, 1)
+        # INPUT CAPACITOR
+        plate = INPUT_CAP + 1.2
+        x = self.outward(side, BYPASS_EDGE + plate - 0.6) if side < 0 else self.outward(side, BYPASS_EDGE + 0.6)
+        device = Cap(self.drawing, x, injection_y + 2.6 - INPUT_CAP, INPUT_CAP)
+        cluster.plate_tab(device, -side, tracks[input_base])
+        x1, x2, start = device.tab("top", self.outward(side, BYPASS_EDGE + plate / 2), -1)
+        self.router.drop("INP" if side < 0 else "INN", "Metal4", x1, x2, start, below["INP" if side < 0 else "INN"])
+        self.grow(device.outline)
+
+    def dummy_load(self, below, above):
+        """The dummy collector's capacitor and load, outside the dummy's bypass capacitor."""
+        cluster = self.cluster
+        tail_y, injection_y = cluster.y - QUAD, cluster.y - 2 * QUAD
+        track = cluster.tail_tracks["DC"]
+        plate = DUMMY_CAP + 1.2
+        device = Cap(self.drawing, self.outward(1, DUMMY_CAP_EDGE + 0.6), tail_y - 9.2, DUMMY_CAP)
+        landing = cluster.side_landing(device, -1, track.y, "DC")
+        cluster.land("DC", track, landing, "Metal4")
+        self.grounded_tab(device, self.outward(1, DUMMY_CAP_EDGE + plate - 3.0), 1, above)
+        self.grow(device.outline)
+
         w, l = DUMMY_LOAD
-        self.resistor(2 * CENTRE - ret_x + 3.0, top - 0.2 - w, DUMMY_LOAD, "DC", "VQ", k2, 1)
-        return k3
-
-    # INJECTION BUFFER
-
-    def injection_pair(self, k3):
-        top = self.y
-        row = top - 3.78
-        w, l = INJECTION_LOAD
-        load_y = top - w
-        self.y = min(row - 3.33, load_y - 0.2) - GAP
-        k4 = self.channel("k4", ["BP", "BN", "EP", "EN", "INP", "INN", "GND", "VB"])
-        nets = {"A": ("xcp", "BP", "EP"), "B": ("xcn", "BN", "EN")}
-        self.npn_row(row, QUAD, nets, k3, k4)
-        self.resistor(ARRAY_LEFT - 3.0 - l, load_y, INJECTION_LOAD, "VQ", "xcp", k3, 1)
-        self.resistor(ARRAY_RIGHT + 3.0, load_y, INJECTION_LOAD, "xcn", "VQ", k3, 1)
-
-        # TERMINATIONS OUTSIDE THE LOADS
-        termination_x = ARRAY_LEFT - 6.0 - l - TERMINATION[1]
-        self.resistor(termination_x, load_y, TERMINATION, "VB", "BP", k4, -1)
-        self.resistor(2 * CENTRE - termination_x - TERMINATION[1], load_y, TERMINATION, "BN", "VB", k4, -1)
-        return k4
-
-    def injection_passives(self, k4):
-        top = self.y - 3.0
-        self.y = top - max(INPUT_CAP + 1.2, INJECTION_DEGENERATION[0] + 0.4) - GAP
-        input_x = CENTRE - 2.0 - INPUT_CAP
-        self.cap(input_x, top - 0.6 - INPUT_CAP, INPUT_CAP, "INP", "BP", k4, k4, 1, 1)
-        self.cap(2 * CENTRE - input_x - INPUT_CAP, top - 0.6 - INPUT_CAP, INPUT_CAP, "INN", "BN", k4, k4, 1, 1,
-                 mirror=True)
-        w, l = INJECTION_DEGENERATION
-        rep_x = min(input_x, ARRAY_LEFT) - 3.0 - l
-        self.resistor(rep_x, top - 0.2 - w, INJECTION_DEGENERATION, "GND", "EP", k4, 1)
-        self.resistor(2 * CENTRE - rep_x - l, top - 0.2 - w, INJECTION_DEGENERATION, "EN", "GND", k4, 1)
+        load_y = injection_y - 4.0
+        terminals = self.turned(1, DUMMY_CAP_EDGE - 2.15, DUMMY_LOAD, load_y, "DC", "VQ")
+        (x1, x2), _ = terminals["DC"]
+        self.router.vias("Metal1", "Metal4", x1, load_y + w / 2 - 0.25, x2, load_y + w / 2 + 0.25, "DC")
+        cluster.vertical("DC", "Metal4", landing, load_y + w / 2, track.y)
+        self.terminal_to_channel("VQ", terminals["VQ"], below, -1)
 
     # BIAS
 
@@ -383,12 +413,8 @@ class Core:
     # WHOLE CORE
 
     def draw(self):
-        k0 = self.resonator()
-        k1 = self.switching_pair(k0)
-        k2 = self.tail(k1)
-        k3 = self.tail_passives(k2)
-        k4 = self.injection_pair(k3)
-        self.injection_passives(k4)
+        above = self.resonator()
+        self.rf_cluster(above)
         self.bias = True
         self.bias_references()
         self.bias_cascodes()
@@ -415,11 +441,14 @@ class Core:
 
         # PORTS
         channels = {c.name: c for c in self.router.channels}
-        ports = {"VCC": mirror.name, "GND": "k0", "INP": "k4", "INN": "k4", "IBIAS": followers.name, "CP": "k0",
-                 "CN": "k0", "SP": "k0", "SN": "k0", "TB": "k2", "OBB": "k6"}
+        ports = {"VCC": mirror.name, "GND": "k1", "INP": "k1", "INN": "k1", "IBIAS": followers.name, "SP": "k0",
+                 "SN": "k0", "TB": "k1", "OBB": "k6"}
         for port, name in ports.items():
             track = channels[name].tracks["VB" if port == "TB" else port]
             self.drawing.label("Metal3", port, max(track.low, track.high - 2.0), track.bottom, track.high, track.top)
+        for port, bar in self.cluster.bars.items():
+            x = bar.low if port == "CP" else bar.high - 1.0
+            self.drawing.label("Metal3", port, x, bar.bottom, x + 1.0, bar.top)
 
     def write(self, path):
         faults = self.router.check()
