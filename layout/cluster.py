@@ -19,13 +19,19 @@ INWARD = -0.65  # the pair's emitter node
 
 # Tracks of a quad, as heights above its top row's origin
 PAIR_BARS = {"CP": -2.0, "CN": -5.1}
-TAIL_TRACKS = {"DC#top": 2.5, "INJ": -1.95, "DC": -3.4, "DUM": -4.85}
+TAIL_TRACKS = {"DC": 2.5, "INJ": -1.95, "DUM": -4.85}
 INJECTION_TRACKS = {"xcn": 4.4, "xcp": 2.0, "BP": -1.95, "BN": -4.85}
 EMITTER_TRACKS = (0.4, -0.4)
 
 # Coupling capacitors
 COUPLING_GAP = 1.0  # quad edge to the Metal5 plate
 PLATE_MARGIN = 0.6  # Metal5 beyond the MIM in the kit's cmim
+COUPLING_DROP = 2.5  # plate top below the tail's top row, so its emitter and dummy collector exits pass above
+TOP_METAL = 1.64  # least TopMetal1 width
+TOP_VIA = 0.42
+TOP_ENCLOSURE = 0.42  # TopMetal1 around TopVia1
+LANDING = 0.62  # Metal5 pad of one TopVia1
+EXIT = 3.3  # emitter exits above the tail's top row
 
 
 class Cluster:
@@ -96,10 +102,11 @@ class Cluster:
             self.stack(net, "Metal2", "Metal3", x, track.y)
             track.extend(x - WIDTH / 2, x + WIDTH / 2)
 
-    def join_emitters(self, rows):
+    def join_emitters(self, rows, exits):
         """Emitter tracks of both rows meet at the quad's edge, left for the first device, right for the other."""
         for index, x in ((0, self.left + 0.75), (1, self.right - 0.75)):
-            self.router.link(rows[0][index].net, x, [rows[0][index], rows[1][index]], width=WIDTH)
+            tracks = [rows[0][index], rows[1][index]] + exits[index:index + 1]
+            self.router.link(rows[0][index].net, x, tracks, width=WIDTH)
 
     # SWITCHING PAIR
 
@@ -160,11 +167,12 @@ class Cluster:
 
             # DUMMY COLLECTORS
             if top == "B":
-                self.vertical("DC", "Metal1", link, y + COLLECTOR[1], tracks["DC#top"].y)
-                self.land("DC", tracks["DC#top"], link)
-            else:
-                self.vertical("DC", "Metal1", link, y - ROW + COLLECTOR[1], tracks["DC"].y)
+                self.vertical("DC", "Metal1", link, y + COLLECTOR[1], tracks["DC"].y)
                 self.land("DC", tracks["DC"], link)
+            else:
+                self.stack("DC", "Metal1", "Metal4", inward, y - ROW + 1.3)
+                self.vertical("DC", "Metal4", inward, y - ROW + 1.3, tracks["DC"].y)
+                self.land("DC", tracks["DC"], inward, "Metal4")
 
             # BASES
             upper, lower = nets[top][1], nets[bottom][1]
@@ -172,12 +180,10 @@ class Cluster:
             self.land(upper, tracks[upper], link)
             self.base_run(lower, column, x, y - ROW, tracks[lower])
 
-        # Both dummy collector tracks meet on the axis, where no other vertical runs.
-        self.router.link("DC", self.x, [tracks["DC#top"], tracks["DC"]])
-
         self.emitters(["ET", "ED", "ET", "ED"], y, rows[0])
         self.emitters(["ED", "ET", "ED", "ET"], y - ROW, rows[1])
-        self.join_emitters(rows)
+        self.exits = [self.track("ET", y + EXIT), self.track("ED", y + EXIT)]
+        self.join_emitters(rows, self.exits)
         self.tail_tracks = tracks
         self.tail_rows = rows
 
@@ -211,7 +217,7 @@ class Cluster:
 
         self.emitters(["EP", "EN", "EP", "EN"], y, rows[0])
         self.emitters(["EN", "EP", "EN", "EP"], y - ROW, rows[1])
-        self.join_emitters(rows)
+        self.join_emitters(rows, [])
         self.injection_tracks = tracks
         self.injection_rows = rows
 
@@ -228,7 +234,7 @@ class Cluster:
         edge = self.left - COUPLING_GAP if side < 0 else self.right + COUPLING_GAP
         inner = edge + side * PLATE_MARGIN
         x = inner - width if side < 0 else inner
-        y = self.y - QUAD + 3.78 - width
+        y = self.y - QUAD + 3.78 - COUPLING_DROP - width
         device = cap(self.drawing, x, y, width)
 
         # BOTTOM PLATE TO THE BASE TRACK
@@ -256,22 +262,20 @@ class Cluster:
         return via
 
     def side_landing(self, device, direction, y, net):
-        """The top plate leaves sideways on TopMetal1 to a landing beside the plate, centred at height y.
+        """The top plate leaves sideways on TopMetal1 to a single TopVia1 beside the plate, at height y.
 
-        Returns the landing's centre; its Metal4 pad takes a via from a Metal3 track.
+        Returns the x of the landing's Metal4 pad, which takes a via from a Metal3 track.
         """
         edge = device.plate[2] if direction > 0 else device.plate[0]
         inner = device.top_plate[2] if direction > 0 else device.top_plate[0]
         near = edge + direction * device.GAP
-        far = near + direction * device.TAB
-        half = device.TAB / 2
-        self.drawing.box("TopMetal1", min(inner, far), y - half, max(inner, far), y + half)
-        landing = (min(near, far), y - half, max(near, far), y + half)
-        self.drawing.box("Metal5", *landing)
-        self.drawing.cuts("TopVia1", *landing)
-        self.drawing.cuts("Via4", *landing)
-        self.router.shapes.append(("Metal4", _dbox(*landing), net))
-        return snap((near + far) / 2)
+        centre = snap(near + direction * LANDING / 2)
+        far = centre + direction * (TOP_VIA / 2 + TOP_ENCLOSURE)
+        self.drawing.box("TopMetal1", min(inner, far), y - TOP_METAL / 2, max(inner, far), y + TOP_METAL / 2)
+        self.drawing.box("Metal5", centre - LANDING / 2, y - LANDING / 2, centre + LANDING / 2, y + LANDING / 2)
+        self.drawing.box("TopVia1", centre - TOP_VIA / 2, y - TOP_VIA / 2, centre + TOP_VIA / 2, y + TOP_VIA / 2)
+        self.stack(net, "Metal4", "Metal5", centre, y)
+        return centre
 
     def finish(self):
         for track in self.tracks:

@@ -56,8 +56,8 @@ RF_NETS = {"CP", "CN", "SP", "SN", "INJ", "DUM", "xcp", "xcn", "BP", "BN", "INP"
 LOOP_NETS = {"VB", "ref", "comp", "mirror_gate", "cascode_gate"}  # narrow in the bias, for the helper loop's margin
 
 # RF SIDES, as distances out from the cluster's edge
-PRIMARY_EDGE = 3.5  # room for the top plate's landing towards the pair
-FEED_TERMINAL = 0.45  # the base feed meets the coupling capacitor's plate tab
+PRIMARY_EDGE = 1.8  # room for the top plate's landing towards the pair
+FEED_TERMINAL = 0.5  # the feed's pSD must stay 0.31 um clear of the npn cells'
 LOAD_TERMINAL = 0.8
 BYPASS_EDGE = 20.8
 EMITTER_RESISTOR = 48.5
@@ -220,15 +220,12 @@ class Core:
         self.grounded_tab(device, self.outward(side, PRIMARY_EDGE + plate - 2.0), 1, above)
         self.grow(device.outline)
 
-        # BASE FEED ABOVE THE COUPLING CAPACITOR
+        # BASE FEED UNDER THE COUPLING CAPACITOR
+        # Its terminal meets the plate tab's via stack on the base track, so the feed adds no wire to INJ or DUM.
         w, l = TAIL_FEED
-        feed_y = tail_y + 4.9
-        terminals = self.turned(side, FEED_TERMINAL - 0.15, TAIL_FEED, feed_y, base, "VB")
-        x = self.outward(side, FEED_TERMINAL)
         track = cluster.tail_tracks[base]
-        (x1, x2), _ = terminals[base]
-        self.router.vias("Metal1", "Metal4", x1, feed_y + 0.25, x2, feed_y + 0.75, base)
-        cluster.vertical(base, "Metal4", x, feed_y + 0.5, track.y)
+        terminals = self.turned(side, FEED_TERMINAL, TAIL_FEED, track.y - w / 2, base, "VB")
+        self.terminal_to_track(base, terminals[base], track)
         self.terminal_to_channel("VB", terminals["VB"], above, 1)
 
         # LOAD, TERMINATION AND EMITTER RESISTOR BESIDE THE INJECTION PAIR
@@ -246,7 +243,7 @@ class Core:
             distance += 0.3 + 0.56 + l + RESISTOR_GAP + 0.2
 
         # TAIL BYPASS AND DEGENERATION
-        emitter_track = cluster.tail_rows[0][emitter]
+        emitter_track = cluster.exits[emitter]
         plate = TAIL_BYPASS + 1.2
         x = self.outward(side, BYPASS_EDGE + plate - 0.6) if side < 0 else self.outward(side, BYPASS_EDGE + 0.6)
         device = Cap(self.drawing, x, tail_y - 9.2, TAIL_BYPASS)
@@ -283,7 +280,7 @@ class Core:
 
         w, l = DUMMY_LOAD
         load_y = injection_y - 4.0
-        terminals = self.turned(1, DUMMY_CAP_EDGE - 2.15, DUMMY_LOAD, load_y, "DC", "VQ")
+        terminals = self.turned(1, landing - cluster.right - 0.15, DUMMY_LOAD, load_y, "DC", "VQ")
         (x1, x2), _ = terminals["DC"]
         self.router.vias("Metal1", "Metal4", x1, load_y + w / 2 - 0.25, x2, load_y + w / 2 + 0.25, "DC")
         cluster.vertical("DC", "Metal4", landing, load_y + w / 2, track.y)
