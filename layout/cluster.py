@@ -19,7 +19,7 @@ INWARD = -0.65  # the pair's emitter node
 
 # Tracks of a quad, as heights above its top row's origin
 PAIR_BARS = {"CP": -2.0, "CN": -5.1}
-TAIL_TRACKS = {"DC": 2.5, "INJ": -1.95, "DUM": -4.85}
+TAIL_TRACKS = {"DC": 2.5, "INJ": -2.4, "DUM": -4.4}
 INJECTION_TRACKS = {"xcn": 4.4, "xcp": 2.0, "BP": -1.95, "BN": -4.85}
 EMITTER_TRACKS = (0.4, -0.4)
 
