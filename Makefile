@@ -73,6 +73,7 @@ layout:
 pex: layout
 	signoff extract signoff/orpid_core.toml -D merged= orpid_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/orpid_core.spice build/extracted/orpid_core.merged.spice
+	$(PYTHON) layout/wiring.py build/extracted/orpid_core.spice
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/orpid_core.gds doc/orpid_core.png
