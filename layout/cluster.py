@@ -224,7 +224,7 @@ class Cluster:
     # COUPLING CAPACITORS
 
     def coupling(self, cap, side, width):
-        """XCCP (side -1) or XCCN (side 1) beside the tail, its MIM level with the tail's top.
+        """XCCP (side -1) or XCCN (side 1) beside the tail, its MIM top under the tail's emitter exits.
 
         The bottom plate reaches the base track by a Metal5 tab. The top plate leaves downwards to
         a landing beside the injection pair's collector track.
@@ -234,11 +234,12 @@ class Cluster:
         edge = self.left - COUPLING_GAP if side < 0 else self.right + COUPLING_GAP
         inner = edge + side * PLATE_MARGIN
         x = inner - width if side < 0 else inner
-        y = self.y - QUAD + 3.78 - COUPLING_DROP - width
-        device = cap(self.drawing, x, y, width)
+        track = self.tail_tracks[base]
+        top = min(self.y - QUAD + 3.78 - COUPLING_DROP, track.y + width / 2)
+        device = cap(self.drawing, x, top - width, width)
 
         # BOTTOM PLATE TO THE BASE TRACK
-        self.plate_tab(device, -side, self.tail_tracks[base])
+        self.plate_tab(device, -side, track)
 
         # TOP PLATE DOWN TO THE COLLECTOR TRACKS
         centre = inner + side * 1.5
