@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT
 from layout.merge_fingers import merge
+from layout.wiring import read
 from measure.netlist import devices_of, find_devices
 
 KLAYOUT_PATH = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
@@ -59,3 +60,30 @@ def mos_sizes(lines):
 def test_merged_fingers_give_the_schematic_devices(extracted):
     schematic = (ROOT / "spice" / "orpid_bias.sp").read_text().splitlines()
     assert mos_sizes(merge(extracted.splitlines())) == mos_sizes(schematic)
+
+
+@pytest.fixture(scope="module")
+def quads(tmp_path_factory):
+    """The RF quads test cell drawn and extracted in a scratch copy of the project."""
+    root = tmp_path_factory.mktemp("quads")
+    shutil.copytree(ROOT / "layout", root / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    (root / "tests" / "cases").mkdir(parents=True)
+    for suffix in (".py", ".sp", ".toml"):
+        shutil.copy(ROOT / "tests" / "cases" / f"rf_quads{suffix}", root / "tests" / "cases")
+    gds = root / "build" / "gds" / "rf_quads.gds"
+    draw = subprocess.run(["klayout", "-zz", "-rd", f"output={gds}", "-r", "tests/cases/rf_quads.py"], cwd=root,
+                          env=dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH), capture_output=True, text=True, timeout=600)
+    assert draw.returncode == 0 and gds.exists(), draw.stdout + draw.stderr
+    extract = subprocess.run(["signoff", "extract", "tests/cases/rf_quads.toml", "rf_quads"], cwd=root,
+                             capture_output=True, text=True, timeout=600)
+    netlist = root / "build" / "extracted" / "rf_quads.spice"
+    assert extract.returncode == 0 and netlist.exists(), extract.stdout + extract.stderr
+    return netlist
+
+
+def test_quads_match_and_carry_wiring(quads):
+    totals = read(quads)
+    for net in ("cp", "cn", "e", "inj", "dum", "xcp", "xcn"):
+        assert 0 < totals[net] < 20e-15, net
+    assert totals["cp"] == pytest.approx(totals["cn"], rel=0.05)
+    assert totals["inj"] == pytest.approx(totals["dum"], rel=0.05)
