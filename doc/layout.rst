@@ -11,29 +11,23 @@ follow the block netlists in ``spice/``.
 .. image:: orpid_core.png
    :width: 300
 
-The cell is 191 x 357 um (68,144 um²). Devices sit in rows, and between the rows run channels of
-horizontal Metal3 tracks, one track for each net that the rows beside it need. A device terminal
-reaches its track by a straight vertical run (Metal1 or Metal2 from transistors and resistors,
-Metal4 from capacitor plates) and a via stack. A net that lives in more than one channel is joined
-by a vertical Metal4 link: CP, CN and the dummy collector next to the arrays, the bias and supply
-nets in a spine field on the right. No net is routed by a tool. The script checks its own wires for
-shorts and spacing before it writes the GDS and stops with an error if it finds one.
+The cell is 201 x 267 um (53,590 um²). The RF devices form one cluster on the matched axis,
+described below. The bias devices sit in rows, and between the rows run channels of horizontal
+Metal3 tracks, one track for each net that the rows beside it need. A device terminal reaches its
+track by a straight vertical run (Metal1 or Metal2 from transistors and resistors, Metal4 from
+capacitor plates) and a via stack. A net that lives in more than one channel is joined by a
+vertical Metal4 spine in a field on the right. No net is routed by a tool. The script checks its
+own wires for shorts and spacing before it writes the GDS and stops with an error if it finds one.
 
 Floorplan
 ---------
 
 From the top down:
 
-- resonator capacitors XCPP, XCSP, XCSN, XCPN and the secondary load XRS, mirrored about the
-  array axis
-- switching pair XQ1 and XQ2
-- tail XQT and its dummy XQD, with the base feeds XRT and XRD at the ends of the row
-- tail passives: the dummy capacitor XCDC on the axis, then from the inside out the coupling
-  capacitor, the bypass capacitor and the degeneration, tail side on the left and dummy side on
-  the right, and the dummy load XRDC at the right end
-- injection pair XQIP and XQIN, with the loads XRLP and XRLN at its ends and the terminations XRTP
-  and XRTN outside them
-- input capacitors and emitter resistors
+- secondary capacitors XCSP and XCSN and the secondary load XRS, mirrored about the axis, over a
+  channel with SP, SN, GND and TB
+- the RF cluster with its passives on both sides (next section)
+- a channel with INP, INN, VQ, GND and TB
 - bias references (XQREF, XQQD, XRREF, XRQ, XRZ, XRCG and XROB)
 - cascodes XMPQ, XMPINC, XMPUC and XMPRC in one NWell on VCC, then the helper XMH in its own NWell
   on VB
@@ -50,167 +44,192 @@ end of its row next to XMH, and XMCL at the right end of the NMOS row. Its track
 from there to the spines, and its spine is the third, after TB and GND. The tracks of TB, ref, comp,
 mirror_gate and cascode_gate are 0.5 um wide in the bias channels.
 
-Matching
---------
+RF cluster
+----------
 
-The three Nx = 4 pairs share one column pitch of 6.7 um, at which the cells abut and their pSD
-rings merge. Each pair is interleaved ABBA BAAB about the same axis, so both devices of a pair
-have the same centroid:
+The switching pair, the tail with its dummy and the injection pair are each a quad of eight kit
+cells in two rows of four, stacked on one axis: pair at the top, then tail, then injection pair.
+Rows and columns abut at 7.11 and 6.7 um, where the cells' pSD rings merge, so the cluster is
+26.8 x 42.7 um with no channel inside it. Each quad is a checkerboard:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - A
-     - B
+   * - Quad
+     - A (upper row columns 1 and 3, lower row columns 2 and 4)
+     - B (the other four cells)
    * - switching pair
      - XQ1 (collector CP)
      - XQ2 (collector CN)
    * - tail
-     - XQT
-     - XQD
+     - XQT (collector E, base INJ)
+     - XQD (collector DC, base DUM)
    * - injection pair
-     - XQIP
-     - XQIN
+     - XQIP (collector xcp, base BP)
+     - XQIN (collector xcn, base BN)
 
-The dummy tail is placed in the tail's own row and loaded as the tail is. Its base feed,
-degeneration, bypass capacitor and coupling capacitor mirror the tail's about the axis, and its
-base and emitter tracks run beside the tail's. CP and CN each have one track next to the switching
-pair and one a pitch away (collectors of XQ1 near, bases of XQ2 far, and the reverse for CN), and
-their links sit at mirrored places. A ground track runs beside CN above the pair and beside CP
-below it, so both nets have the same neighbours. Without it CP alone ran beside the emitter node E
-and took 1.7 fF more from it.
+Both devices of a quad have the same centroid, and a mirror about the axis turns one into the
+other. The wiring is drawn to keep that mirror, so CP and CN, INJ and DUM, and the two injection
+collectors differ only in the height of their tracks. Each cell has four lanes for vertical runs
+beside its terminals, and the outer and inner lanes are mirrored between the left and right
+halves of the quad.
 
-.. list-table:: Extracted wiring capacitance (fF)
+- **Pair.** In every column the upper cell's base and the lower cell's collector are the same
+  net, joined by a straight Metal1 run inside the column. The upper collector and the lower base
+  are the other net, joined by a Metal4 run in the outer lane. CP and CN each have one Metal3 bar
+  across the middle of the quad, 3.1 um apart, which every column reaches with one via stack. The
+  emitters are joined by Metal2 straps along both rows and one run on the axis.
+- **Tail.** E comes down from the pair's lower strap in each column, on Metal2 to the upper row
+  and on Metal4 past it to the lower row. INJ and DUM have one track each between the rows, 2 um
+  apart, and the lower row's bases rise to them on Metal4 in the outer lanes. DC has one track
+  above the quad. The emitter tracks lie over the rows and meet at the quad's edges (ET on the
+  left, ED on the right), from where they leave above the coupling capacitors.
+- **Injection pair.** Both collector tracks run above the quad and the lower row's collectors
+  rise to them on Metal4. BP and BN run between the rows, the emitter tracks over the rows.
+
+Beside the cluster, mirrored about the axis:
+
+- the primary capacitors XCPP and XCPN beside the pair, with the top plate's landing 0.5 um from
+  the cells. The CP and CN bars end on it, and the ports CP and CN are labelled there.
+- the coupling capacitors XCCP and XCCN beside the tail, 1 um from the cells. The bottom plate
+  reaches INJ or DUM by a Metal5 tab, and the top plate leaves downwards to the injection
+  collector's track. The base feeds XRT and XRD lie under them, with their terminals on the tab's
+  via stack.
+- the loads, terminations and emitter resistors of the injection pair beside it, each inner
+  terminal stacked onto its track
+- the bypass capacitors XCET and XCED 20.8 um out, with the tail degenerations outside them, and
+  the input capacitors XCIP and XCIN below them. XCDC and XRDC sit outside XRED on the right.
+
+Nothing is placed between the rows of a quad or between the quads.
+
+Wiring
+------
+
+``make pex`` prints the wiring capacitance of each RF net (``layout/wiring.py``), which is the sum
+of the extracted capacitors from that net to every other net. We drew the quads and the coupling
+capacitors alone first, as the test cell ``tests/cases/rf_quads`` (its own schematic with the
+eight devices, extracted with ``signoff extract tests/cases/rf_quads.toml rf_quads``). The table
+compares it with the core drawn around it and with the previous drawing.
+
+.. list-table:: Wiring capacitance from ``signoff extract`` (fF)
    :header-rows: 1
 
    * - Net
-     - Total
-     - To GND
-     - To the other side
-     - To E
+     - Previous drawing
+     - Quads alone
+     - Core now
+     - Budget
    * - CP
      - 20.9
-     - 15.4
-     - 2.3
-     - 2.9
+     - 7.6
+     - 9.8
+     - 8
    * - CN
      - 21.1
-     - 15.7
-     - 2.3
-     - 2.9
-
-Injection path
---------------
-
-The injection path was redrawn to shorten its nets:
-
-- The coupling capacitors XCCP and XCCN sit next to XCDC, the bypass capacitors outside them.
-  INJ and DUM reach their plates inside the span of the array bases, and so do the injection
-  collectors from the channel above the injection pair.
-- The base feeds XRT and XRD sit in the tail row 3 um beyond the array ends, so their runs down
-  to INJ and DUM are as short as the bases' own. Before, they ran from the passive row up
-  through the whole channel.
-- The terminations XRTP and XRTN sit in the injection row outside the loads, with short runs
-  down to BP and BN.
-- Every RF track keeps 1 um more clearance from its neighbours (``RF_CLEARANCE``). The cell
-  grew 16 um taller with it.
-
-Most of what remains goes to GND, and most of that is fringe to the substrate. In the kit's
-Magic extraction rules Metal1 has 40 aF/um of edge against 31 on Metal3, while the area terms are
-small on 0.5 um tracks. What counts is therefore the length of each net, which the ABBA BAAB
-arrays fix at about 40 um for every net of a pair, and the Metal5 bottom plates of XCCP, XCCN,
-XCIP and XCIN, which sit on INJ, DUM, BP and BN. A wider clearance (2.5 um) made every net larger
-because the drops across the channels grew longer.
-
-.. list-table:: Extracted wiring capacitance, total (fF)
-   :header-rows: 1
-
-   * - Net
-     - Before
-     - After
-     - To GND after
-   * - INJ
-     - 19.7
-     - 16.0
-     - 10.3
-   * - DUM
-     - 22.1
-     - 17.7
-     - 10.7
-   * - injection collector XQIP (xinj_cp)
-     - 17.9
-     - 16.7
-     - 11.3
-   * - injection collector XQIN (xinj_cn)
-     - 18.3
-     - 15.7
-     - 9.4
-   * - BP
-     - 21.6
-     - 20.3
-     - 12.1
-   * - BN
-     - 22.8
-     - 21.6
-     - 12.6
-   * - E (pair emitter)
-     - 23.4
+     - 7.6
+     - 9.7
+     - 8
+   * - E
      - 24.7
-     - 16.2
-   * - CP
-     - 22.1
-     - 20.9
-     - 15.4
-   * - CN
-     - 22.4
-     - 21.1
+     - 13.7
+     - 13.8
+     - 10
+   * - INJ
+     - 16.0
+     - 11.4
+     - 12.1
+     - 8
+   * - DUM
+     - 17.7
+     - 11.6
+     - 12.4
+     - 8
+   * - injection collector xcp
+     - 16.7
+     - 10.3
+     - 12.6
+     - 8
+   * - injection collector xcn
      - 15.7
+     - 11.2
+     - 13.4
+     - 8
    * - SP
      - 7.3
-     - 7.3
-     - 6.5
+     -
+     - 6.7
+     -
    * - SN
-     - 7.6
      - 7.7
-     - 6.9
-   * - dummy collector DC
-     - 29.0
+     -
+     - 7.2
+     -
+   * - BP
+     - 20.3
+     - 6.2
+     - 15.3
+     -
+   * - BN
+     - 21.6
+     - 6.2
+     - 15.0
+     -
+   * - DC
      - 27.4
-     - 16.8
-   * - TB
-     - 162.5
-     - 165.6
-     - 123.2
+     - 6.1
+     - 24.4
+     -
 
-Both columns are from ``make pex``, summed from ``build/extracted/orpid_core.spice`` (before on
-commit 73ad3ff, after on the current script). CP and CN now couple 2.3 fF to each other (3.9
-before) and 2.9 fF each to E. E grew by 1.3 fF because the pair's emitter drops cross the wider
-gaps around CP and CN. TB grew by 3.1 fF with the VB track that now reaches the terminations.
-The 8 fF aimed at for INJ, DUM and the injection collectors was not reached.
+The previous drawing is commit ef47210. The core adds the primary capacitors' landings and fringe
+to CP and CN, the loads to the injection collectors, and the input capacitors and bypass paths to
+BP, BN and DC, which are not budgeted. No RF net meets its budget, and CP, CN, E and the injection
+collectors miss it by 1.7 to 5.4 fF.
+
+Part of each figure comes with the devices and cannot be drawn away. One kit cell extracted alone
+carries 0.64 fF on its emitter and 0.28 fF on its collector and on its base, so the cells alone put
+2.2 fF on CP and CN, 6.2 fF on E and 1.1 fF on INJ, DUM and each injection collector. The Metal5
+bottom plate of XCCP is 15.3 um square, which by the area and edge terms of the kit's Magic rules
+(7.1 aF/um² and 27.5 aF/um to the substrate) is up to 3.4 fF, and the top plate's edge adds about
+1.5 fF between INJ and the injection collector. With the coupling capacitors at a 3.3 um side (the
+planted fault below) INJ and DUM fall to 7.6 and 7.5 fF, so the 14.1 um capacitors with their tabs
+and landings account for 4.6 fF of INJ. The schematic lists XCCP as ``CP INJ`` and LVS takes a
+MIM's top plate first, so the bottom plate on the injection collector needs the terminal order
+turned in the injection buffer's netlist, which this drawing does not change. A trial on the
+previous drawing (Open items) moved 1.2 fF that way. Even then INJ and DUM would stay near 11 fF,
+well above 8.
+
+The other results of the extraction:
+
+- CP and CN couple 1.3 fF to each other (2.3 fF before) and 2.0 fF each to E, 1.1 fF of it inside
+  the cells.
+- INJ takes about 1.5 fF each from ET and ED, of which 0.6 fF is inside the tail cells, and DUM
+  the same. The emitter tracks over the rows are the rest.
+- Moving the collector track of the injection pair 0.7 um further from the emitter track, and
+  running the coupling capacitor's tab past its top plate onto the load's terminal, changed no net
+  by more than 0.3 fF, and the second broke TM1.a. Neither was kept.
 
 The base line TB is the last track of every channel it uses, under a ground track that runs its whole
-length, and it is the first spine. Of its 165.6 fF, 123.2 fF go to GND. The largest couplings are to
-ref (14.6 fF) and pullup_mid (7.5 fF), which come from the devices themselves: XMCL and XMH have
-VB as their source and ref as drain or gate, and XMPUC has VB as its drain. VCC adds 4.8 fF. The
+length, and it is the first spine. Of its 163.3 fF, 121.4 fF go to GND. The largest couplings are to
+ref (14.8 fF) and pullup_mid (7.5 fF), which come from the devices themselves: XMCL and XMH have
+VB as their source and ref as drain or gate, and XMPUC has VB as its drain. VCC adds 5.1 fF. The
 supply bench has not been rerun on this drawing.
 
 Ports
 -----
 
-Every port is labelled on its Metal3 track in the top cell.
+Every port is labelled on Metal3 in the top cell.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
      - Track
-   * - CP, CN, SP, SN, GND
-     - channel under the resonator capacitors
-   * - TB
-     - VB track under the tail row
-   * - INP, INN
-     - channel under the injection pair
+   * - CP, CN
+     - outer ends of the pair's bars, at the primary capacitors' landings
+   * - SP, SN
+     - channel under the secondary capacitors
+   * - GND, TB, INP, INN
+     - channel under the RF cluster (TB on its VB track)
    * - OBB
      - channel over the bias references
    * - VCC
@@ -280,7 +299,51 @@ Lock on the extracted core
 --------------------------
 
 We ran the benches by hand with ``--extracted`` on the merged extraction of ``make pex``, tank and
-output buffer as schematics. K is the injection ratio of ``benches/injection.py``.
+output buffer as schematics, each from a copy of the sources so that no later build changed the
+netlist under a run. The model rows come from ``python3 benches/model.py --process ss --vdd 1.62
+--temp 125 --res wcs --cap wcs --hbt wcs --extracted`` and the same at tt (1.8 V, 27 C, typical
+passives), the lock points from ``benches/lockpts.py`` with the slow_hot arguments. K in this
+table is the model bench's, at 0 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Previous drawing (commit ef47210)
+     - RF cluster
+   * - Model edges at slow_hot (GHz)
+     - 63.57 to 73.02
+     - 64.42 to 76.28
+   * - Model edges at tt (GHz)
+     - 65.07 to 88.00
+     - 65.38 to 95.40
+   * - Model K at 74, 78.5, 83 GHz, slow_hot
+     -
+     - 0.288, 0.268, 0.248
+   * - Model K at 74, 78.5, 83 GHz, tt
+     -
+     - 0.586, 0.555, 0.522
+   * - Model's unlocked inputs at slow_hot
+     - 91
+     - 68
+   * - Twice the free-running frequency on the model bench, slow_hot and tt (GHz)
+     -
+     - 72.6 and 81.1
+   * - Lock points at slow_hot, 74 / 78.5 / 83 GHz
+     - held / 28 slips / 30 slips
+     - held / 7 slips / 30 slips
+   * - Least swing and highest Vce at slow_hot (lockpts)
+     -
+     - 695 mVpp, 0.91 V
+
+The cluster gains 3.3 GHz at the upper edge at slow_hot and 7.4 GHz at tt, and the lower edge
+moves up by 0.85 and 0.31 GHz. That is more than the one-half line of the architecture's lever
+table (+2.7 GHz at slow_hot), although CP and CN kept about half of their wiring. 83 GHz is still
+lost at slow_hot, on the model (its least margin is -11.6 degrees at 83 GHz) and on the
+transistors. The model's transistor run at tt held 74 GHz, its least-margin input. The wiring
+alone does not close lock at slow_hot, as the architecture's lock-margin budget expected.
+
+Earlier runs on the drawings before, with K from ``benches/injection.py``:
 
 .. list-table::
    :header-rows: 1
@@ -295,18 +358,18 @@ output buffer as schematics. K is the injection ratio of ``benches/injection.py`
      - 0.531, 0.516, 0.486
      - 0
      - 74 GHz slips 4 times, 78.5 GHz 28, 83 GHz 30
-   * - Extracted, current script
+   * - Extracted, commit ef47210
      - slow_hot
      - 0.552, 0.546, 0.514
      - 1 (74 GHz)
      - 78.5 GHz slips 28 times, 83 GHz 30 times
-   * - Extracted, current script
+   * - Extracted, commit ef47210
      - tt
      -
      - 3
      - least swing 704 mVpp
 
-The runs were ``python3 benches/injection.py --process ss --vdd 1.62 --temp 125 --extracted`` and
+These were ``python3 benches/injection.py --process ss --vdd 1.62 --temp 125 --extracted`` and
 ``python3 benches/lockpts.py --process ss --vdd 1.62 --temp 125 --extracted --jobs 2`` (and the
 same at tt, 1.8 V and 27 C). The schematic holds all three points at slow_hot with K = 0.81.
 
@@ -339,8 +402,8 @@ slow_hot. Its 6 ns runs also tell whether the core held lock.
      - 0.811, 0.778, 0.718
      - all three
 
-The second row was run on the drawing before the terminations moved, the others on the current
-one. The extracted devices cost little, and the loss is in the wiring of these nine nets. The
+The second row was run on the drawing before the terminations moved, the others on commit
+ef47210. The extracted devices cost little, and the loss is in the wiring of these nine nets. The
 injection path alone cannot restore lock at slow_hot. CP, CN and E decide lock more than K shows,
 because their load detunes the tank. The tank nets and the injection path must both lose most of
 their wiring, or the tank and the injection buffer must be retuned for the drawn loads.
@@ -425,24 +488,28 @@ A drawing without any wiring would thus only just reach the limit at slow_cold. 
 Planted fault
 -------------
 
-``tests/faults/dummy_collector_open.patch`` leaves out the Metal4 link between the dummy's
-collector track and its load. The four cells of XQD stay strapped together but reach nothing else.
-The fault is listed with ``build = "make layout"`` and ``fails = "lvs"``. With it, LVS finds the
-collectors of XQD on a net of their own, apart from XRDC and XCDC.
+``tests/faults/dummy_collector_open.patch`` leaves out the via between the dummy's collector
+track and the landing of XCDC's top plate. The four cells of XQD stay joined by their track, and
+XCDC and XRDC stay joined by the Metal4 run between them, but the two halves never meet. The fault
+is listed with ``build = "make layout"`` and ``fails = "lvs"``. With it, ``signoff extract`` finds
+the collectors of XQD on a net of their own, apart from XRDC and XCDC.
+
+``tests/faults/injection_cap_small.patch`` draws XCCP and XCCN at a 3.3 um side in the schematic and
+the drawing. The coupling capacitors are then centred on their base tracks, so both plates still
+meet their tracks and LVS matches.
 
 Open items
 ----------
 
-- The extracted core holds only 74 GHz at slow_hot. INJ, DUM and the injection collectors are at
-  16 to 18 fF against a goal of 8 fF, and even without any wiring on them K stays near 0.69 and
-  the upper points do not lock.
+- The extracted core holds only 74 GHz at slow_hot, and the model's upper edge there is 76.3 GHz.
+  No RF net meets its wiring budget (Wiring).
 - Turning XCCP and XCCN over (INJ and DUM on the top plate) took 1.2 fF from INJ and gave 1.6 fF
-  to the injection collector in a trial extraction. Turning XCIP and XCIN over would move the
-  Metal5 plate from BP to the driven input. Both need the terminal order changed in
-  ``spice/orpid_injbuf.sp``, because LVS does not permute cap_cmim, and neither is drawn.
-- A two-row common-centroid array would halve the span of every pair net and is the remaining
-  large step for the layout.
-- Lock at fast_cold and the other benches have not been rerun on this drawing.
+  to the injection collector in a trial extraction of the previous drawing. Turning XCIP and XCIN
+  over would move the Metal5 plate from BP to the driven input. Both need the terminal order
+  changed in ``spice/orpid_injbuf.sp``, because LVS does not permute cap_cmim, and neither is
+  drawn.
+- Lock at tt, slow_cold and fast_cold, the lock range and the other benches have not been rerun
+  on this drawing.
 - ``signoff/orpid_core.toml`` needs ``make pex`` before ``signoff run``, because its extraction
   file is built.
 - ``signoff/orpid.toml`` does not yet name the layout, so its rows are still judged on the
