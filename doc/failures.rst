@@ -405,3 +405,86 @@ Two planted faults raced on the kit's PCell code
 - **Fix:** ``make layout`` gives each KLayout its own temporary folder (TMPDIR) and removes it
   after. The race did not show in four pairs of concurrent builds by hand, with or without the
   fix, so the clean-clone run is the check.
+
+The compact RF core
+-------------------
+
+These entries come from the drawing of the RF cluster (``layout/cluster.py``), its test cell
+``tests/cases/rf_quads`` extracted with ``signoff extract``, ``make pex`` of the core, and scratch
+model and lockpts runs on a copy of the sources. The wiring figures are the sums that
+``layout/wiring.py`` prints.
+
+**Quad cell split in LVS.**
+
+- **Seen:** the first extraction of the quads found 10 npn13G2 against 6 in the schematic.
+- **Cause:** the dummy collector had a track above the tail quad and one between its rows, and
+  each row had its own emitter tracks, and nothing joined them.
+- **Fix:** the emitter tracks of both rows meet on Metal4 at the quad's edge, and the lower
+  dummy collectors rise on Metal4 to the one track above the quad.
+
+**Differential tracks side by side.**
+
+- **Seen:** in the first quad cell CP and CN coupled 3.2 fF to each other, INJ and DUM 2.9 fF and
+  the injection collectors 3.4 fF.
+- **Cause:** each pair of tracks ran the full 26.8 um width 0.4 um apart.
+- **Fix:** the bars of CP and CN are 3.1 um apart, INJ and DUM 2 um, and the injection pair's
+  lower collectors rise on Metal4 to the tracks above the quad, so the collector tracks between
+  its rows went away. The couplings fell to 1.2, 1.0 and 0.9 fF.
+
+**Pair verticals on Metal2.**
+
+- **Seen:** with the pair's outer verticals on Metal2 (to save two via levels at each end) E
+  rose from 13.9 to 15.1 fF and its coupling to CP from 1.9 to 3.1 fF. Emitter runs down every
+  column instead of straps gave 15.5 fF.
+- **Cause:** the Metal2 verticals pass 0.38 um from the emitters' Metal2 in both rows.
+- **Fix:** the outer verticals are Metal4 and the emitters are strapped along the rows.
+
+**Base feed along the quad's edge.**
+
+- **Seen:** in the first core INJ coupled 2.4 fF to ET against 1.4 fF in the quad cell.
+- **Cause:** the feed XRT sat above the coupling capacitor, and its Metal4 run down to the base
+  track lay 0.7 um beside the tail emitter's Metal4 join for 7 um.
+- **Fix:** the feeds lie under the coupling capacitors with their terminals on the plate tab's
+  via stack. With the other changes of that step INJ fell from 13.5 to 12.2 fF.
+
+**Terminals that missed their tracks.**
+
+- **Seen:** LVS found the end of XRLN alone, and later the end of XRDC alone.
+- **Cause:** the xcn track lies 1.9 um above the top of the loads' terminals, and XRDC was
+  placed 0.7 um from the Metal4 run of XCDC's landing.
+- **Fix:** the injection pair's resistors sit 2.3 um higher, and XRDC is placed from the
+  landing's position.
+
+**Feed resistor too close to the cells.**
+
+- **Seen:** DRC pSD.b (0.31 um) between XRT or XRD and the tail cells.
+- **Cause:** the feed's pSD ends 0.61 um past its body, 0.12 um from the cells' rings.
+- **Fix:** the feed's terminal starts 0.5 um out from the cells.
+
+**Coupling-capacitor tab over the load.**
+
+- **Seen:** running XCCP's top-plate tab past the top plate onto the load's terminal, to shorten
+  the collector track, failed TM1.a (1.64 um) where the tab met the plate, and changed xcp by
+  0.2 fF.
+- **Fix:** not kept.
+
+**Injection-cap fault on the new drawing.**
+
+- **Seen:** the fault's ``make pex`` failed LVS with the bottom plate of the 3.3 um XCCN alone.
+  Once it built, the model's upper edge at tt with the fault was 88.75 GHz, against 95.40 GHz
+  without it and the row's 83 GHz.
+- **Cause:** the small capacitor sat at the top of the tail, above the DUM track. The edge stays
+  above 83 GHz because the cluster gained 7.4 GHz at tt.
+- **Fix:** a coupling capacitor is centred on its base track when it is too small to reach it.
+  **Status:** open, the fault no longer fails its row.
+
+**Wiring budget and lock at slow_hot.**
+
+- **Seen:** CP and CN 9.8 and 9.7 fF, E 13.8 fF, INJ and DUM 12.1 and 12.4 fF and the injection
+  collectors 12.6 and 13.4 fF against 8 and 10 fF. The model's edges at slow_hot are 64.42 to
+  76.28 GHz, and on the transistors 78.5 GHz slips 7 times and 83 GHz 30 times.
+- **Cause:** the cells alone carry 2.2 fF on CP and CN, 6.2 fF on E and 1.1 fF on the others,
+  XCCP's bottom plate and edge about 4.6 fF on INJ, and each of the three nets must reach all
+  four columns of its quad. The wiring was never the whole of the slow_hot loss.
+- **Status:** open. The bottom plates of XCCP and XCCN on the injection collectors need the
+  injection buffer's netlist to list them ``INJ CP`` and ``DUM CN``.

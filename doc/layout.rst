@@ -411,29 +411,24 @@ their wiring, or the tank and the injection buffer must be retuned for the drawn
 Results
 -------
 
-Runs of ``signoff/orpid_core.toml`` on the current script, after ``make pex``:
+One whole run of ``signoff run -j 2 signoff/orpid_core.toml`` on the current script, after
+``make pex``, ended ``SIGNOFF PASS orpid_core``:
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result
-     - Run
    * - DRC
      - no errors
-     - ``signoff run signoff/orpid_core.toml --only drc,lvs,pex,spec``
    * - LVS
      - match, 54 devices and 11 ports
-     - the same
    * - Extraction
-     - 1442 fF of wiring, 266 coupling capacitors
-     - the same
+     - 1378 fF of wiring, 313 capacitors
    * - core_bias_stability
-     - met, least 69.1 degrees at fast_cold (tt 75.9, slow_hot 116.6, slow_cold 69.4)
-     - the same
+     - met, least 69.0 degrees at fast_cold (tt 75.8, slow_hot 116.4, slow_cold 69.4)
    * - Dummy-collector fault
      - caught by LVS
-     - ``signoff run signoff/orpid_core.toml --only faults``
 
 The table below and the split that follows it were made on the previous schematic of the bias, on
 which the row failed. The current schematic passes on the drawn core with the margins above.
