@@ -1,3 +1,5 @@
+import pya
+
 from layout.kit import Npn, Track, snap
 
 PITCH = 6.7  # npn cells abut in x and in y, so their pSD rings merge
@@ -15,7 +17,7 @@ EMITTER_CONTACT = (-0.35, -0.785, 0.35, 0.77)  # Metal1
 # Lanes across a cell, as offsets from its centre away from the axis
 OUTER = 1.55  # Metal4 verticals that cross both rows
 LINK = 0.65  # Metal1 runs from a terminal to a track
-INWARD = -0.65  # the pair's emitter node
+INWARD = -0.65  # runs on Metal2 and Metal4 towards the axis
 
 # Tracks of a quad, as heights above its top row's origin
 PAIR_BARS = {"CP": -2.0, "CN": -5.1}
@@ -146,7 +148,7 @@ class Cluster:
         y = self.y - QUAD
         strap = y + ROW
         nets = {"A": ("E", "INJ", "ET"), "B": ("DC", "DUM", "ED")}
-        tracks = {key: self.track(key.split("#")[0], y + height) for key, height in TAIL_TRACKS.items()}
+        tracks = {net: self.track(net, y + height) for net, height in TAIL_TRACKS.items()}
         rows = [(self.track("ET", row + EMITTER_TRACKS[0]), self.track("ED", row + EMITTER_TRACKS[1]))
                 for row in (y, y - ROW)]
         for column, x in enumerate(self.columns):
@@ -192,7 +194,7 @@ class Cluster:
     def injection(self):
         y = self.y - 2 * QUAD
         nets = {"A": ("xcp", "BP", "EP"), "B": ("xcn", "BN", "EN")}
-        tracks = {key: self.track(key.split("#")[0], y + height) for key, height in INJECTION_TRACKS.items()}
+        tracks = {net: self.track(net, y + height) for net, height in INJECTION_TRACKS.items()}
         rows = [(self.track("EP", row + EMITTER_TRACKS[0]), self.track("EN", row + EMITTER_TRACKS[1]))
                 for row in (y, y - ROW)]
         for column, x in enumerate(self.columns):
@@ -286,5 +288,4 @@ class Cluster:
 
 
 def _dbox(x1, y1, x2, y2):
-    import pya
     return pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))

@@ -52,7 +52,7 @@ GAP = 1.5  # device row to channel
 SPINE_PITCH = 2.5
 RF_TRACK_WIDTH = 0.5  # the 40 and 80 GHz nets, narrow to keep their capacitance down
 RF_CLEARANCE = 1.0  # added space beside an RF track
-RF_NETS = {"CP", "CN", "SP", "SN", "INJ", "DUM", "xcp", "xcn", "BP", "BN", "INP", "INN"}
+RF_NETS = {"SP", "SN", "INP", "INN"}  # RF nets in channels; the others stay in the cluster
 LOOP_NETS = {"VB", "ref", "comp", "mirror_gate", "cascode_gate"}  # narrow in the bias, for the helper loop's margin
 
 # RF SIDES, as distances out from the cluster's edge
@@ -253,7 +253,7 @@ class Core:
         self.grow(device.outline)
         w, l = TAIL_DEGENERATION
         terminals = self.turned(side, EMITTER_RESISTOR, TAIL_DEGENERATION, emitter_track.y - w / 2,
-                                   emitter_track.net, "GND")
+                                emitter_track.net, "GND")
         self.terminal_to_track(emitter_track.net, terminals[emitter_track.net], emitter_track)
         self.terminal_to_channel("GND", terminals["GND"], above, 1)
 
@@ -262,8 +262,9 @@ class Core:
         x = self.outward(side, BYPASS_EDGE + plate - 0.6) if side < 0 else self.outward(side, BYPASS_EDGE + 0.6)
         device = Cap(self.drawing, x, injection_y + 2.6 - INPUT_CAP, INPUT_CAP)
         cluster.plate_tab(device, -side, tracks[input_base])
+        port = "INP" if side < 0 else "INN"
         x1, x2, start = device.tab("top", self.outward(side, BYPASS_EDGE + plate / 2), -1)
-        self.router.drop("INP" if side < 0 else "INN", "Metal4", x1, x2, start, below["INP" if side < 0 else "INN"])
+        self.router.drop(port, "Metal4", x1, x2, start, below[port])
         self.grow(device.outline)
 
     def dummy_load(self, below, above):
