@@ -69,10 +69,11 @@ Rows and columns abut at 7.11 and 6.7 um, where the cells' pSD rings merge, so t
      - XQIN (collector xcn, base BN)
 
 Both devices of a quad have the same centroid, and a mirror about the axis turns one into the
-other. The wiring is drawn to keep that mirror, so CP and CN, INJ and DUM, and the two injection
-collectors differ only in the height of their tracks. Each cell has four lanes for vertical runs
-beside its terminals, and the outer and inner lanes are mirrored between the left and right
-halves of the quad.
+other. The wiring keeps that mirror except for the heights of the tracks and the dummy
+collector's exit on the right, so CP and CN extract within 0.1 fF of each other, INJ and DUM within
+0.3 fF and the two injection collectors within 0.8 fF. Each cell has three lanes for vertical runs
+beside its terminals (outer, link and inward), mirrored between the left and right halves of the
+quad.
 
 - **Pair.** In every column the upper cell's base and the lower cell's collector are the same
   net, joined by a straight Metal1 run inside the column. The upper collector and the lower base
@@ -89,8 +90,8 @@ halves of the quad.
 
 Beside the cluster, mirrored about the axis:
 
-- the primary capacitors XCPP and XCPN beside the pair, with the top plate's landing 0.5 um from
-  the cells. The CP and CN bars end on it, and the ports CP and CN are labelled there.
+- the primary capacitors XCPP and XCPN beside the pair, with the top plate's landing at the cells'
+  edge. The CP and CN bars end on it, and the ports CP and CN are labelled there.
 - the coupling capacitors XCCP and XCCN beside the tail, 1 um from the cells. The bottom plate
   reaches INJ or DUM by a Metal5 tab, and the top plate leaves downwards to the injection
   collector's track. The base feeds XRT and XRD lie under them, with their terminals on the tab's
@@ -182,8 +183,9 @@ compares it with the core drawn around it and with the previous drawing.
 
 The previous drawing is commit ef47210. The core adds the primary capacitors' landings and fringe
 to CP and CN, the loads to the injection collectors, and the input capacitors and bypass paths to
-BP, BN and DC, which are not budgeted. No RF net meets its budget, and CP, CN, E and the injection
-collectors miss it by 1.7 to 5.4 fF.
+BP, BN and DC, which are not budgeted. No RF net of the core meets its budget. They miss it by
+1.7 fF (CN) to 5.4 fF (xcn). The quads alone meet it on CP and CN, and the primary capacitors add
+2.2 fF there.
 
 Part of each figure comes with the devices and cannot be drawn away. One kit cell extracted alone
 carries 0.64 fF on its emitter and 0.28 fF on its collector and on its base, so the cells alone put
@@ -202,8 +204,10 @@ The other results of the extraction:
 
 - CP and CN couple 1.3 fF to each other (2.3 fF before) and 2.0 fF each to E, 1.1 fF of it inside
   the cells.
-- INJ takes about 1.5 fF each from ET and ED, of which 0.6 fF is inside the tail cells, and DUM
-  the same. The emitter tracks over the rows are the rest.
+- INJ takes 1.5 fF from ET and 1.3 fF from ED, of which 0.6 fF is inside the tail cells, and DUM
+  1.3 and 0.9 fF. The emitter tracks over the rows are the rest. INJ and DUM couple 1.0 fF to each
+  other and 1.6 and 1.9 fF to their injection collectors, most of it at the coupling capacitors'
+  plate edges.
 - Moving the collector track of the injection pair 0.7 um further from the emitter track, and
   running the coupling capacitor's tab past its top plate onto the load's terminal, changed no net
   by more than 0.3 fF, and the second broke TM1.a. Neither was kept.
