@@ -6,7 +6,9 @@ PITCH = 6.7  # npn cells abut in x and in y, so their pSD rings merge
 ROW = 7.11
 QUAD = 2 * ROW
 HALF_WIDTH = 2 * PITCH
-WIDTH = 0.5  # every RF wire
+WIDTH = 0.4  # every RF wire
+PAD = 0.4  # via pads, the least square above the 0.144 um² minimum area of Metal2 to Metal4 with margin
+STRAP = 0.3  # emitter straps of the pair, narrow to stay clear of the cells' collectors and bases
 
 # Terminals of the kit's Nx = 1 cell about its origin (um)
 COLLECTOR = (-0.925, 1.01, 0.925, 1.25)  # Metal1
@@ -68,7 +70,7 @@ class Cluster:
     def horizontal(self, net, layer, x1, x2, y1, y2):
         self.router.wire(layer, min(x1, x2), y1, max(x1, x2), y2, net)
 
-    def stack(self, net, lower, upper, x, y, size=WIDTH):
+    def stack(self, net, lower, upper, x, y, size=PAD):
         self.router.vias(lower, upper, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
     def npn(self, x, y, nets):
@@ -139,7 +141,7 @@ class Cluster:
         # EMITTER STRAPS
         first, last = self.columns[0], self.columns[-1]
         for row in (y, y - ROW):
-            self.horizontal("E", "Metal2", first + EMITTER[0], last + EMITTER[2], row - 0.3, row + 0.3)
+            self.horizontal("E", "Metal2", first + EMITTER[0], last + EMITTER[2], row - STRAP / 2, row + STRAP / 2)
         self.vertical("E", "Metal2", self.x, y, y - ROW)
 
     # TAIL AND DUMMY

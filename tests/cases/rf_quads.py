@@ -37,7 +37,7 @@ def draw(path):
     cluster.finish()
     for net, x1, y1, x2, y2 in ports:
         drawing.label("Metal3", net, x1, y1, x2, y2)
-    drawing.label("Metal2", "E", -0.25, -ROW / 2 - 0.25, 0.25, -ROW / 2 + 0.25)
+    drawing.label("Metal2", "E", -0.15, -ROW / 2 - 0.15, 0.15, -ROW / 2 + 0.15)
     for name, track in (("XCP", cluster.injection_tracks["xcp"]), ("XCN", cluster.injection_tracks["xcn"])):
         x = track.low if name == "XCP" else track.high - PORT
         drawing.label("Metal3", name, x, track.bottom, x + PORT, track.top)
