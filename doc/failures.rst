@@ -471,20 +471,20 @@ model and lockpts runs on a copy of the sources. The wiring figures are the sums
 **Injection-cap fault on the new drawing.**
 
 - **Seen:** the fault's ``make pex`` failed LVS with the bottom plate of the 3.3 um XCCN alone.
-  Once it built, the model's upper edge at tt with the fault was 88.75 GHz, against 95.40 GHz
+  Once it built, the model's upper edge at tt with the fault was 89.33 GHz, against 95.90 GHz
   without it and the row's 83 GHz.
 - **Cause:** the small capacitor sat at the top of the tail, above the DUM track. The edge stays
-  above 83 GHz because the cluster gained 7.4 GHz at tt.
+  above 83 GHz because the cluster gained 7.9 GHz at tt.
 - **Fix:** a coupling capacitor is centred on its base track when it is too small to reach it.
   **Status:** open, the fault no longer fails its row.
 
 **Wiring budget and lock at slow_hot.**
 
-- **Seen:** CP and CN 9.8 and 9.7 fF, E 13.8 fF, INJ and DUM 12.1 and 12.4 fF and the injection
-  collectors 12.6 and 13.4 fF against 8 and 10 fF. The model's edges at slow_hot are 64.42 to
-  76.28 GHz, and on the transistors 78.5 GHz slips 7 times and 83 GHz 30 times.
+- **Seen:** CP and CN 9.3 and 9.2 fF, E 12.8 fF, INJ and DUM 11.5 and 11.8 fF and the injection
+  collectors 12.0 and 12.8 fF against 8 and 10 fF. The model's edges at slow_hot are 64.40 to
+  76.55 GHz, and on the transistors 78.5 GHz slips twice and 83 GHz 30 times.
 - **Cause:** the cells alone carry 2.2 fF on CP and CN, 6.2 fF on E and 1.1 fF on the others,
-  XCCP's bottom plate and edge about 4.6 fF on INJ, and each of the three nets must reach all
+  XCCP's bottom plate and edge about 4.5 fF on INJ, and each of the three nets must reach all
   four columns of its quad. The wiring was never the whole of the slow_hot loss.
 - **Status:** open. The bottom plates of XCCP and XCCN on the injection collectors need the
   injection buffer's netlist to list them ``INJ CP`` and ``DUM CN``.

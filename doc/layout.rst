@@ -71,7 +71,7 @@ Rows and columns abut at 7.11 and 6.7 um, where the cells' pSD rings merge, so t
 Both devices of a quad have the same centroid, and a mirror about the axis turns one into the
 other. The wiring keeps that mirror except for the heights of the tracks and the dummy
 collector's exit on the right, so CP and CN extract within 0.1 fF of each other, INJ and DUM within
-0.3 fF and the two injection collectors within 0.8 fF. Each cell has three lanes for vertical runs
+0.4 fF and the two injection collectors within 0.8 fF. Each cell has three lanes for vertical runs
 beside its terminals (outer, link and inward), mirrored between the left and right halves of the
 quad.
 
@@ -122,38 +122,38 @@ compares it with the core drawn around it and with the previous drawing.
      - Budget
    * - CP
      - 20.9
-     - 7.6
-     - 9.8
+     - 7.2
+     - 9.3
      - 8
    * - CN
      - 21.1
-     - 7.6
-     - 9.7
+     - 7.1
+     - 9.2
      - 8
    * - E
      - 24.7
-     - 13.7
-     - 13.8
+     - 12.7
+     - 12.8
      - 10
    * - INJ
      - 16.0
-     - 11.4
-     - 12.1
+     - 10.7
+     - 11.5
      - 8
    * - DUM
      - 17.7
-     - 11.6
-     - 12.4
+     - 11.0
+     - 11.8
      - 8
    * - injection collector xcp
      - 16.7
-     - 10.3
-     - 12.6
+     - 9.7
+     - 12.0
      - 8
    * - injection collector xcn
      - 15.7
-     - 11.2
-     - 13.4
+     - 10.7
+     - 12.8
      - 8
    * - SP
      - 7.3
@@ -167,25 +167,26 @@ compares it with the core drawn around it and with the previous drawing.
      -
    * - BP
      - 20.3
-     - 6.2
-     - 15.3
+     - 5.6
+     - 14.6
      -
    * - BN
      - 21.6
-     - 6.2
-     - 15.0
+     - 5.6
+     - 14.4
      -
    * - DC
      - 27.4
-     - 6.1
-     - 24.4
+     - 5.5
+     - 21.7
      -
 
 The previous drawing is commit ef47210. The core adds the primary capacitors' landings and fringe
 to CP and CN, the loads to the injection collectors, and the input capacitors and bypass paths to
 BP, BN and DC, which are not budgeted. No RF net of the core meets its budget. They miss it by
-1.7 fF (CN) to 5.4 fF (xcn). The quads alone meet it on CP and CN, and the primary capacitors add
-2.2 fF there.
+1.2 fF (CN) to 4.8 fF (xcn). The quads alone meet it on CP and CN, and the primary capacitors add
+2.1 fF there. RF wires are 0.4 um wide and via pads 0.4 um square. The extraction carries no wire
+resistance. By the kit's 88 mohm per square of Metal3, the INJ track is about 6 ohm end to end.
 
 Part of each figure comes with the devices and cannot be drawn away. One kit cell extracted alone
 carries 0.64 fF on its emitter and 0.28 fF on its collector and on its base, so the cells alone put
@@ -193,21 +194,22 @@ carries 0.64 fF on its emitter and 0.28 fF on its collector and on its base, so 
 bottom plate of XCCP is 15.3 um square, which by the area and edge terms of the kit's Magic rules
 (7.1 aF/um² and 27.5 aF/um to the substrate) is up to 3.4 fF, and the top plate's edge adds about
 1.5 fF between INJ and the injection collector. With the coupling capacitors at a 3.3 um side (the
-planted fault below) INJ and DUM fall to 7.6 and 7.5 fF, so the 14.1 um capacitors with their tabs
-and landings account for 4.6 fF of INJ. The schematic lists XCCP as ``CP INJ`` and LVS takes a
+planted fault below) INJ and DUM fall to 6.9 fF, so the 14.1 um capacitors with their tabs and
+landings account for 4.5 fF of INJ. The schematic lists XCCP as ``CP INJ`` and LVS takes a
 MIM's top plate first, so the bottom plate on the injection collector needs the terminal order
 turned in the injection buffer's netlist, which this drawing does not change. A trial on the
-previous drawing (Open items) moved 1.2 fF that way. Even then INJ and DUM would stay near 11 fF,
-well above 8.
+previous drawing (Open items) moved 1.2 fF that way. Even then INJ and DUM would stay above 10 fF.
 
-The other results of the extraction:
+Other results of the extraction:
 
-- CP and CN couple 1.3 fF to each other (2.3 fF before) and 2.0 fF each to E, 1.1 fF of it inside
+- CP and CN couple 1.1 fF to each other (2.3 fF before) and 1.8 fF each to E, 1.1 fF of it inside
   the cells.
-- INJ takes 1.5 fF from ET and 1.3 fF from ED, of which 0.6 fF is inside the tail cells, and DUM
-  1.3 and 0.9 fF. The emitter tracks over the rows are the rest. INJ and DUM couple 1.0 fF to each
+- INJ takes 1.4 fF from ET and 1.1 fF from ED, of which 0.6 fF is inside the tail cells, and DUM
+  1.1 and 0.8 fF. The emitter tracks over the rows are the rest. INJ and DUM couple 0.9 fF to each
   other and 1.6 and 1.9 fF to their injection collectors, most of it at the coupling capacitors'
   plate edges.
+- Narrowing the RF wires and via pads from 0.5 to 0.4 um and the pair's emitter straps from 0.6 to
+  0.3 um took 0.5 to 1.0 fF off every RF net.
 - Moving the collector track of the injection pair 0.7 um further from the emitter track, and
   running the coupling capacitor's tab past its top plate onto the load's terminal, changed no net
   by more than 0.3 fF, and the second broke TM1.a. Neither was kept.
@@ -306,8 +308,9 @@ We ran the benches by hand with ``--extracted`` on the merged extraction of ``ma
 output buffer as schematics, each from a copy of the sources so that no later build changed the
 netlist under a run. The model rows come from ``python3 benches/model.py --process ss --vdd 1.62
 --temp 125 --res wcs --cap wcs --hbt wcs --extracted`` and the same at tt (1.8 V, 27 C, typical
-passives), the lock points from ``benches/lockpts.py`` with the slow_hot arguments. K in this
-table is the model bench's, at 0 dBm.
+passives) and at fast_cold (ff, 1.98 V, -40 C, bcs passives), the lock points from
+``benches/lockpts.py`` with the slow_hot arguments. K in this table is the model bench's, at 0 dBm.
+The model was not run at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -317,35 +320,39 @@ table is the model bench's, at 0 dBm.
      - RF cluster
    * - Model edges at slow_hot (GHz)
      - 63.57 to 73.02
-     - 64.42 to 76.28
+     - 64.40 to 76.55
    * - Model edges at tt (GHz)
      - 65.07 to 88.00
-     - 65.38 to 95.40
+     - 65.33 to 95.90
+   * - Model edges at fast_cold (GHz)
+     - 67.82 to 99.13
+     - 68.00 to 107.48
    * - Model K at 74, 78.5, 83 GHz, slow_hot
      -
-     - 0.288, 0.268, 0.248
+     - 0.293, 0.273, 0.253
    * - Model K at 74, 78.5, 83 GHz, tt
      -
-     - 0.586, 0.555, 0.522
+     - 0.593, 0.562, 0.529
    * - Model's unlocked inputs at slow_hot
      - 91
-     - 68
+     - 65
    * - Twice the free-running frequency on the model bench, slow_hot and tt (GHz)
      -
-     - 72.6 and 81.1
+     - 72.7 and 81.2
    * - Lock points at slow_hot, 74 / 78.5 / 83 GHz
      - held / 28 slips / 30 slips
-     - held / 7 slips / 30 slips
+     - held / 2 slips / 30 slips
    * - Least swing and highest Vce at slow_hot (lockpts)
      -
-     - 695 mVpp, 0.91 V
+     - 694 mVpp, 0.91 V
 
-The cluster gains 3.3 GHz at the upper edge at slow_hot and 7.4 GHz at tt, and the lower edge
-moves up by 0.85 and 0.31 GHz. That is more than the one-half line of the architecture's lever
-table (+2.7 GHz at slow_hot), although CP and CN kept about half of their wiring. 83 GHz is still
-lost at slow_hot, on the model (its least margin is -11.6 degrees at 83 GHz) and on the
-transistors. The model's transistor run at tt held 74 GHz, its least-margin input. The wiring
-alone does not close lock at slow_hot, as the architecture's lock-margin budget expected.
+The cluster gains 3.5 GHz at the upper edge at slow_hot and 7.9 GHz at tt, and the lower edge
+moves up by 0.83, 0.26 and 0.18 GHz at slow_hot, tt and fast_cold. That is more than the one-half line of the architecture's lever
+table (+2.7 GHz at slow_hot), although CP and CN kept almost half of their wiring. 83 GHz is still
+lost at slow_hot, on the model (its least margin is -11.0 degrees at 83 GHz) and on the
+transistors, and 78.5 GHz slips twice in 10 ns. The model's transistor run at tt held 74 GHz, its
+least-margin input. The wiring alone does not close lock at slow_hot, as the architecture's
+lock-margin budget expected.
 
 Earlier runs on the drawings before, with K from ``benches/injection.py``:
 
@@ -428,7 +435,7 @@ One whole run of ``signoff run -j 2 signoff/orpid_core.toml`` on the current scr
    * - LVS
      - match, 54 devices and 11 ports
    * - Extraction
-     - 1378 fF of wiring, 313 capacitors
+     - 1368 fF of wiring, 311 capacitors
    * - core_bias_stability
      - met, least 69.0 degrees at fast_cold (tt 75.8, slow_hot 116.4, slow_cold 69.4)
    * - Dummy-collector fault
@@ -500,7 +507,7 @@ meet their tracks and LVS matches.
 Open items
 ----------
 
-- The extracted core holds only 74 GHz at slow_hot, and the model's upper edge there is 76.3 GHz.
+- The extracted core holds only 74 GHz at slow_hot, and the model's upper edge there is 76.6 GHz.
   No RF net meets its wiring budget (Wiring).
 - Turning XCCP and XCCN over (INJ and DUM on the top plate) took 1.2 fF from INJ and gave 1.6 fF
   to the injection collector in a trial extraction of the previous drawing. Turning XCIP and XCIN
