@@ -486,5 +486,7 @@ model and lockpts runs on a copy of the sources. The wiring figures are the sums
 - **Cause:** the cells alone carry 2.2 fF on CP and CN, 6.2 fF on E and 1.1 fF on the others,
   XCCP's bottom plate and edge about 4.5 fF on INJ, and each of the three nets must reach all
   four columns of its quad. The wiring was never the whole of the slow_hot loss.
-- **Status:** open. The bottom plates of XCCP and XCCN on the injection collectors need the
-  injection buffer's netlist to list them ``INJ CP`` and ``DUM CN``.
+- **Attempt:** in a scratch copy with ``XCCP INJ CP`` and ``XCCN DUM CN`` and the plates drawn the
+  other way round, INJ and DUM fell to 9.4 fF, and the model's edges moved by 0.07 GHz at most
+  (64.38 to 76.57 GHz at slow_hot, 65.30 to 95.97 GHz at tt).
+- **Status:** open. The injection path's wiring no longer decides the upper edge.

@@ -197,8 +197,39 @@ bottom plate of XCCP is 15.3 um square, which by the area and edge terms of the 
 planted fault below) INJ and DUM fall to 6.9 fF, so the 14.1 um capacitors with their tabs and
 landings account for 4.5 fF of INJ. The schematic lists XCCP as ``CP INJ`` and LVS takes a
 MIM's top plate first, so the bottom plate on the injection collector needs the terminal order
-turned in the injection buffer's netlist, which this drawing does not change. A trial on the
-previous drawing (Open items) moved 1.2 fF that way. Even then INJ and DUM would stay above 10 fF.
+turned in the injection buffer's netlist, which this drawing does not change.
+
+We tried it in a scratch copy: ``XCCP INJ CP`` and ``XCCN DUM CN`` in the netlist, the bottom plate
+tabbed onto the collector track and the top plate landed on the base track, 0.6 um further from the
+cells. DRC and LVS passed. The runs are those of the next section, on that copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn as the netlist stands
+     - Plates turned over
+   * - INJ, DUM (fF)
+     - 11.5, 11.8
+     - 9.4, 9.4
+   * - xcp, xcn (fF)
+     - 12.0, 12.8
+     - 12.3, 12.9
+   * - Model edges at slow_hot (GHz)
+     - 64.40 to 76.55
+     - 64.38 to 76.57
+   * - Model edges at tt (GHz)
+     - 65.33 to 95.90
+     - 65.30 to 95.97
+   * - Model K at 83 GHz, slow_hot and tt
+     - 0.253, 0.529
+     - 0.253, 0.531
+   * - Lock points at slow_hot, 74 / 78.5 / 83 GHz
+     - held / 2 slips / 30 slips
+     - held / 4 slips / 30 slips
+
+Turning the plates over takes 2 fF off INJ and DUM and moves no edge by more than 0.07 GHz, so it
+is not worth a change to the netlist.
 
 Other results of the extraction:
 
@@ -509,11 +540,10 @@ Open items
 
 - The extracted core holds only 74 GHz at slow_hot, and the model's upper edge there is 76.6 GHz.
   No RF net meets its wiring budget (Wiring).
-- Turning XCCP and XCCN over (INJ and DUM on the top plate) took 1.2 fF from INJ and gave 1.6 fF
-  to the injection collector in a trial extraction of the previous drawing. Turning XCIP and XCIN
-  over would move the Metal5 plate from BP to the driven input. Both need the terminal order
-  changed in ``spice/orpid_injbuf.sp``, because LVS does not permute cap_cmim, and neither is
-  drawn.
+- Turning XCCP and XCCN over (INJ and DUM on the top plate) takes 2 fF off INJ and DUM and changes
+  neither K nor the model's edges (Wiring). Turning XCIP and XCIN over would move the Metal5 plate
+  from BP to the driven input. Both need the terminal order changed in ``spice/orpid_injbuf.sp``,
+  because LVS does not permute cap_cmim, and neither is drawn.
 - Lock at tt, slow_cold and fast_cold, the lock range and the other benches have not been rerun
   on this drawing.
 - ``signoff/orpid_core.toml`` needs ``make pex`` before ``signoff run``, because its extraction
