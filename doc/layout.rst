@@ -48,7 +48,8 @@ RF cluster
 ----------
 
 The switching pair, the tail with its dummy and the injection pair are each a quad of eight kit
-cells in two rows of four, stacked on one axis: pair at the top, then tail, then injection pair.
+cells in two rows of four. The three quads are stacked on one axis, the pair at the top, then the
+tail, then the injection pair.
 Rows and columns abut at 7.11 and 6.7 um, where the cells' pSD rings merge, so the cluster is
 26.8 x 42.7 um with no channel inside it. Each quad is a checkerboard:
 
@@ -378,12 +379,13 @@ The model was not run at slow_cold.
      - 694 mVpp, 0.91 V
 
 The cluster gains 3.5 GHz at the upper edge at slow_hot and 7.9 GHz at tt, and the lower edge
-moves up by 0.83, 0.26 and 0.18 GHz at slow_hot, tt and fast_cold. That is more than the one-half line of the architecture's lever
-table (+2.7 GHz at slow_hot), although CP and CN kept almost half of their wiring. 83 GHz is still
-lost at slow_hot, on the model (its least margin is -11.0 degrees at 83 GHz) and on the
-transistors, and 78.5 GHz slips twice in 10 ns. The model's transistor run at tt held 74 GHz, its
-least-margin input. The wiring alone does not close lock at slow_hot, as the architecture's
-lock-margin budget expected.
+moves up by 0.83, 0.26 and 0.18 GHz at slow_hot, tt and fast_cold. At slow_hot that is more than
+the one-half line of the lever table in *Orpid architecture* (Revisions after the drawn core),
++2.7 GHz, although CP and CN kept almost half of their wiring. 83 GHz is still lost at slow_hot,
+on the model (its least margin is -11.0 degrees at 83 GHz) and on the transistors, and 78.5 GHz
+slips twice in 10 ns. The model's transistor run at tt held 74 GHz, its least-margin input. The
+wiring alone does not close lock at slow_hot, as the lock-margin budget of the same section
+expected.
 
 Earlier runs on the drawings before, with K from ``benches/injection.py``:
 
@@ -580,7 +582,7 @@ Failures met
   **Fix:** DC is now the third track of its channel, above ET and ED.
 - **Seen:** CP took 4.6 fF from the emitter node E and CN 2.9 fF.
   **Cause:** under the pair the CP track ran beside the E track.
-  **Fix:** the ground tracks described under Matching.
+  **Fix:** a ground track beside CN above the pair and beside CP below it (commit ef47210).
 - **Seen:** the fault patch no longer applied after the channels were reordered.
   **Cause:** its context held the changed channel line.
   **Fix:** the patch was made again, and ``tests/test_faults.py`` checks that every planted fault
@@ -598,7 +600,7 @@ Failures met
 - **Seen:** the extracted core held none of the three points at slow_hot (K = 0.516 at 78.5 GHz).
   **Cause:** about 20 fF of wiring on each net of the injection path, mostly fringe to the
   substrate along runs of 40 to 60 um.
-  **Fix:** the shorter injection path described above. INJ went from 19.7 to 16.0 fF and 74 GHz
+  **Fix:** the shorter injection path of commit ef47210. INJ went from 19.7 to 16.0 fF and 74 GHz
   now holds, but K rose only to 0.546 at 78.5 GHz. **Status:** open, see Open items.
 - **Seen:** with 2.5 um of extra clearance beside the RF tracks, every net of the injection path
   grew by 0.5 to 1.5 fF.
