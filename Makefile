@@ -80,6 +80,7 @@ layout:
 pex: layout
 	signoff extract signoff/orpid_core.toml -D merged= orpid_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/orpid_core.spice build/extracted/orpid_core.merged.spice
+	$(PYTHON) layout/wiring.py build/extracted/orpid_core.spice
 
 $(EXTRACTED_CORE): $(CORE_SOURCES)
 	$(MAKE) pex
