@@ -18,7 +18,7 @@ CROSSED = "ss 1.62 -40 --res bcs --cap bcs" "ff 1.62 125" "tt 1.8 27 --hbt wcs -
 # or older than its sources; SCHEMATIC=1 simulates the schematic core instead.
 EXTRACTED_CORE = build/extracted/orpid_core.merged.spice
 CORE_SOURCES = spice/orpid_core.sp spice/orpid_bias.sp spice/orpid_injbuf.sp spice/orpid_divider.sp \
-	layout/orpid_core.py layout/kit.py layout/merge_fingers.py
+	layout/orpid_core.py layout/cluster.py layout/kit.py layout/merge_fingers.py
 NETLIST = $(if $(SCHEMATIC),,$(EXTRACTED_CORE))
 
 .PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model sweep budget plots clean

@@ -17,7 +17,7 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["orpid_core", "orpid_tank", "orpid_outbuf"]
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "orpid_core.merged.spice"  # written by make pex
 CORE_SOURCES = ["spice/orpid_core.sp", "spice/orpid_bias.sp", "spice/orpid_injbuf.sp", "spice/orpid_divider.sp",
-                "layout/orpid_core.py", "layout/kit.py", "layout/merge_fingers.py"]
+                "layout/orpid_core.py", "layout/cluster.py", "layout/kit.py", "layout/merge_fingers.py"]
 TESTBENCH = ROOT / "benches" / "orpid_tb.sp"
 BENCH_CIRCUITS = [ROOT / "spice" / "orpid.sp", ROOT / "benches" / "cml_latch.sp", ROOT / "benches" / "ptat_sink.sp"]
 PROCESS_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}  # res, cap and hbt follow the process unless crossed
