@@ -9,7 +9,7 @@ import numpy as np
 import orpid_bench as bench
 from injection import held_drive
 from lockpts import lock_point
-from measure.model import least_margin, read_sweep, unlocked_count, write_parameters
+from measure.model import least_margin, loop_budget, read_sweep, unlocked_count, write_parameters
 from measure.startup import frequency as mean_frequency
 from measure.wave import read_wave
 from tankphase import tank_phase
@@ -125,6 +125,13 @@ def main():
         figures["least_margin_deg"] = margin
         for name, where in (("k_74", 74e9), ("k_78p5", 78.5e9), ("k_83", 83e9)):
             figures[name] = float(np.interp(where, DRIVE_FREQUENCIES, ratio[powers.index(0.0)]))
+
+        # Loop budget at the top of the band: the lock limit that K gives against the tank's phase
+        # and the offset (the HBTs' extra phase and the injection's centre)
+        row = powers.index(0.0)
+        budget = loop_budget(83e9, frequency[span], phase[span], DRIVE_FREQUENCIES, ratio[row], offset[row])
+        for name, value in zip(("limit_83_deg", "tank_83_deg", "offset_83_deg", "margin_83_deg"), budget):
+            figures[name] = value
     if -6.0 in powers:
         figures["unlocked_points_m6dbm"] = unlocked_count(sweep, -6.0, *BAND_LOW_POWER)
     figures["f2_free_ghz"] = (f_low + f_high) / 1e9

@@ -111,6 +111,25 @@ class Parameters:
     offset: np.ndarray
 
 
+def loop_budget(fin, tank_frequency, tank_phase, drive_frequency, ratio, offset):
+    """(lock limit, tank phase, phase offset, margin) in degrees at input fin, on the supply's nominal value.
+
+    The terms of the model's static margin, limit - |tank(fin / 2) + offset|, with K and the offset
+    interpolated between drive frequencies and the tank phase between its sweep points, as the model does.
+    """
+    tank_frequency, tank_phase = np.asarray(tank_frequency, float), np.asarray(tank_phase, float)
+    drive_frequency = np.asarray(drive_frequency, float)
+    if not (tank_frequency[0] <= fin / 2 <= tank_frequency[-1] and drive_frequency[0] <= fin <= drive_frequency[-1]):
+        raise ModelError(f"{fin / 1e9:g} GHz lies outside the parameter tables")
+    k = float(np.interp(fin, drive_frequency, ratio))
+    if not 0 < k < 2:
+        raise ModelError(f"K of {k:g} has no lock limit")
+    limit = math.degrees(math.atan(k / math.sqrt(1 - k * k / 4)))
+    tank = float(np.interp(fin / 2, tank_frequency, tank_phase))
+    extra = float(np.interp(fin, drive_frequency, offset))
+    return limit, tank, extra, limit - abs(tank + extra)
+
+
 def read_parameters(path):
     """The model's parameter file, as write_parameters writes it."""
     words = path.read_text().split()

@@ -5,7 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure.model import ModelError, least_margin, read_parameters, read_sweep, unlocked_count, write_parameters
+from measure.model import (ModelError, least_margin, loop_budget, read_parameters, read_sweep, unlocked_count,
+                           write_parameters)
 from measure.tank import lock_phase_deg
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
@@ -89,6 +90,34 @@ def test_band_points_and_margin(compiled, tmp_path):
     frequency, margin = least_margin(sweep, 0.0, 74, 83)
     assert frequency == pytest.approx(83.0)
     assert margin < 0
+
+
+def test_loop_budget_matches_the_model_margin(compiled, tmp_path):
+    # the compiled model's own margin at 83 GHz against the budget's terms on the same tables
+    result = run(compiled, parameters(tmp_path / "p.txt", ratios=(0.3,), offset=-14.0))
+    margin = next(m for f, _, m in read_sweep(result.stdout).points[0.0] if f == pytest.approx(83.0))
+    frequency, phase = linear_tank()
+    limit, tank, offset, budget = loop_budget(83e9, frequency, phase, [60e9, 80e9, 100e9], [0.3] * 3, [-14.0] * 3)
+    assert limit == pytest.approx(lock_phase_deg(0.3))
+    assert tank == pytest.approx(-SLOPE * 2.25)
+    assert offset == -14.0
+    assert budget == pytest.approx(limit - abs(tank + offset))
+    assert budget == pytest.approx(margin, abs=0.01)
+
+
+def test_loop_budget_takes_k_at_the_input():
+    # K rising with frequency, so a swapped interpolation or the output frequency would read 0.2
+    frequency, phase = linear_tank()
+    limit, _, _, _ = loop_budget(83e9, frequency, phase, [60e9, 80e9, 100e9], [0.2, 0.4, 0.8], [0.0] * 3)
+    assert limit == pytest.approx(lock_phase_deg(0.46))
+
+
+def test_loop_budget_refuses_inputs_off_the_tables():
+    frequency, phase = linear_tank()
+    with pytest.raises(ModelError):
+        loop_budget(120e9, frequency, phase, [60e9, 80e9, 100e9], [0.3] * 3, [0.0] * 3)
+    with pytest.raises(ModelError):
+        loop_budget(83e9, frequency, phase, [60e9, 80e9, 100e9], [2.5] * 3, [0.0] * 3)
 
 
 # BROKEN PARAMETER FILES
