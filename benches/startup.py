@@ -1,7 +1,7 @@
 import argparse
 
 import orpid_bench as bench
-from measure.startup import frequency, mean_settle_time, settle_time
+from measure.startup import band_settle_time, frequency, mean_settle_time, settle_time
 from measure.wave import read_wave
 
 STOP = 40e-9
@@ -31,11 +31,13 @@ def main():
 
     # Start-up is read on the core, because the limiting output buffer settles long before it.
     t90, final = settle_time(time, vcore, *FINAL, floor=SILENT)
+    core_frequency = frequency(time, vout, *FINAL)
     bench.report({
         "t90_ns": t90 * 1e9,
         "tail_t90_ns": mean_settle_time(tail_time, itail, *FINAL) * 1e9,
+        "tail_settle_ns": band_settle_time(tail_time, itail, 1 / core_frequency, *FINAL) * 1e9,
         "core_amplitude_mv": final * 1e3,
-        "f2_ghz": 2 * frequency(time, vout, *FINAL) / 1e9,
+        "f2_ghz": 2 * core_frequency / 1e9,
         "vce_max_v": max(high for high, _ in extremes.values()),
     })
 

@@ -71,3 +71,35 @@ def mean_settle_time(time, signal, final_start, final_stop, window=100e-12, shar
     if below[-1] + 1 >= len(centres):
         raise ValueError("the mean is still under its settled share at the end")
     return centres[below[-1]] + window / 2
+
+
+def band_settle_time(time, signal, period, final_start, final_stop, band=0.02):
+    """Last time the mean of signal over one period leaves band around its final mean.
+
+    The mean is a running average over exactly one period, so a carrier at the period or any of
+    its harmonics drops out. A mean that is still outside the band at the end of the record has
+    not settled, which is an error, not a figure.
+    """
+    check_span(time, final_start, final_stop)
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not 0 < period < (final_stop - final_start) / 4:
+        raise ValueError(f"period {period:.3e} s does not fit four times in the final window")
+
+    # RUNNING MEAN
+    step = period / 64
+    grid = np.arange(time[0], time[-1], step)
+    values = np.interp(grid, time, signal)
+    sums = np.concatenate(([0.0], np.cumsum(values)))
+    means = (sums[64:] - sums[:-64]) / 64
+    ends = grid[63:]
+
+    final = means[(ends >= final_start + period) & (ends <= final_stop)].mean()
+    if not final > 0:
+        raise ValueError(f"final mean {final:.3e} is not positive")
+    outside = np.nonzero(np.abs(means / final - 1) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    if ends[outside[-1]] > final_stop - period:
+        raise ValueError("the mean is still outside its band at the end of the final window")
+    return ends[outside[-1]]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.startup import frequency, mean_settle_time, settle_time
+from measure.startup import band_settle_time, frequency, mean_settle_time, settle_time
 
 STEP = 0.5e-12
 
@@ -64,3 +64,47 @@ def test_mean_that_never_rises_is_an_error():
     current[time > 19.5e-9] *= 0.5
     with pytest.raises(ValueError, match="still under"):
         mean_settle_time(time, current, 15e-9, 20e-9)
+
+
+# TAIL SETTLING BAND
+
+CORE = 40e9
+
+
+def settling_tail(tau, overshoot=0.5, start=5e-9, final=2.4e-3, stop=40e-9):
+    """Class-C tail current at twice the core frequency, with some core frequency leaking in."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    mean = final * (1 + overshoot * np.exp(-np.clip(time - start, 0, None) / tau))
+    mean[time < start] = 0
+    carrier = 0.9 * np.sin(4 * np.pi * CORE * time) + 0.3 * np.sin(2 * np.pi * CORE * time)
+    return time, mean * (1 + carrier)
+
+
+@pytest.mark.parametrize("tau", [2e-9, 3e-9])
+def test_band_settle_time_of_a_known_decay(tau):
+    time, current = settling_tail(tau)
+    expected = 5e-9 + tau * np.log(0.5 / 0.02)
+    assert band_settle_time(time, current, 1 / CORE, 30e-9, 40e-9) == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_band_is_two_percent_either_side():
+    time, current = settling_tail(2e-9, overshoot=-0.5)
+    expected = 5e-9 + 2e-9 * np.log(0.5 / 0.02)
+    assert band_settle_time(time, current, 1 / CORE, 30e-9, 40e-9) == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_mean_still_moving_at_the_end_fails():
+    time, current = settling_tail(20e-9)
+    with pytest.raises(ValueError, match="still outside"):
+        band_settle_time(time, current, 1 / CORE, 30e-9, 40e-9)
+
+
+def test_band_settle_needs_the_final_window_and_a_period():
+    time, current = settling_tail(2e-9, stop=35e-9)
+    with pytest.raises(ValueError):
+        band_settle_time(time, current, 1 / CORE, 30e-9, 40e-9)
+    time, current = settling_tail(2e-9)
+    with pytest.raises(ValueError):
+        band_settle_time(time, current, 0, 30e-9, 40e-9)
+    with pytest.raises(ValueError):
+        band_settle_time(time, np.zeros_like(current), 1 / CORE, 30e-9, 40e-9)
