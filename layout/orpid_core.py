@@ -19,7 +19,8 @@ DUMMY_CAP = 25.0  # XCDC
 PRIMARY_CAP = 7.57  # XCPP, XCPN
 SECONDARY_CAP = 11.4  # XCSP, XCSN
 SECONDARY_LOAD = (4.0, 0.81)  # XRS
-PIN_HOLD = ("sg13_lv_nmos", "20u", "4u", 2)  # XMNC
+PIN_HOLD = ("sg13_lv_nmos", "10u", "1u", 1)  # XMNC
+FEED_FORWARD = 9.0  # XCFF
 START_RESISTOR = (0.5, 95.0)  # XRSU
 START_SENSE = ("sg13_lv_nmos", "2u", "0.5u", 1)  # XMSD
 START_PULL = ("sg13_lv_nmos", "4u", "0.5u", 1)  # XMSU
@@ -41,6 +42,11 @@ FOLLOWER = ("sg13_lv_nmos", "264u", "0.4u", 44)  # XMQ
 FOLLOWER_COPY = ("sg13_lv_nmos", "6u", "0.4u", 1)  # XMQD
 STACK = (2.0, 0.5)  # XRQ
 GATE_CAP = 15.0  # XCQG
+FILTER_RESISTOR = (1.0, 4.0)  # XRQF
+FILTER_CAP = 60.0  # XCQF
+RELEASE_RESISTOR = (0.5, 95.0)  # XRRU
+RELEASE_SWITCH = ("sg13_lv_nmos", "2u", "0.5u", 1)  # XMRI
+RAIL_CHARGE = ("sg13_lv_pmos", "16u", "0.5u", 4)  # XMQC
 BASE_SINK = (1.0, 53.5)  # XROB
 
 # FLOORPLAN (um)
@@ -327,12 +333,13 @@ class Core:
         # XMPRC sits at the right end of the VCC well, beside XMH in its own NWell on VB, so that
         # the helper node ref runs only from there to its spine.
         gate = (0.25, 0.75)
-        above = self.next_channel(["VCC", "quiet_gate", "input_mid", "mirror_gate", "pullup_mid", "ref_mid", "ref",
-                                   "GND", "VB"])
+        above = self.next_channel(["VCC", "follower_gate", "quiet_gate", "input_mid", "mirror_gate", "pullup_mid",
+                                   "ref_mid", "ref", "GND", "VB"])
         row = self.y - 3.5
         self.y = row - 1.0 - GAP
-        below = self.next_channel(["ref", "mirror_gate", "cascode_gate"])
-        parts = [(QUIET_MIRROR, ("VCC", "quiet_gate"), "mirror_gate", gate),
+        below = self.next_channel(["ref", "mirror_gate", "cascode_gate", "run"])
+        parts = [(RAIL_CHARGE, ("follower_gate", "VCC"), "run", (0.5,)),
+                 (QUIET_MIRROR, ("VCC", "quiet_gate"), "mirror_gate", gate),
                  (INPUT_CASCODE, ("input_mid", "mirror_gate"), "cascode_gate", (0.5,)),
                  (PULLUP_CASCODE, ("pullup_mid", "VB"), "cascode_gate", gate),
                  (REFERENCE_CASCODE, ("ref_mid", "ref"), "cascode_gate", gate)]
@@ -352,18 +359,19 @@ class Core:
         return above
 
     def bias_followers(self):
-        above = self.next_channel(["VCC", "VQ", "quiet_gate", "stack_mid", "cascode_gate", "IBIAS", "start", "ref",
-                                   "GND", "VB"])
+        above = self.next_channel(["VCC", "VQ", "quiet_gate", "stack_mid", "cascode_gate", "IBIAS", "start", "run",
+                                   "ref", "GND", "VB"])
         row = self.y - 10.2
         self.y = row - 0.6 - GAP
-        below = self.next_channel(["ref", "quiet_gate", "start", "GND", "VB"])
+        below = self.next_channel(["ref", "follower_gate", "quiet_gate", "start", "GND", "VB"])
         parts = [("ptap1", "GND"),
-                 (FOLLOWER, ("VCC", "VQ"), "quiet_gate", (0.2, 0.5, 0.8)),
+                 (FOLLOWER, ("VCC", "VQ"), "follower_gate", (0.2, 0.5, 0.8)),
                  ("ptap1", "GND"),
                  (FOLLOWER_COPY, ("quiet_gate", "stack_mid"), "quiet_gate", (0.5,)),
                  (PIN_HOLD, ("cascode_gate", "IBIAS"), "VB", (0.5,)),
                  (START_SENSE, ("start", "GND"), "VB", (0.5,)),
                  (START_PULL, ("cascode_gate", "GND"), "start", (0.5,)),
+                 (RELEASE_SWITCH, ("run", "GND"), "start", (0.5,)),
                  (CLAMP, ("VB", "ref"), "ref", (0.25, 0.75)),
                  ("ptap1", "GND")]
         self.mos_row(12.0, row, parts, above, below)
@@ -380,6 +388,25 @@ class Core:
         self.resistor(x, top - 0.2 - w, START_RESISTOR, "VCC", "start", channel, 1)
         self.y = top - max(LINE_CAP, GATE_CAP, COMPENSATION) - 1.2 - GAP
 
+    def bias_filter(self):
+        channel = self.next_channel(["VCC", "IBIAS", "quiet_gate", "follower_gate", "GND"])
+        top = self.y - 3.0
+        x = 12.0
+        self.cap(x, top - 0.6 - FILTER_CAP, FILTER_CAP, "follower_gate", "GND", channel, channel, 1, 1)
+        x += FILTER_CAP + 4.0
+        self.cap(x, top - 0.6 - FEED_FORWARD, FEED_FORWARD, "IBIAS", "VCC", channel, channel, 1, 1)
+        x += FEED_FORWARD + 4.0
+        w, l = FILTER_RESISTOR
+        self.resistor(x, top - 0.2 - w, FILTER_RESISTOR, "quiet_gate", "follower_gate", channel, 1)
+        self.y = top - FILTER_CAP - 1.2 - GAP
+
+        # The release resistor is as long as the start resistor, so it gets a row of its own.
+        channel = self.next_channel(["VCC", "run"])
+        top = self.y - 3.0
+        w, l = RELEASE_RESISTOR
+        self.resistor(12.0, top - 0.2 - w, RELEASE_RESISTOR, "VCC", "run", channel, 1)
+        self.y = top - w - 1.2 - GAP
+
     # WHOLE CORE
 
     def draw(self):
@@ -395,6 +422,7 @@ class Core:
         followers = self.bias_followers()
         mirror = self.bias_mirror()
         self.bias_loop()
+        self.bias_filter()
 
         # GROUND BESIDE TB
         # The base line TB is the last track of every channel, under a ground track that runs its
@@ -405,7 +433,7 @@ class Core:
 
         # SPINES
         spines = ["VB", "GND", "ref", "comp", "VQ", "VCC", "quiet_gate", "stack_mid", "mirror_gate", "cascode_gate",
-                  "ref_mid", "pullup_mid", "input_mid", "start"]
+                  "ref_mid", "pullup_mid", "input_mid", "start", "follower_gate", "run", "IBIAS"]
         x = self.right + 4.0
         for net in spines:
             tracks = [t for c in self.router.channels for t in c.tracks.values() if t.net == net]

@@ -3,7 +3,15 @@
 * PIN HOLD
 * The pin sits at VB less one VGS, so the sink's own output conductance no longer turns the
 * supply into bias current.
-XMNC cascode_gate VB IBIAS GND sg13_lv_nmos w=20u l=4u ng=2      ; long for low DIBL, 0.41 to 0.6 V at the pin
+XMNC cascode_gate VB IBIAS GND sg13_lv_nmos w=10u l=1u ng=1      ; short, so its gate capacitance does not take XCFF's current
+
+* SUPPLY FEED-FORWARD
+* The mirror gates and their wiring carry about 0.12 pF to ground, and at 100 MHz the input device
+* had to supply its charge as VCC moved, which the mirror copied into every bias current. XCFF
+* brings the same charge from VCC through the held pin and XMNC, so the gates follow VCC instead.
+* It is sized for the drawn core's wiring. A sink with more than about 0.2 pF on the pin takes
+* part of the current and gives back part of the ripple.
+XCFF IBIAS VCC cap_cmim w=9u l=9u                                 ; 0.12 pF, bottom plate on VCC to keep the pin light
 
 * START-UP
 * VB and the pin hold need each other, and the tail filters hold VB low for microseconds through
@@ -37,10 +45,24 @@ XCC comp GND cap_cmim w=12.5u l=12.5u                            ; 0.23 pF domin
 XCVB VB GND cap_cmim w=18u l=18u                                 ; 0.5 pF
 
 * QUIET RAIL
-XMQ VCC quiet_gate VQ GND sg13_lv_nmos w=264u l=0.4u ng=44       ; 44 fingers for 4.4 mA, small enough to keep Cgd ripple low
+XMQ VCC follower_gate VQ GND sg13_lv_nmos w=264u l=0.4u ng=44    ; 44 fingers for 4.4 mA, small enough to keep Cgd ripple low
 XMQD quiet_gate quiet_gate stack_mid GND sg13_lv_nmos w=6u l=0.4u ng=1  ; one XMQ finger, same density at 100 uA
 XQQD stack_mid stack_mid stack_low GND npn13G2 Nx=1              ; VBE sets VQ
 XRQ stack_low GND GND rppd w=2u l=0.5u                           ; 100 ohm, 10 mV lift with a low stack impedance
 XCQG quiet_gate GND cap_cmim w=15u l=15u                         ; 0.34 pF, larger slows the rail start-up
+
+* SUPPLY FILTER
+* XMPQ runs near triode at the slow_cold trough, so the stack carries the ripple. The filter
+* carries no DC current and costs no headroom.
+XRQF quiet_gate follower_gate GND rppd w=1u l=4u                  ; 1 kohm, with the stack's 1.5 kohm a 13 ns pole
+XCQF follower_gate GND cap_cmim w=60u l=60u                       ; 5.4 pF, large against XMQ's gate-drain capacitance to VCC
+
+* RAIL CHARGE
+* XMPQ alone would take about 80 ns to charge XCQF. XMQC charges it from VCC while start is high,
+* and XRRU releases XMQC slowly after start falls, so the filter reaches the stack at the slow
+* corners. At fast_cold the rail overshoots by up to 0.3 V and the stack takes it back.
+XRRU VCC run GND rppd w=0.5u l=95u                                ; 50 kohm
+XMRI run start GND GND sg13_lv_nmos w=2u l=0.5u ng=1
+XMQC follower_gate run VCC VCC sg13_lv_pmos w=16u l=0.5u ng=4
 
 .ends orpid_bias
