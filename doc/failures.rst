@@ -405,3 +405,75 @@ Two planted faults raced on the kit's PCell code
 - **Fix:** ``make layout`` gives each KLayout its own temporary folder (TMPDIR) and removes it
   after. The race did not show in four pairs of concurrent builds by hand, with or without the
   fix, so the clean-clone run is the check.
+
+Supply ripple copied by the bias mirror
+---------------------------------------
+
+- **Seen:** on the extracted core the ripple sideband read -38.1 dBc at tt, -32.4 at slow_cold
+  and -38.5 at fast_cold. At slow_cold the supply bench put -19.0 dB of VCC on the tail base INJ
+  and -16.7 dB on the quiet rail VQ at 100 MHz.
+- **Cause:** the mirror gate followed VCC to 95% at 100 MHz and the cascode gate to 87%. The two
+  gate nets, their wiring and the pin hold carry about 0.12 pF to ground, and at 100 MHz the
+  input device XMPIN supplied that charge by changing its own current. The mirror copied the
+  change into the reference, the pull-up and XMPQ, so every bias current carried it. XMPQ also
+  runs near triode at the slow_cold trough, which put the stack's ripple on the follower's gate.
+  We found this in scratch AC runs on copies of the extraction at slow_cold (1.62 V, ripple on
+  the divider tail's emitter at 100 MHz, 2.9% for 25 mV before the change):
+
+  - a longer XRCG (more headroom on the mirror devices) or source resistors on the mirror
+    moved nothing or made it worse, so the mirror's drain voltage was not the cause;
+  - a separate diode for the cascode gates took their charge off XMPIN, but the mirror gate's
+    own share still left 2.3%;
+  - holding both gates on VCC with ideal capacitors left 0.18% on the reference.
+
+- **Attempts:**
+
+  1. cap_cmim from VCC to the mirror and cascode gates, 2 pF each: 0.84% of ripple on the tail
+     emitter, but the caps charge through XRCG and XMPIN, and the start-up device overdrove the
+     mirror meanwhile. In a scratch ramp with no tank noise the tail's mean peaked at 7.4 mA and
+     was still 20% high at 40 ns. 1 pF each did not settle by 40 ns either, and with the cascode
+     gates on their own diode 2 pF each took 26.5 ns to stay within 2%.
+  2. A feed-forward cap_cmim from VCC to the IBIAS pin, which brings the gate nets' charge
+     through the held pin and XMNC instead of through XMPIN. With the 20 x 4 um XMNC its 0.8 pF
+     gate capacitance took about half of the current. With XMNC at 5 x 1 um and the follower's
+     gate held, the tail emitter ripple fell below 0.5% at all four corners, but the pin then
+     moved with the supply through
+     XMNC's drain and the bias shift at slow_hot rose from 2.40% to 3.56%.
+  3. 0.15 pF of feed-forward on the drawn core drove the cascode gate to 111% of the ripple
+     (-35.2 dB on INJ at slow_cold). The wiring to the new cap changed the total.
+  4. The quiet-rail filter charged by an NMOS on the start node alone left VQ at 0.33 V after
+     40 ns at slow_cold. The start node falls as soon as VB is up, and XMPQ's 0.1 mA then needs
+     about 80 ns for the filter.
+
+- **Fix:** XCFF (0.12 pF, bottom plate on VCC) from VCC to the pin, and XMNC at 10 x 1 um. The
+  quiet-rail follower's gate now sits behind 1 kohm of rppd (XRQF) and 5.4 pF of cap_cmim
+  (XCQF). At power-up XMQC charges XCQF from VCC while the start node is high, and XRRU (50 kohm)
+  releases it slowly, so the rail reaches the stack's voltage at the slow corners. The drawn
+  core grows from 191 x 357 um to 199 x 454 um, most of it for XCQF's row.
+
+  Figures on the extracted core, single benches by hand (before: the sources before this change;
+  after: with it):
+
+  ======================================  ==============  ==============  ==============  ==============
+  Figure                                  tt              slow_hot        slow_cold       fast_cold
+  ======================================  ==============  ==============  ==============  ==============
+  Ripple sideband, worse (dBc)            -38.1 / -54.0   unlocked (1)    -32.4 / -47.9   -38.5 / -52.0
+  VCC to INJ at 100 MHz (dB)              -21.5 / -42.4   -21.2 / -33.8   -19.0 / -38.5   -22.5 / -43.4
+  VCC to VQ at 100 MHz (dB)               -23.4 / -26.8   -20.1 / -30.2   -16.7 / -27.4   -23.9 / -27.4
+  Bias shift at the trough (%)            0.23 / 0.24     2.40 / 2.28     1.79 / 1.88     1.76 / 1.81
+  Start-up t90 (ns)                       6.7 / 6.8       11.6 / 10.7     8.7 / 9.2       4.9 / 4.9
+  Tail settled within 2% (ns)             17.8 / 15.8     20.8 / 20.1     21.5 / 20.4     17.8 / 21.5
+  Highest Vce during the ramp (V)         1.31 / 1.32     1.24 / 1.25     1.40 / 1.40     1.37 / 1.38
+  Helper-loop phase margin (deg)          75.9 / 75.9     116.8 / 128.0   69.3 / 69.3     69.0 / 68.6
+  ======================================  ==============  ==============  ==============  ==============
+
+  (1) Lock is lost at slow_hot before and after (entry "Drawn core lost lock at slow_hot"), so the
+  sideband there measures the beat, not the ripple. The phase margins are the mirror bench's
+  (bias_stability). The core loop (core_bias_stability) reads 75.9, 116.6, 69.4 and 69.1
+  degrees before and 75.9, 127.6, 69.3 and 68.7 after.
+
+- **Left:** XCFF is sized for the drawn core's wiring, so the schematic, which has none,
+  over-compensates. The cancellation also assumes a light pin. In a scratch AC run at slow_cold,
+  0.1 pF from the pin to ground left 0.24% of ripple on the tail emitter, 0.3 pF left 0.73% and
+  1 pF undid it. The follower's own gate-drain capacitance and output conductance keep VQ near
+  -27 dB, which is why VQ gained less than INJ.

@@ -6,11 +6,11 @@
 XMNC cascode_gate VB IBIAS GND sg13_lv_nmos w=10u l=1u ng=1      ; short, so its gate capacitance does not take XCFF's current
 
 * SUPPLY FEED-FORWARD
-* The mirror gates and their wiring carry about 0.12 pF to ground, and at 100 MHz the input device
-* had to supply its charge as VCC moved, which the mirror copied into every bias current. XCFF
-* brings the same charge from VCC through the held pin and XMNC, so the gates follow VCC instead.
-* It is sized for the drawn core's wiring. A sink with more than about 0.2 pF on the pin takes
-* part of the current and gives back part of the ripple.
+* The mirror gates and their wiring carry about 0.12 pF to ground. Left alone, XMPIN supplies its
+* charge as VCC moves, and the mirror copies that into every bias current. XCFF brings the same
+* charge from VCC through the held pin and XMNC, so the gates follow VCC instead. It is sized for
+* the drawn core's wiring. A sink with more than about 0.2 pF on the pin takes part of the
+* current and gives back part of the ripple.
 XCFF IBIAS VCC cap_cmim w=9u l=9u                                 ; 0.12 pF, bottom plate on VCC to keep the pin light
 
 * START-UP
@@ -60,7 +60,7 @@ XCQF follower_gate GND cap_cmim w=60u l=60u                       ; 5.4 pF, larg
 * RAIL CHARGE
 * XMPQ alone would take about 80 ns to charge XCQF. XMQC charges it from VCC while start is high,
 * and XRRU releases XMQC slowly after start falls, so the filter reaches the stack at the slow
-* corners. At fast_cold the rail overshoots by up to 0.3 V and the stack takes it back.
+* corners. At fast_cold VQ overshoots by about 0.3 V, and the stack takes it back by 35 ns.
 XRRU VCC run GND rppd w=0.5u l=95u                                ; 50 kohm
 XMRI run start GND GND sg13_lv_nmos w=2u l=0.5u ng=1
 XMQC follower_gate run VCC VCC sg13_lv_pmos w=16u l=0.5u ng=4
