@@ -446,10 +446,10 @@ Supply ripple copied by the bias mirror
      about 80 ns for the filter.
 
 - **Fix:** XCFF (0.12 pF, bottom plate on VCC) from VCC to the pin, and XMNC at 10 x 1 um. The
-  quiet-rail follower's gate now sits behind 1 kohm of rppd (XRQF) and 5.4 pF of cap_cmim
-  (XCQF). At power-up XMQC charges XCQF from VCC while the start node is high, and XRRU (50 kohm)
-  releases it slowly, so the rail reaches the stack's voltage at the slow corners. The drawn
-  core grows from 191 x 357 um to 199 x 454 um, most of it for XCQF's row.
+  quiet-rail follower's gate now sits behind 1 kohm of rppd (XRQF) and 5.5 pF in three cap_cmim
+  (XCQF1 to XCQF3). At power-up XMQC charges them from VCC while the start node is high, and
+  XRRU (50 kohm) releases it slowly, so the rail reaches the stack's voltage at the slow corners.
+  The drawn core grows from 191 x 357 um to 199 x 429 um, most of it for the filter's row.
 
   Figures on the extracted core, single benches by hand (before: the sources before this change;
   after: with it):
@@ -457,23 +457,26 @@ Supply ripple copied by the bias mirror
   ======================================  ==============  ==============  ==============  ==============
   Figure                                  tt              slow_hot        slow_cold       fast_cold
   ======================================  ==============  ==============  ==============  ==============
-  Ripple sideband, worse (dBc)            -38.1 / -54.0   unlocked (1)    -32.4 / -47.9   -38.5 / -52.0
-  VCC to INJ at 100 MHz (dB)              -21.5 / -42.4   -21.2 / -33.8   -19.0 / -38.5   -22.5 / -43.4
-  VCC to VQ at 100 MHz (dB)               -23.4 / -26.8   -20.1 / -30.2   -16.7 / -27.4   -23.9 / -27.4
+  Ripple sideband, worse (dBc)            -38.1 / -53.4   unlocked (1)    -32.4 / -47.4   -38.5 / -51.7
+  VCC to INJ at 100 MHz (dB)              -21.5 / -41.7   -21.2 / -33.6   -19.0 / -37.8   -22.5 / -42.2
+  VCC to VQ at 100 MHz (dB)               -23.4 / -27.2   -20.1 / -30.6   -16.7 / -27.8   -23.9 / -27.8
   Bias shift at the trough (%)            0.23 / 0.24     2.40 / 2.28     1.79 / 1.88     1.76 / 1.81
   Start-up t90 (ns)                       6.7 / 6.8       11.6 / 10.7     8.7 / 9.2       4.9 / 4.9
-  Tail settled within 2% (ns)             17.8 / 15.8     20.8 / 20.1     21.5 / 20.4     17.8 / 21.5
+  Tail settled within 2% (ns)             17.8 / 15.9     20.8 / 19.8     21.5 / 20.5     17.8 / 21.0
   Highest Vce during the ramp (V)         1.31 / 1.32     1.24 / 1.25     1.40 / 1.40     1.37 / 1.38
-  Helper-loop phase margin (deg)          75.9 / 75.9     116.8 / 128.0   69.3 / 69.3     69.0 / 68.6
+  Helper-loop phase margin (deg)          75.9 / 75.8     116.8 / 128.0   69.3 / 69.2     69.0 / 68.6
   ======================================  ==============  ==============  ==============  ==============
 
   (1) Lock is lost at slow_hot before and after (entry "Drawn core lost lock at slow_hot"), so the
   sideband there measures the beat, not the ripple. The phase margins are the mirror bench's
   (bias_stability). The core loop (core_bias_stability) reads 75.9, 116.6, 69.4 and 69.1
-  degrees before and 75.9, 127.6, 69.3 and 68.7 after.
+  degrees before and 75.8, 127.7, 69.2 and 68.6 after.
 
 - **Left:** XCFF is sized for the drawn core's wiring, so the schematic, which has none,
-  over-compensates. The cancellation also assumes a light pin. In a scratch AC run at slow_cold,
-  0.1 pF from the pin to ground left 0.24% of ripple on the tail emitter, 0.3 pF left 0.73% and
-  1 pF undid it. The follower's own gate-drain capacitance and output conductance keep VQ near
-  -27 dB, which is why VQ gained less than INJ.
+  over-compensates. The cancellation also assumes a light pin. In scratch AC runs at slow_cold
+  the ripple on the tail emitter is 0.33% for 25 mV with the bench's sink alone, 0.50% with
+  0.1 pF more from the pin to ground and 0.89% with 0.3 pF, and 1 pF (2.5%) takes most of the
+  gain away. The follower's own gate-drain capacitance and output conductance keep VQ near
+  -27 dB, which is why VQ gained less than INJ. VQ overshoots by about 0.3 V at fast_cold during
+  start-up and comes within 10 mV of its final value only at 36 ns (scratch ramp with no tank
+  noise), which the tail current and t90 do not see.

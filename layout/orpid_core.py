@@ -43,7 +43,7 @@ FOLLOWER_COPY = ("sg13_lv_nmos", "6u", "0.4u", 1)  # XMQD
 STACK = (2.0, 0.5)  # XRQ
 GATE_CAP = 15.0  # XCQG
 FILTER_RESISTOR = (1.0, 4.0)  # XRQF
-FILTER_CAP = 60.0  # XCQF
+FILTER_CAP = 35.0  # XCQF1 to XCQF3
 RELEASE_RESISTOR = (0.5, 95.0)  # XRRU
 RELEASE_SWITCH = ("sg13_lv_nmos", "2u", "0.5u", 1)  # XMRI
 RAIL_CHARGE = ("sg13_lv_pmos", "16u", "0.5u", 4)  # XMQC
@@ -392,8 +392,9 @@ class Core:
         channel = self.next_channel(["VCC", "IBIAS", "quiet_gate", "follower_gate", "GND"])
         top = self.y - 3.0
         x = 12.0
-        self.cap(x, top - 0.6 - FILTER_CAP, FILTER_CAP, "follower_gate", "GND", channel, channel, 1, 1)
-        x += FILTER_CAP + 4.0
+        for _ in range(3):
+            self.cap(x, top - 0.6 - FILTER_CAP, FILTER_CAP, "follower_gate", "GND", channel, channel, 1, 1)
+            x += FILTER_CAP + 4.0
         self.cap(x, top - 0.6 - FEED_FORWARD, FEED_FORWARD, "IBIAS", "VCC", channel, channel, 1, 1)
         x += FEED_FORWARD + 4.0
         w, l = FILTER_RESISTOR

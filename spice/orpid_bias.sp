@@ -55,12 +55,15 @@ XCQG quiet_gate GND cap_cmim w=15u l=15u                         ; 0.34 pF, larg
 * XMPQ runs near triode at the slow_cold trough, so the stack carries the ripple. The filter
 * carries no DC current and costs no headroom.
 XRQF quiet_gate follower_gate GND rppd w=1u l=4u                  ; 1 kohm, with the stack's 1.5 kohm a 13 ns pole
-XCQF follower_gate GND cap_cmim w=60u l=60u                       ; 5.4 pF, large against XMQ's gate-drain capacitance to VCC
+XCQF1 follower_gate GND cap_cmim w=35u l=35u                      ; 1.8 pF each, 5.5 pF in all, large against XMQ's gate-drain capacitance to VCC
+XCQF2 follower_gate GND cap_cmim w=35u l=35u
+XCQF3 follower_gate GND cap_cmim w=35u l=35u
 
 * RAIL CHARGE
-* XMPQ alone would take about 80 ns to charge XCQF. XMQC charges it from VCC while start is high,
-* and XRRU releases XMQC slowly after start falls, so the filter reaches the stack at the slow
-* corners. At fast_cold VQ overshoots by about 0.3 V, and the stack takes it back by 35 ns.
+* XMPQ alone would take about 80 ns to charge the filter. XMQC charges it from VCC while start
+* is high, and XRRU releases XMQC slowly after start falls, so the filter reaches the stack at
+* the slow corners. At fast_cold VQ overshoots by about 0.3 V, and the stack takes it back by
+* 35 ns.
 XRRU VCC run GND rppd w=0.5u l=95u                                ; 50 kohm
 XMRI run start GND GND sg13_lv_nmos w=2u l=0.5u ng=1
 XMQC follower_gate run VCC VCC sg13_lv_pmos w=16u l=0.5u ng=4
