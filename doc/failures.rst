@@ -437,10 +437,10 @@ Supply ripple copied by the bias mirror
      through the held pin and XMNC instead of through XMPIN. With the 20 x 4 um XMNC its 0.8 pF
      gate capacitance took about half of the current. With XMNC at 5 x 1 um and the follower's
      gate held, the tail emitter ripple fell below 0.5% at all four corners, but the pin then
-     moved with the supply through
-     XMNC's drain and the bias shift at slow_hot rose from 2.40% to 3.56%.
-  3. 0.15 pF of feed-forward on the drawn core drove the cascode gate to 111% of the ripple
-     (-35.2 dB on INJ at slow_cold). The wiring to the new cap changed the total.
+     moved with the supply through XMNC's drain and the bias shift at slow_hot rose from 2.40%
+     to 3.56%.
+  3. 0.15 pF of feed-forward on the drawn core (XMNC at 5 x 1 um) drove the cascode gate to 111%
+     of the ripple (-35.2 dB on INJ at slow_cold). The wiring to the new cap changed the total.
   4. The quiet-rail filter charged by an NMOS on the start node alone left VQ at 0.33 V after
      40 ns at slow_cold. The start node falls as soon as VB is up, and XMPQ's 0.1 mA then needs
      about 80 ns for the filter.
@@ -448,7 +448,7 @@ Supply ripple copied by the bias mirror
 - **Fix:** XCFF (0.12 pF, bottom plate on VCC) from VCC to the pin, and XMNC at 10 x 1 um. The
   quiet-rail follower's gate now sits behind 1 kohm of rppd (XRQF) and 5.5 pF in three cap_cmim
   (XCQF1 to XCQF3). At power-up XMQC charges them from VCC while the start node is high, and
-  XRRU (50 kohm) releases it slowly, so the rail reaches the stack's voltage at the slow corners.
+  XRRU (50 kohm) releases XMQC slowly, so the rail reaches the stack's voltage at the slow corners.
   The drawn core grows from 191 x 357 um to 199 x 429 um, most of it for the filter's row.
 
   Figures on the extracted core, single benches by hand (before: the sources before this change;
