@@ -14,7 +14,7 @@ CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP) --seed $(SEED) \
 CROSSED = "ss 1.62 -40 --res bcs --cap bcs" "ff 1.62 125" "tt 1.8 27 --hbt wcs --res bcs --cap bcs" \
 	"tt 1.8 27 --hbt bcs --res wcs --cap wcs"
 
-.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model sweep budget plots clean
+.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model model-check sweep budget plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -80,6 +80,10 @@ picture: layout
 # The model bench at one corner (EXTRACTED=1 for the drawn core)
 model:
 	$(PYTHON) benches/model.py $(CORNER_ARGS)
+
+# Model edges against the transistors' lock range at slow_hot and slow_cold, into doc/model_check.rst
+model-check: pex
+	$(PYTHON) benches/model_check.py
 
 # Lock range against input power on the model at every corner, with transistor points at tt,
 # into doc/sweep.rst
