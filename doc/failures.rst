@@ -405,3 +405,397 @@ Two planted faults raced on the kit's PCell code
 - **Fix:** ``make layout`` gives each KLayout its own temporary folder (TMPDIR) and removes it
   after. The race did not show in four pairs of concurrent builds by hand, with or without the
   fix, so the clean-clone run is the check.
+
+Lock at slow_hot priced on the wiring budget
+--------------------------------------------
+
+The levers left open for lock at slow_hot were priced on copies of the extraction of this
+commit (``make pex``) with the redraw's wiring budget written in. In each copy every wiring
+capacitor on CP, CN, INJ, DUM and the two injection collectors is scaled so that the net carries
+8 fF, and on E 10 fF (16 to 25 fF as drawn). A capacitor between two budgeted nets takes the
+smaller of the two factors, iterated until each net sits on its budget. Each lever was then
+written into the copy's device lines. The tank scale went into a copy of the tank schematic, with
+every inductance and its loss resistor scaled together so that Q stays 12.
+
+Unless a line says otherwise, a figure is the model bench at 0 dBm (``benches/model.py
+--extracted --powers 0 --no-transistor-point``) on such a copy, at slow_hot, tt and fast_cold.
+Twice the free-running frequency (2f free) comes from the same bench's free runs, which agree with
+the start-up bench within 0.1 GHz wherever both were run. Transistor edges come from the lock-range
+bisection to 0.5 GHz, by hand on the same copies. Power is the power bench at tt on the schematic
+with the lever written in, run for the combinations only, since no single lever changes a bias
+current.
+
+**Baseline.** The budget alone takes the model's slow_hot upper edge from 73.0 to 77.1 GHz and
+costs the lower edges almost nothing. It also raises the tank:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower edge (GHz)
+     - Upper edge (GHz)
+     - K at 83 GHz
+     - 2f free (GHz)
+     - Core (mV)
+   * - slow_hot
+     - 64.50
+     - 77.10
+     - 0.254
+     - 72.96
+     - 246
+   * - tt
+     - 65.23
+     - 97.08
+     - 0.543
+     - 81.68
+     - 205
+   * - fast_cold
+     - 67.90
+     - 108.92
+     - 0.706
+     - 92.19
+     - 213
+   * - slow_cold
+     - 61.47
+     - 92.92
+     - 0.524
+     - 76.02
+     - 140
+
+The start-up bench on this copy gives 2f free of 92.2 GHz at fast_cold, against 86.2 GHz on the
+extraction as drawn, so the budget alone takes the free-running row (70 to 89 GHz) out of its
+limit there. On the transistors the slow_hot upper edge of this copy is 78.9 GHz.
+
+**Lever table.** Gains and costs are taken against the baseline above, and a positive cost raises
+a lower edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Lever
+     - Gain, slow_hot upper (GHz)
+     - Cost, tt lower (GHz)
+     - Cost, fast_cold lower (GHz)
+     - 2f free, fast_cold (GHz)
+     - Power at tt (mW)
+   * - Budget alone, against the drawn extraction
+     - +4.08
+     - +0.16
+     - +0.08
+     - 92.2
+     - 35.9
+   * - Buffer loads on a rail 0.6 V above VQ (what-if)
+     - +2.78
+     - -0.18
+     - -0.07
+     - 92.2
+     - depends on the rail
+   * - Buffer loads on a rail 0.3 V above VQ (what-if)
+     - +2.23
+     - not run
+     - not run
+     - not run
+     - depends on the rail
+   * - Tail alone at Nx = 2, current held
+     - -0.95
+     - +0.55
+     - +1.18
+     - 91.9
+     - not run
+   * - Tail alone at Nx = 3, current held
+     - -0.28
+     - +0.15
+     - +0.32
+     - 92.2
+     - not run
+   * - XRS as 70 ohm rsil
+     - -3.95
+     - 0.00
+     - +2.08
+     - 96.2
+     - not run
+   * - XRS as 35 ohm rppd and 35 ohm rsil
+     - -2.08
+     - 0.00
+     - +0.50
+     - 94.0
+     - not run
+   * - XRS 60 ohm rppd
+     - +2.33
+     - +0.32
+     - +0.70
+     - 94.4
+     - not run
+   * - XRS 50 ohm rppd
+     - +4.73
+     - +0.92
+     - +2.30
+     - 96.3
+     - not run
+   * - XRS 40 ohm rppd
+     - +6.58
+     - +2.07
+     - +7.25
+     - 97.8
+     - not run
+   * - Input termination 75 ohm a side
+     - +0.53
+     - -0.33
+     - -0.30
+     - 92.2
+     - not run
+   * - Input termination 100 ohm a side
+     - +0.83
+     - -0.48
+     - -0.45
+     - 92.2
+     - 37.4 with XRS 85 ohm
+   * - Tank inductances x0.95
+     - +1.18
+     - +1.22
+     - +1.83
+     - 93.9
+     - not run
+   * - Tank inductances x0.909
+     - +2.27
+     - +2.24
+     - +3.45
+     - 95.4
+     - not run
+   * - Injection pair x1.5 at the same load drop, on the XRS 45 ohm combination
+     - +0.20
+     - -0.42
+     - -0.50
+     - 97.3
+     - 42.5 against 37.3
+
+Notes on the table:
+
+- The 0.909 scale stands in for 0.91. At 0.91, and again on a copy with the inductances x1.25, the
+  tankphase AC run at slow_hot stopped on an ngspice singular-matrix warning at the pair copy
+  (``q.xrepa``, ``q.xrepb``), which the bench treats as an error. The 0.909 copy ran clean.
+- Once the tank is raised, the model testbench cannot place the fast_cold upper edge. The edge
+  lies beyond the 120 GHz end of the scan, where the tank phase is held at its last value, and
+  the run stops with "lock runs off the scan". The fast_cold runs of the tank rows and of the
+  combinations were made with a scratch copy of the testbench that reports such an edge as
+  120 GHz and still bisects the lower one. The model bench that signoff runs would fail at
+  fast_cold on such a design.
+- The tail at a higher current density loses K (0.225 at Nx = 2 and 0.245 at Nx = 3, against 0.254
+  at 83 GHz, slow_hot), so its higher fT does not make up for its smaller junctions.
+- The rsil of 1 by 8.8 um reads 69.4 ohm at 27 C and 90.7 ohm at 125 C in an ngspice operating
+  point, while the 70 ohm rppd moves by under 1%. The mixed row uses an rppd of 0.4 um length,
+  under the kit's 0.5 um minimum, which does not change its price.
+
+**The secondary load.** Its temperature coefficient works the wrong way. A hotter and larger XRS
+lowers the slow_hot tank (2f free 70.8 against 73.0 GHz with rsil), and a colder and smaller one
+raises the fast_cold tank, so rsil costs both ends. A smaller rppd is the strongest tank lever
+that we found. It raises the tank and flattens its phase together, and it raises the core
+amplitude (262 against 205 mV at tt for 45 ohm) and the output swing with it. Against 2f free at
+fast_cold it moves the slow_hot edge by about 1.1 GHz a GHz, where the tank scale moves it by 0.7.
+
+**The injection pair when hot.** The pair saturates at every corner, hot most of all. The
+operating point without drive, and a 2 ns transient at 83 GHz and 0 dBm on the budgeted copy
+(read over 1 to 2 ns), give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VQ (V)
+     - Bases (V)
+     - Collectors (V)
+     - Least Vce (V)
+     - Largest Vbc (V)
+     - With the 0.6 V rail, Vce and Vbc (V)
+   * - slow_hot
+     - 0.637
+     - 0.917
+     - 0.386
+     - 0.23
+     - +0.66
+     - 0.69 and +0.17
+   * - tt
+     - 0.779
+     - 0.926
+     - 0.615
+     - 0.33
+     - +0.57
+     - 0.90 and 0.00
+   * - slow_cold
+     - 0.823
+     - 0.966
+     - 0.687
+     - 0.41
+     - +0.55
+     - 1.00 and -0.04
+   * - fast_cold
+     - 0.854
+     - 0.947
+     - 0.728
+     - 0.40
+     - +0.54
+     - 0.98 and -0.04
+
+No change inside the injection buffer can put the collectors at or above the bases, so its
+netlist is unchanged. The loads hang from VQ, and VQ already lies 0.09 to 0.28 V below the bases
+before any load drop. VQ is one VBE of a device at about a seventh of the pair's current density,
+while the bases carry one VBE of the pair plus its 0.1 V emitter drop. A lower base bias must come
+with a smaller emitter resistor to hold the current, and the two together take off about 0.1 V. A
+smaller load takes off at most the load drop (0.25 V hot) and splits the injected current away
+from the tail, which is why the 30 ohm what-if lost K. The loads cannot go to VCC either, because
+the collectors would then sit at VCC while the bias is off at power-up.
+
+What the fix is worth was measured with an ideal source between VQ and the loads, as a what-if
+only. A rail 0.3 V above VQ takes the largest Vbc at slow_hot from +0.66 to +0.44 V and gains
+2.2 GHz on the model. On the XRS 85 ohm combination below it gains 2.1 GHz on the model and 1.5 GHz
+on the transistors. With 0.6 V the model gains 2.8 GHz, and K at 83 GHz rises from 0.254 to 0.345. The tt and fast_cold edges do not move. It is the only lever
+priced that raises the slow_hot edge without moving the tank. It needs a rail 0.3 to 0.6 V above
+VQ that is off while the bias is off and quiet at 100 MHz, which is a change to the bias block
+and to the core's ports.
+
+**Input termination and coupling.** An AC run at tt on the budgeted copy puts 0.384 of the
+source's open-circuit voltage across the bases at 80 GHz, where a matched input would take 0.5.
+The input impedance is 38 - j51 ohm differential, set by the base capacitance rather than the
+termination. The 0.34 pF coupling capacitors drop about 6 ohm each and cost little. A 100 ohm
+termination a side gives 0.461 and 33 - j70 ohm, and K at 83 GHz rises by 12% at slow_hot, 7%
+at tt and 5% at fast_cold. The reflection from a 100 ohm source grows from 0.55 to 0.65, and no
+row of the specification covers the match. Both combinations with it draw 37.3 to 37.4 mW at tt
+against 35.9 mW, whatever their XRS, so its larger drive costs about 1.4 mW.
+
+**Model against transistors.** ``make model-check`` on the budgeted copy (the page that it writes
+records that run) finds the model 3.0% and 4.0% under the transistors' lower edges at slow_hot and
+slow_cold, and 0.6% under the upper edge at slow_cold. 83 GHz does not lock at slow_hot there, so
+that edge has no transistor figure. The same target on the XRS 45 ohm combination, with lock-range
+runs by hand at tt and fast_cold, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Model (GHz)
+     - Transistors (GHz)
+     - Error (%)
+   * - slow_hot
+     - lower
+     - 66.07
+     - 69.00
+     - -4.3
+   * - slow_hot
+     - upper
+     - 83.48
+     - 85.25
+     - -2.1
+   * - slow_cold
+     - lower
+     - 61.90
+     - 65.88
+     - -6.0
+   * - slow_cold
+     - upper
+     - 92.52
+     - 94.25
+     - -1.8
+   * - tt
+     - lower
+     - 65.95
+     - 69.63
+     - -5.3
+   * - tt
+     - upper
+     - 96.57
+     - 98.00
+     - -1.5
+   * - fast_cold
+     - lower
+     - 70.48
+     - 74.00
+     - -4.8
+
+The upper edges err on the safe side by about 2%, and the slow_hot upper edge lies 1.0 to 1.8 GHz
+under the transistors' on every copy where both were found. The lower edges err on the wrong side
+by more than 3%, more so as the secondary load falls. Every lower-edge cost in the lever table is
+therefore smaller on the model than on the transistors.
+
+The miss is a phase term and not K. At slow_cold on the budgeted copy the transistors' lower edge
+is 64.0 GHz at 0 dBm and 67.1 GHz at -6 dBm, where the model gives 61.47 and 65.12 GHz. At the
+transistors' edges the model leaves the same phase margin of about 5.5 degrees at both powers
+within the bisection's 0.5 GHz (4.3 to 5.9 and 5.4 to 6.5 degrees). To explain the edges with K
+alone, K would have to fall by 14 to 20% at 0 dBm and by 24 to 28% at -6 dBm. The core amplitude
+is not the cause either. Held runs at the locked amplitude (195 mV at slow_cold and 260 mV at
+slow_hot, against 140 and 246 mV free-running) move the model's lower edges down by 0.7 and
+0.1 GHz, away from the transistors. These runs cannot separate the small-signal tank phase from
+the held runs' loop-phase offset at 60 to 68 GHz, so the model was not changed. With a smaller
+secondary load the model misses the tt agreement row on the lower edge.
+
+**Combinations.** Three were priced together:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - XRS 45 ohm, 100 ohm termination
+     - XRS 85 ohm, 100 ohm termination
+     - The same with the 0.3 V rail (what-if)
+   * - Model, slow_hot (GHz)
+     - 66.07 to 83.48
+     - 63.12 to 75.00
+     - 60.62 to 77.13
+   * - Model, tt (GHz)
+     - 65.95 to 96.57
+     - 64.53 to 99.08
+     - 64.42 to 99.37
+   * - Model, fast_cold (GHz)
+     - 70.48 to 105.93
+     - 67.20 to beyond 120
+     - 67.20 to beyond 120
+   * - Model, slow_cold (GHz)
+     - 61.90 to 92.52
+     - not run
+     - not run
+   * - Transistors, slow_hot upper edge (GHz)
+     - 85.25
+     - 76.62
+     - 78.12
+   * - Transistors, slow_hot 74, 78.5, 83 GHz
+     - held, held, held
+     - not run
+     - 83 GHz lost (30 slips)
+   * - Transistors, slow_cold 74, 78.5, 83 GHz
+     - held, held, held
+     - not run
+     - not run
+   * - Transistors, fast_cold 74, 78.5, 83 GHz
+     - 74 GHz at the edge (73.5 lost)
+     - not run
+     - held, held, held
+   * - Transistors, tt lock range (GHz)
+     - 69.6 to 98.0
+     - not run
+     - not run
+   * - 2f free at tt and fast_cold (GHz)
+     - 88.2 and 97.1
+     - 78.8 and 88.3
+     - 78.8 and 88.3
+   * - Power at tt, schematic (mW)
+     - 37.3
+     - 37.4
+     - 37.4 and the rail's own
+
+A fourth, XRS 50 ohm with the 100 ohm termination and the inductances x1.25, keeps 2f free at
+87.1 GHz at fast_cold and reaches 77.4 GHz at slow_hot on the transistors (78.9 GHz with the
+0.3 V rail), but its tt upper edge falls to 87.05 GHz on the model, under the 89 GHz row.
+
+- **Status:** no combination of the priced levers holds 83 GHz at slow_hot while fast_cold keeps
+  74 GHz with margin and 2f free under 89 GHz. The XRS 45 ohm combination holds 83 GHz at
+  slow_hot (0.32 degrees of drift, 704 mVpp) but puts 2f free at 97.1 GHz and the lower edge at
+  74.0 GHz at fast_cold. The tank sets both ends, and 2f free at fast_cold stands 23 to 26% above
+  slow_hot in every copy. The budget alone already breaks the free-running row, so the redraw
+  must bring the tank down again and the slow_hot edge goes with it. We recommend the 100 ohm
+  termination, the tank re-centred for 2f free near 88 GHz at fast_cold (XRS 85 ohm, or about
+  12% more inductance, which by the table's rates costs about as much at slow_hot), and a
+  collector rail for the injection pair. That design reaches 78.1 GHz at slow_hot on the
+  transistors and holds 74, 78.5 and 83 GHz at fast_cold, so 83 GHz at slow_hot stays about
+  5 GHz short. Only a lever that adds K at slow_hot without moving the tank can close that gap.
