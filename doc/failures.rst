@@ -643,7 +643,8 @@ before any load drop. VQ is one VBE of a device at about a seventh of the pair's
 while the bases carry one VBE of the pair plus its 0.1 V emitter drop. A lower base bias must come
 with a smaller emitter resistor to hold the current, and the two together take off about 0.1 V. A
 smaller load takes off at most the load drop (0.25 V hot) and splits the injected current away
-from the tail, which is why the 30 ohm what-if lost K. The loads cannot go to VCC either, because
+from the tail. With 40 ohm loads the largest Vbc at slow_hot only falls from +0.66 to +0.61 V, and
+the upper edge gains 0.1 GHz (77.22 GHz, K 0.257). The loads cannot go to VCC either, because
 the collectors would then sit at VCC while the bias is off at power-up.
 
 What the fix is worth was measured with an ideal source between VQ and the loads, as a what-if
