@@ -21,7 +21,7 @@ CORE_SOURCES = spice/orpid_core.sp spice/orpid_bias.sp spice/orpid_injbuf.sp spi
 	layout/orpid_core.py layout/cluster.py layout/kit.py layout/merge_fingers.py
 NETLIST = $(if $(SCHEMATIC),,$(EXTRACTED_CORE))
 
-.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model sweep budget plots clean
+.PHONY: setup test unit signoff lock ripple startup lockrange crossed startup-checks layout pex picture model model-check sweep budget plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -91,6 +91,10 @@ picture: layout
 # The model bench at one corner
 model: $(NETLIST)
 	$(PYTHON) benches/model.py $(CORNER_ARGS)
+
+# Model edges against the transistors' lock range at slow_hot and slow_cold, into doc/model_check.rst
+model-check: pex
+	$(PYTHON) benches/model_check.py
 
 # Lock range against input power on the model at every corner, with transistor points at tt,
 # into doc/sweep.rst
