@@ -22,7 +22,7 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
               │ divider: pair,   ├──┘ SP, SN             │
               │ tail, dummy      │                       │
               └────────▲─────────┘                       │
-  IBIAS ◄── bias: held pin, cascoded turn-round, PMOS-follower helper, base line TB, quiet rail VQ
+  IBIAS ◄── bias: held pin, cascoded turn-round, PMOS-follower helper, base line TB, filtered quiet rail VQ
 ```
 
 ## Blocks
@@ -31,14 +31,14 @@ the lock range. A capacitively coupled pair restores the swing for the CML latch
 |---|---|---|
 | orpid_injbuf | spice/orpid_injbuf.sp | input coupling, 100 ohm termination, CE npn13G2 pair, loads on VQ, coupling to the tail and its dummy |
 | orpid_divider | spice/orpid_divider.sp | cross-coupled pair, injected tail, dummy tail, resonator MIM and secondary load |
-| orpid_bias | spice/orpid_bias.sp | IBIAS pin hold, cascoded PMOS turn-round, PMOS-follower beta helper driving TB, start-up, quiet-rail follower |
+| orpid_bias | spice/orpid_bias.sp | IBIAS pin hold with feed-forward from VCC, cascoded PMOS turn-round, PMOS-follower beta helper driving TB, start-up, quiet-rail follower behind an rppd and cap_cmim supply filter with its power-up charge path |
 | orpid_core | spice/orpid_core.sp | the three blocks above, as the cell to be drawn |
 | orpid_tank | spice/orpid_tank.sp | coupled windings with series loss, Q = 12 at 40 GHz |
 | orpid_outbuf | spice/orpid_outbuf.sp | coupled npn13G2 pair, rsil loads, base node at VCC - 0.2 V |
 | orpid | spice/orpid.sp | top level with estimated wire loads on the nets outside the drawn core |
 | drawn core | layout/orpid_core.py | orpid_core drawn with klayout.db from the kit's fixed npn13G2 cell and its PCells |
 | cml_latch | benches/cml_latch.sp | bench load on its own supply, clock AC-coupled |
-| ptat_sink | benches/ptat_sink.sp | bench IBIAS sink, an NMOS mirror on a PTAT reference (100 uA at 27 C), with an optional slow gate |
+| ptat_sink | benches/ptat_sink.sp | bench IBIAS sink, a low-voltage cascode NMOS mirror on a PTAT reference (100 uA at 27 C), with an optional slow gate |
 | testbench | benches/orpid_tb.sp | supply (steady, ramp, or 0.5 ohm source with ripple), 100 ohm input source, sink, latch load and tank noise around orpid, with `.param` defaults that the Python benches set |
 
 ## Model
@@ -76,7 +76,7 @@ short or garbled file, and the bench fails when Icarus or any block simulation f
 |---|---|---|
 | VCC, GND | supply | 1.62 to 1.98 V |
 | INP, INN | input | 74 to 83 GHz, 0 dBm differential from 100 ohm, AC-coupled and terminated inside |
-| IBIAS | bias | 100 uA at 27 C, PTAT, sunk from the pin; the pin is held one VGS below TB, 0.2 to 0.55 V above GND, so the sink needs that much compliance |
+| IBIAS | bias | 100 uA at 27 C, PTAT, sunk from the pin. The pin is held one VGS below TB, 0.30 V above GND at slow_hot and up to 0.51 V at fast_cold, so the sink must hold its current from 0.3 V. The bench's cascode sink draws 2.1% under its reference at slow_hot and within 0.9% elsewhere (supply bench, extracted). A 0.12 pF capacitor from VCC feeds the pin to cancel the mirror's supply ripple, so the pin must stay light: 0.1 pF more on it raises the tail's ripple at slow_cold from 0.33% to 0.50% |
 | OUTP, OUTN | output | 37 to 41.5 GHz CML, common mode about 0.34 V below VCC at tt (5.2 mA into two 131 ohm loads, by hand); the receiver must AC-couple its clock inputs and bias them itself |
 
 ## Results
@@ -160,7 +160,9 @@ cross the passives and the bipolars against the process, and SEED sets the tank 
 described in `doc/layout.rst`.
 
 `make model` runs the model bench at one corner, in the same way as `make lock`, and prints the
-model's lock edges, K and the transistor run at its least-margin input. Three targets record
+model's lock edges, K, the loop budget at 83 GHz (lock limit, tank phase and phase offset) and
+the transistor run at its least-margin input. `make model-check` sets the model's edges against
+the transistors' lock range at slow_hot and slow_cold, into `doc/model_check.rst`. Three targets record
 longer runs on the extracted core, each into a page of `doc/` that names its run: `make sweep`
 (lock range against input power, -12 to +3 dBm, on the model at every corner with K measured at
 each power, and on the transistors at tt at -6, -3 and 0 dBm, into `doc/sweep.rst`; about 15
