@@ -1,3 +1,7 @@
+* Every node gets 1 Tohm to ground, because the pinned copies left the emitter node of one
+* singular at some operating points and stopped the sweep.
+.option rshunt=1e12
+
 * DIFFERENTIAL PROBE CURRENT INTO CP
 IPROBE x1.cn x1.cp dc 0 ac 1
 
