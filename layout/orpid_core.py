@@ -8,7 +8,7 @@ from layout.kit import Cap, Drawing, Mos, Npn, Resistor, Router  # noqa: E402
 
 # DEVICE SIZES (um), as in spice/orpid_*.sp
 INPUT_CAP = 15.0  # XCIP, XCIN
-TERMINATION = (10.0, 1.65)  # XRTP, XRTN: w, l
+TERMINATION = (10.0, 3.3)  # XRTP, XRTN: w, l
 INJECTION_DEGENERATION = (10.0, 0.67)  # XREP, XREN
 INJECTION_LOAD = (10.0, 2.05)  # XRLP, XRLN
 COUPLING_CAP = 14.1  # XCCP, XCCN

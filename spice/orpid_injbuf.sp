@@ -3,8 +3,8 @@
 * INPUT COUPLING AND TERMINATION
 XCIP INP BP cap_cmim w=15u l=15u        ; 0.34 pF, 6 ohm at 80 GHz
 XCIN INN BN cap_cmim w=15u l=15u
-XRTP BP VB GND rppd w=10u l=1.65u       ; 50 ohm, half of the 100 ohm match and the base feed
-XRTN BN VB GND rppd w=10u l=1.65u
+XRTP BP VB GND rppd w=10u l=3.3u       ; 100 ohm a side and the base feed, 12% more K hot than a matched 50 ohm
+XRTN BN VB GND rppd w=10u l=3.3u
 
 * COMMON-EMITTER PAIR
 XQIP CP BP EP GND npn13G2 Nx=4          ; 2.2 mA each, fully switched by 0 dBm

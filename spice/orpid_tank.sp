@@ -1,20 +1,21 @@
 .subckt orpid_tank CP CN CT SP SN ST
 
-* PRIMARY, 171 pH differential
-* Both windings sit 2% under their schematic tuning, because the drawn core's wiring pulls the
-* tank down and the slow_hot free-running frequency with it.
+* PRIMARY, 192 pH differential
+* Both windings are tuned on the drawn core, 12% above the first cut's, so that twice the
+* free-running frequency stays under 89 GHz at fast_cold. The compact core carries about half of
+* the older drawing's wiring and left the tank that much higher.
 * Each centre-tapped winding is two halves coupled by 0.6, so the common mode at 2f sees
 * only (1 - 0.6) of a half. Halves are oriented so that differential current enters every dot.
-LPA CP PA 53.5p
-RPA PA CT 1.79         ; Q = 12 at 40 GHz
-RPB CT PB 1.79
-LPB PB CN 53.5p
+LPA CP PA 59.9p
+RPA PA CT 2.01          ; Q = 12 at 40 GHz
+RPB CT PB 2.01
+LPB PB CN 59.9p
 
-* SECONDARY, 137 pH differential
-LSA SP SA 42.8p
-RSA SA ST 1.43         ; Q = 12 at 40 GHz
-RSB ST SB 1.43
-LSB SB SN 42.8p
+* SECONDARY, 153 pH differential
+LSA SP SA 47.9p
+RSA SA ST 1.60          ; Q = 12 at 40 GHz
+RSB ST SB 1.60
+LSB SB SN 47.9p
 
 * HALF COUPLING
 KPP LPA LPB 0.6
