@@ -156,6 +156,8 @@ Ripple spur over -40 dBc
   entries).
 - **Status:** unmet and pending. Feed filters tried again on the drawn core fell short (entry
   "Feed filters short of the spur on the drawn core").
+- **Now:** met at tt, slow_cold and fast_cold by the quiet bias (entry "Supply ripple copied by
+  the bias mirror"). No feed or output-tail filter beyond the output tail's 5 pF stands.
 
 Bias currents move with the supply at slow_cold
 -----------------------------------------------
@@ -176,6 +178,10 @@ Bias currents move with the supply at slow_cold
 - **Left:** the pin still moves 5 to 6 mV with the supply through the hold device's drain, and
   the bench sink's output conductance at 0.4 V turns that into 0.5% of reference current. The
   row holds by 0.2%.
+- **Now:** XMNC is a short 10 by 1 um device fed from VCC through XCFF, the helper's follower is
+  twice as wide, and the bench sink is a cascode mirror (entries "Supply ripple copied by the bias
+  mirror", "Bench sink drifted with the pin voltage" and "Helper loop lost its crossing at
+  slow_hot").
 
 Start-up stuck once the pin was held
 ------------------------------------
@@ -215,6 +221,9 @@ Free-running frequency too high at fast_cold
   95.4 GHz at fast_cold and 74.5 GHz at slow_hot, a spread of 0.89 to 1.14 of tt. The range at
   slow_hot is only 8.4 GHz either side of f2, because K falls hot, so f2 there cannot go lower
   while 83 GHz must hold.
+- **Now:** met since the drawn core (86.2 GHz at fast_cold). The compact core raised it to
+  91.4 GHz on the model bench, and the windings 12% larger bring it back to 87.5 GHz (entry
+  "Lock at slow_hot on the integrated core").
 
 Flat-phase tank lost 83 GHz at slow_hot
 ---------------------------------------
@@ -288,6 +297,9 @@ Drawn core lost lock at slow_hot
   for the pair, the tail and the injection pair would about halve each pair net's length, and
   cap_cmim turned over would take the bottom plates off INJ, DUM, BP and BN. They were not drawn,
   because by the analysis above they would recover about half of the gap at most.
+- **Now:** attempt 6's drawing and the 2% winding scale were replaced by the compact RF core and
+  windings 12% larger (entries "The compact RF core" and "Lock at slow_hot on the integrated
+  core"). Lock at slow_hot is still lost.
 
 Helper-loop margin short on the drawn core
 ------------------------------------------
@@ -960,3 +972,149 @@ A fourth, XRS 50 ohm with the 100 ohm termination and the inductances x1.25, kee
   collector rail for the injection pair. That design reaches 78.1 GHz at slow_hot on the
   transistors and holds 74, 78.5 and 83 GHz at fast_cold, so 83 GHz at slow_hot stays about
   5 GHz short. Only a lever that adds K at slow_hot without moving the tank can close that gap.
+
+Bench sink drifted with the pin voltage
+---------------------------------------
+
+- **Seen:** with the benches printing the current drawn from IBIAS, the supply bench on the drawn
+  core gave 120.5 uA at slow_hot against the 132.7 uA of the PTAT reference (-9.2%), with the pin
+  at 0.236 V, and 81.8 uA at fast_cold against 77.7 uA (+5.2%) at 0.466 V. Every earlier figure
+  at slow_hot was therefore taken with 9% less bias than intended.
+- **Cause:** the bench's plain NMOS mirror (20 by 1 um) changes its current by about 9% per
+  quarter volt of drain voltage (a DC sweep of the sink alone at tt gave 86 to 109 uA from 0.15 to
+  0.65 V). Longer devices (4 um) gave about half of that. The pin also sat low at slow_hot.
+- **Fix:** the bench sink is a low-voltage cascode mirror (``benches/ptat_sink.sp``), within
+  -1.2 to +1.0% of its reference from 0.38 V up at every corner in the same sweep. With the quiet
+  bias's shorter XMNC the pin sits at 0.30 V at slow_hot, where the cascode sink draws 2.1% under
+  its reference, and at 0.42 to 0.51 V elsewhere, within 0.9%. The port table states the 0.3 V
+  compliance. A 40 um wide XMNC would lift the pin to 0.38 V but takes XCFF's current, so the
+  quiet bias keeps the short device.
+
+Helper loop lost its crossing at slow_hot
+-----------------------------------------
+
+- **Seen:** with the cascode sink drawing the full PTAT current, the mirror bench at slow_hot
+  printed "loop gain never crosses unity" on the extracted core, where the plain sink had given
+  116.8 degrees.
+- **Cause:** the reference npn13G2 (XQREF) sat in saturation at slow_hot. An operating point gave
+  ref at 0.234 V with its emitter at 0.112 V and the base line at 0.94 V, because the PMOS
+  follower XMH needed 0.70 V of gate drive at 125 C for the helper's current. The loop gain falls
+  with the reference's collector resistance. The 9% lower current of the old sink had hidden it.
+- **Fix:** XMH is 80 um wide instead of 40 um. ref sits at 0.30 V at slow_hot (0.19 V over the
+  emitter), and the mirror bench gives 99.9, 66.3, 65.7 and 65.2 degrees at slow_hot, tt,
+  slow_cold and fast_cold on the extracted core (``signoff sim ... mirror``). 160 um left only
+  60.5 degrees at fast_cold, so 80 um stands. The planted helper-loop fault still fails the row
+  (54.9 degrees at slow_cold).
+
+Tank phase bench stopped on a pinned copy
+-----------------------------------------
+
+- **Seen:** at slow_hot the tank phase bench stopped on "singular matrix: check node
+  q.xrepb.qnpn13g2#emitter" for some tank scales (0.91, 1.16 and 1.25 of the windings).
+- **Cause:** the two copies of the pair transistor are pinned on every terminal by sources, and
+  at some operating points the first Newton steps leave the copy's inner emitter node without a
+  conductance to anything else.
+- **Fix:** the probe deck gives every node 1 Tohm to ground (``.option rshunt``). At tt the bench
+  prints the same figures to the last digit with and without it.
+
+Lock at slow_hot on the integrated core
+---------------------------------------
+
+The compact RF core, the quiet bias, the wider helper follower and the cascode bench sink were
+put together and the tank re-centred on their extraction. Every figure below is the model bench
+at 0 dBm by hand on the extracted core of a copy of the sources with the attempt written in
+(``benches/model.py --no-transistor-point``), with its loop budget at 83 GHz. The budget's terms
+are the lock limit that K gives, atan(K / sqrt(1 - K^2/4)), the tank's phase at 41.5 GHz and the
+phase offset (the HBTs' extra phase and the injection's centre). The margin is the limit less
+the magnitude of their sum, and 83 GHz holds on the model where it is positive. Power is the
+power bench at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - Windings as drawn before
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+     - tt, attempt 1
+   * - Change against the integrated core
+     - 100 ohm termination
+     - windings x1.12, 100 ohm termination
+     - attempt 1 with XRS 60 ohm and windings x1.16
+     - attempt 1 with the injection pair at 1.5 times its current, loads 40 ohm
+     - as attempt 1
+   * - Model edges, slow_hot (GHz)
+     - 63.22 to 77.77
+     - 59.42 to 75.27
+     - 58.95 to 75.93
+     - 59.33 to 75.52
+     - 60.38 to 92.02
+   * - K at 83 GHz
+     - 0.298
+     - 0.299
+     - 0.300
+     - 0.305
+     - 0.565
+   * - Lock limit at 83 GHz (deg)
+     - 16.7
+     - 16.8
+     - 16.9
+     - 17.1
+     - 30.5
+   * - Tank phase at 41.5 GHz (deg)
+     - -13.1
+     - -18.4
+     - -21.0
+     - -18.4
+     - -11.0
+   * - Phase offset at 83 GHz (deg)
+     - -12.1
+     - -11.3
+     - -10.6
+     - -11.1
+     - -1.2
+   * - Margin at 83 GHz (deg)
+     - -8.5
+     - -12.9
+     - -14.8
+     - -12.4
+     - +18.3
+   * - 2f free at fast_cold (GHz)
+     - 91.4
+     - 87.5
+     - 87.7
+     - 87.7
+     -
+   * - Model edges, tt / slow_cold / fast_cold (GHz)
+     - not run / not run / 67.53 to 108.30
+     - 60.38 to 92.02 / 57.48 to 88.13 / 65.20 to 100.98
+     - 59.58 to 90.03 / 56.83 to 86.32 / 64.92 to 98.42
+     - 60.00 to 92.43 / 57.50 to 88.60 / 65.12 to 101.40
+     -
+   * - Power at tt, schematic (mW)
+     - not run
+     - 37.5
+     - not run
+     - 40.4
+     -
+
+- **Seen:** 83 GHz is lost at slow_hot on the model in every attempt, and on the transistors in
+  attempt 1 (lockpts at slow_hot: 74 GHz held, 78.5 and 83 GHz lost with 15 and 30 slips).
+- **Cause:** the windings as drawn before put twice the free-running frequency at 91.4 GHz at
+  fast_cold, over the 89 GHz of the start-up mode row, so the tank must come down by about 12%
+  in inductance. That turns 4.9 degrees more tank phase against 83 GHz at slow_hot. K at
+  slow_hot is 0.30 against 0.57 at tt, so its lock limit (17 degrees) cannot carry the tank's
+  -18 degrees and the hot offset's -11 together. Twice the free-running frequency is 69.5 GHz at
+  slow_hot and 87.5 GHz at fast_cold, a ratio of 1.26, and with K near 0.3 the slow_hot range
+  reaches only about 6 GHz above it. 83 GHz at slow_hot therefore needs the slow_hot free-running
+  frequency near 77 GHz, which puts fast_cold near 97 GHz, or K near 0.55 when hot. A smaller
+  secondary load (attempt 2) flattens the tank but needs more inductance to keep fast_cold, and
+  loses more than it gains. More injection current (attempt 3) adds 0.25 GHz for 2.9 mW.
+- **Status:** attempt 1 stands in the sources. lock_held, ripple_lock, model_continuous and
+  model_margin_point stay pending at slow_hot with these figures, proposed as out of reach. The
+  collector rail for the injection pair, priced at +2.2 to +2.8 GHz with an ideal source (entry
+  "Lock at slow_hot priced on the wiring budget"), has no design that fits under the quiet
+  stack at slow_cold's 1.62 V, and its 0.6 V version raised K at 83 GHz only from 0.254 to
+  0.345, against the 0.55 that the budget asks.
