@@ -7,9 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import orpid_bench as bench
-from injection import held_drive
+from injection import HELD_OFFSET, held_drive
 from lockpts import lock_point
-from measure.model import least_margin, loop_budget, read_sweep, unlocked_count, write_parameters
+from measure.model import least_margin, loop_budget, phase_offsets, read_sweep, unlocked_count, write_parameters
 from measure.startup import frequency as mean_frequency
 from measure.wave import read_wave
 from tankphase import tank_phase
@@ -96,9 +96,12 @@ def main():
     ratio = np.array([k for k, _, _ in drives]).reshape(len(powers), -1)
     # The tank phase comes from the small-signal sweep. At the core's amplitude the loop's phase
     # differs from it by several degrees, most below the band, so the difference at each drive
-    # point is added, with the centre of the injected swing.
-    tank_at_drive = np.interp(DRIVE_FREQUENCIES / 2, frequency, phase)
-    offset = np.array([centre + loop for _, centre, loop in drives]).reshape(len(powers), -1) - tank_at_drive
+    # point is added, with the centre of the injected swing. The difference is taken where the
+    # tank was held, a beat above half the input, because the tank turns by several degrees
+    # over that step below the band.
+    centres = np.array([centre for _, centre, _ in drives]).reshape(len(powers), -1)
+    loops = np.array([loop for _, _, loop in drives]).reshape(len(powers), -1)
+    offset = phase_offsets(DRIVE_FREQUENCIES / 2 + HELD_OFFSET, frequency, phase, centres, loops)
     for power, row in zip(powers, ratio):
         print(f"# K at {power:g} dBm: " + ", ".join(f"{f / 1e9:g} GHz {k:.3f}" for f, k in zip(DRIVE_FREQUENCIES, row)),
               file=sys.stderr)

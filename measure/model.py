@@ -111,6 +111,22 @@ class Parameters:
     offset: np.ndarray
 
 
+def phase_offsets(held_frequency, tank_frequency, tank_phase, centre, loop):
+    """Phase offsets (deg) for the model: the injected swing's centre, plus the loop's phase at full
+    amplitude less the small-signal tank phase, both taken at the frequency where the tank was held.
+
+    held_frequency is one row of output frequencies; centre and loop have that row's length in
+    their last axis.
+    """
+    held_frequency = np.asarray(held_frequency, float)
+    centre, loop = np.asarray(centre, float), np.asarray(loop, float)
+    if centre.shape != loop.shape or centre.shape[-1] != held_frequency.shape[-1]:
+        raise ModelError("centre, loop and held frequencies do not line up")
+    if held_frequency.min() < tank_frequency[0] or held_frequency.max() > tank_frequency[-1]:
+        raise ModelError("a held frequency lies outside the tank sweep")
+    return centre + loop - np.interp(held_frequency, tank_frequency, tank_phase)
+
+
 def loop_budget(fin, tank_frequency, tank_phase, drive_frequency, ratio, offset):
     """(lock limit, tank phase, phase offset, margin) in degrees at input fin, on the supply's nominal value.
 

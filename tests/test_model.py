@@ -5,8 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure.model import (ModelError, least_margin, loop_budget, read_parameters, read_sweep, unlocked_count,
-                           write_parameters)
+from measure.model import (ModelError, least_margin, loop_budget, phase_offsets, read_parameters, read_sweep,
+                           unlocked_count, write_parameters)
 from measure.tank import lock_phase_deg
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
@@ -118,6 +118,26 @@ def test_loop_budget_refuses_inputs_off_the_tables():
         loop_budget(120e9, frequency, phase, [60e9, 80e9, 100e9], [0.3] * 3, [0.0] * 3)
     with pytest.raises(ModelError):
         loop_budget(83e9, frequency, phase, [60e9, 80e9, 100e9], [2.5] * 3, [0.0] * 3)
+
+
+def test_phase_offset_is_taken_at_the_held_frequency():
+    # a loop whose phase is the small-signal tank's at the held frequency adds nothing but the centre
+    frequency, phase = linear_tank()
+    held = np.array([31.25e9, 41.25e9, 51.25e9])
+    loop = -SLOPE * (held - F0) / 1e9
+    offsets = phase_offsets(held, frequency, phase, [[2.0, -1.0, 0.5]], [loop])
+    assert offsets == pytest.approx(np.array([[2.0, -1.0, 0.5]]), abs=1e-9)
+    # read 1.25 GHz lower, at half the input, the tank's slope over the beat would stand in the offset
+    early = phase_offsets(held - 1.25e9, frequency, phase, [[2.0, -1.0, 0.5]], [loop])
+    assert early - offsets == pytest.approx(np.full((1, 3), -SLOPE * 1.25), abs=1e-9)
+
+
+def test_phase_offset_refuses_misshapen_or_outside_input():
+    frequency, phase = linear_tank()
+    with pytest.raises(ModelError):
+        phase_offsets([30e9, 40e9], frequency, phase, [[0.0, 0.0, 0.0]], [[0.0, 0.0, 0.0]])
+    with pytest.raises(ModelError):
+        phase_offsets([20e9, 40e9, 50e9], frequency, phase, [[0.0] * 3], [[0.0] * 3])
 
 
 # BROKEN PARAMETER FILES
