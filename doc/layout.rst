@@ -11,7 +11,7 @@ follow the block netlists in ``spice/``.
 .. image:: orpid_core.png
    :width: 300
 
-The cell is 201 x 267 um (53,590 um²). The RF devices form one cluster on the matched axis,
+The cell is 208 x 339 um (70,600 um², ``make layout`` of the final sources). The RF devices form one cluster on the matched axis,
 described below. The bias devices sit in rows, and between the rows run channels of horizontal
 Metal3 tracks, one track for each net that the rows beside it need. A device terminal reaches its
 track by a straight vertical run (Metal1 or Metal2 from transistors and resistors, Metal4 from
@@ -36,6 +36,9 @@ From the top down:
 - reference mirror XMPREF, drawn as four parallel parts of 30 fingers
 - pull-up mirror XMPU (four parts of 24 fingers) and the input mirror XMPIN
 - capacitors XCQG, XCVB and XCC, and the start-up resistor XRSU (95 um long)
+- the quiet-rail filter: three 35 um capacitors XCQF1 to XCQF3, the feed-forward capacitor XCFF
+  from VCC to the IBIAS pin and the filter resistor XRQF
+- the release resistor XRRU of the filter's power-up charge path, in a row of its own
 
 Every PMOS has a well tie on each side, so no P+ lies more than 20 um from one (LU.a). That is why
 XMPREF and XMPU are split. LVS joins the parallel parts, and so does ``layout/merge_fingers.py``.
