@@ -304,3 +304,115 @@ Review of the first cut against the corners and the drawn core
      - minor
      - One helper, ``merge_extremes``, serves lockpts and ripple.
      - lockpts and ripple in the extracted run.
+
+Review of the drawn core against its corners
+--------------------------------------------
+
+The landed drawn core was read as built, with about 50 runs on copies of its extraction, and a
+fresh reviewer then worked the revised plan by hand. Their findings DC1 to DC12 are below. "Whole
+run" is the clean-clone ``.ci/run`` that the README quotes; scratch runs are single benches by
+hand on the extracted core of the final sources unless an entry names a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DC1
+     - Lock at 83 GHz is lost at slow_hot, and at tt 125 C and ss 27 C, on the extracted core.
+     - blocking
+     - Compact RF core, quiet bias, levers priced before the redraw, tank re-centred on the new
+       extraction and three recorded attempts. 83 GHz still slips at slow_hot, so lock_held,
+       ripple_lock, model_continuous and model_margin_point stay pending there, proposed out of
+       reach with the loop budget of each attempt.
+     - lockpts and the model bench at every corner (whole run); the design failures note, entry
+       "Lock at slow_hot on the integrated core"; ``make crossed`` and the two hot crossings
+       (scratch lockpts).
+   * - DC2
+     - The ripple sideband is amplitude modulation made in the bias block (-32.4 dBc at
+       slow_cold).
+     - serious
+     - 0.12 pF from VCC to the held IBIAS pin, so the mirror gates' ripple charge comes through
+       the pin and not from the input PMOS, and the rppd and cap_cmim filter on the quiet-rail
+       follower's gate. The plan's gate capacitors were not used, because they slowed the
+       mirror to 23 ns.
+     - ripple at every corner (whole run); supply bench at slow_cold, VCC to the tail base
+       -36.2 dB and to VQ -27.5 dB at 100 MHz against -19.0 and -16.7 dB before (scratch).
+   * - DC3
+     - The bias had lost the specification's rppd and cap_cmim supply filter.
+     - serious
+     - XRQF (1 kohm) and 5.5 pF in series with XMQ's gate, charged at power-up by XMQC and
+       released by XMRI and XRRU.
+     - the netlist; supply bench (scratch, above); startup at every corner (whole run).
+   * - DC4
+     - ``make lock`` as the specification types it simulated the schematic core.
+     - serious
+     - The by-hand targets simulate the extraction, build it with ``make pex`` when it is missing
+       or older than the core's sources, and print the netlist in their first line. SCHEMATIC=1
+       selects the schematic.
+     - unit tests of the default, the staleness check and ``make -n lock``;
+       ``make lock FIN=81e9 CORNER=ss VCC=1.62 TEMP=125`` (scratch).
+   * - DC5
+     - The upper edge at tt had no margin (89.0 GHz).
+     - serious
+     - The compact core and the re-centred tank.
+     - lockrange at tt (whole run; 93.5 GHz in a scratch run of the final sources).
+   * - DC6
+     - The IBIAS pin left the bench's sink 0.22 V at slow_hot.
+     - minor
+     - The pin sits at 0.30 V or more at every corner, the port table states the 0.3 V compliance,
+       and the bench sink is a cascode mirror (2.1% under its reference at slow_hot). The
+       benches print the current drawn and the pin voltage.
+     - supply bench at the four corners (scratch); ibias_ua and ibias_pin_v of lockpts, ripple,
+       startup and supply (whole run).
+   * - DC7
+     - The testbench lived in Python strings, with four sinks and two latch loads.
+     - minor
+     - ``benches/orpid_tb.sp`` with ``.param`` defaults, ``benches/ptat_sink.sp`` used by every
+       deck, and Python that sets parameters, writes the control block and reads results.
+     - one run per bench at tt before and after on the drawn core of the previous sources:
+       lockpts, ripple, startup, power, supply, injection and model gave every figure equal,
+       tankphase within 0.002 degrees, tanknoise and outbuf_noise equal. The mirror and core-loop
+       margins moved from 75.90 to 74.91 degrees, because their sink became the transient
+       benches' one. lockrange was not run by itself, since its decks are those of lockpts.
+   * - DC8
+     - The lock budget does not close at slow_hot with the lower edges kept.
+     - blocking
+     - Every lever priced with its cost on the tt and fast_cold lower edges and its power, the
+       combination chosen before the redraw.
+     - the lever table in the design failures note (entry "Lock at slow_hot priced on the wiring
+       budget"); lockrange at tt and fast_cold (scratch: 62.5 to 93.5 and 64.0 to 102.5 GHz).
+   * - DC9
+     - The injection pair is forward-biased at the collector when hot.
+     - serious
+     - Not fixed. The buffer's loads hang from VQ, which already sits 0.09 to 0.28 V under the
+       pair's bases, so no change inside the buffer can lift the collectors to the bases, and a
+       rail 0.3 V above VQ does not fit under the quiet stack at 1.62 V and -40 C. Priced with an
+       ideal rail at +2.2 to +2.8 GHz.
+     - lockpts and ripple print the pair's least Vce and largest Vbc (whole run); the design
+       failures note.
+   * - DC10
+     - Gate capacitors on the mirror made the bias settle in about 23 ns.
+     - serious
+     - No gate capacitors. The start-up bench prints the divider tail's settling into a 2% band
+       (tail_settle_ns), which must fall before its 30 ns amplitude window.
+     - startup at every corner (whole run); unit tests of the settling measurement.
+   * - DC11
+     - The model's continuity row had no margin, and the model read 1 to 5 GHz low at slow_hot.
+     - serious
+     - ``make model-check`` records the model's edges against the transistors' at slow_hot and
+       slow_cold. The model's phase offset now takes the tank's phase where the tank was held,
+       which moved the upper edges to within 1.3% of the transistors. The lower edges read up to
+       5.7% high, and the tt lower-edge goal is pending.
+     - ``doc/model_check.rst``; model bench at every corner (whole run); unit tests of the
+       offset and the loop budget.
+   * - DC12
+     - The wiring budget was tighter than two-row quads reach.
+     - serious
+     - Quads and coupling capacitors drawn and extracted alone first, then the core. Every RF net
+       still misses its budget by 1.2 to 4.8 fF, part of which the kit's cell carries itself.
+     - the wiring table that ``make pex`` prints, kept in the layout notes.
