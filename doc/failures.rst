@@ -489,6 +489,9 @@ model and lockpts runs on a copy of the sources. The wiring figures are the sums
   above 83 GHz because the cluster gained 7.9 GHz at tt.
 - **Fix:** a coupling capacitor is centred on its base track when it is too small to reach it.
   **Status:** open, the fault no longer fails its row.
+- **Now:** the fault leaves the capacitors at a 1.5 um side. On the final sources that takes the
+  model's upper edge at tt to 81.09 GHz against 93.73 GHz without it (scratch model runs), so the
+  row catches it. A 2 um side still gave 83.4 GHz.
 
 **Wiring budget and lock at slow_hot.**
 
@@ -1118,3 +1121,24 @@ power bench at tt on the schematic.
   "Lock at slow_hot priced on the wiring budget"), has no design that fits under the quiet
   stack at slow_cold's 1.62 V, and its 0.6 V version raised K at 83 GHz only from 0.254 to
   0.345, against the 0.55 that the budget asks.
+
+Model lower edges off the transistors
+-------------------------------------
+
+- **Seen:** ``make model-check`` and lock-range runs on the integrated core put the model's edges
+  3.4 to 4.2% under the transistors' lower edges at tt, slow_hot and slow_cold (60.38 against 62.5
+  GHz at tt), and 1.0 to 1.6% under the upper edges. The tt lower-edge goal (3%) was missed.
+- **Cause:** one error was found. The model's phase offset is the loop's phase at full amplitude
+  less the small-signal tank phase, but the loop's phase was read where the tank is held, 1.25 GHz
+  above half the input, and the tank's phase at half the input. Below the band the tank turns by
+  several degrees over that step, and the offset carried it.
+- **Fix:** the tank phase is taken at the held frequency (``phase_offsets`` in the model's
+  measurement code, with unit tests). The model bench on the final sources then gives 64.88 to
+  93.73 GHz at tt against 62.5 to 93.5 GHz on the transistors, 63.02 to 77.00 at slow_hot (62.0 and
+  under 78.5), 60.80 to 90.12 at slow_cold (60.0 to 89.0) and 67.67 to 102.53 at fast_cold (64.0 to
+  102.5). The upper edges agree within 1.3%.
+- **Status:** the lower edges now read 1.3 to 5.7% high, and 3.8% at tt, so the tt lower-edge goal
+  is pending. The error is on the safe side for the model's continuity row. A second term is left
+  at the lower edge. Held runs at the locked amplitude moved the lower edges by 0.1 to 0.7 GHz
+  (entry "Lock at slow_hot priced on the wiring budget"), which may be part of it, but the model
+  bench does not measure the locked amplitude at each drive frequency.
