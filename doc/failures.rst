@@ -222,8 +222,8 @@ Free-running frequency too high at fast_cold
   slow_hot is only 8.4 GHz either side of f2, because K falls hot, so f2 there cannot go lower
   while 83 GHz must hold.
 - **Now:** met since the drawn core (86.2 GHz at fast_cold). The compact core raised it to
-  91.4 GHz on the model bench, and the windings 12% larger bring it back to 87.5 GHz (entry
-  "Lock at slow_hot on the integrated core").
+  91.4 GHz on the model bench, and windings 8.5% larger bring it back to 88.6 GHz, with slow_hot
+  at 70.4 GHz (entry "Free-running frequency under 70 GHz at slow_hot").
 
 Flat-phase tank lost 83 GHz at slow_hot
 ---------------------------------------
@@ -298,7 +298,7 @@ Drawn core lost lock at slow_hot
   cap_cmim turned over would take the bottom plates off INJ, DUM, BP and BN. They were not drawn,
   because by the analysis above they would recover about half of the gap at most.
 - **Now:** attempt 6's drawing and the 2% winding scale were replaced by the compact RF core and
-  windings 12% larger (entries "The compact RF core" and "Lock at slow_hot on the integrated
+  windings 8.5% larger (entries "The compact RF core" and "Lock at slow_hot on the integrated
   core"). Lock at slow_hot is still lost.
 
 Helper-loop margin short on the drawn core
@@ -1115,8 +1115,10 @@ power bench at tt on the schematic.
   frequency near 77 GHz, which puts fast_cold near 97 GHz, or K near 0.55 when hot. A smaller
   secondary load (attempt 2) flattens the tank but needs more inductance to keep fast_cold, and
   loses more than it gains. More injection current (attempt 3) adds 0.25 GHz for 2.9 mW.
-- **Status:** attempt 1 stands in the sources. lock_held, ripple_lock, model_continuous and
-  model_margin_point stay pending at slow_hot with these figures, proposed as out of reach. The
+- **Status:** attempt 1 stood in the sources until the whole run showed that it breaks the start-up
+  mode row at the other end (next entry). The windings are now x1.085, and lock_held,
+  ripple_lock, model_continuous and model_margin_point stay pending at slow_hot, proposed as out
+  of reach. The
   collector rail for the injection pair, priced at +2.2 to +2.8 GHz with an ideal source (entry
   "Lock at slow_hot priced on the wiring budget"), has no design that fits under the quiet
   stack at slow_cold's 1.62 V, and its 0.6 V version raised K at 83 GHz only from 0.254 to
@@ -1142,3 +1144,18 @@ Model lower edges off the transistors
   at the lower edge. Held runs at the locked amplitude moved the lower edges by 0.1 to 0.7 GHz
   (entry "Lock at slow_hot priced on the wiring budget"), which may be part of it, but the model
   bench does not measure the locked amplitude at each drive frequency.
+
+Free-running frequency under 70 GHz at slow_hot
+-----------------------------------------------
+
+- **Seen:** the clean-clone CI run of attempt 1 (windings x1.12) failed the start-up mode row at
+  slow_hot: twice the free-running frequency was 69.51 GHz against at least 70. fast_cold read
+  87.46 GHz.
+- **Cause:** the row's window of 70 to 89 GHz is 1.271 wide, and the core's free-running frequency
+  at fast_cold stands 1.258 times its slow_hot value. Attempt 1 had been centred on the fast_cold
+  end alone.
+- **Fix:** windings x1.085 put the two ends at 70.42 and 88.60 GHz (start-up bench by hand on the
+  final sources, tt 78.87 and slow_cold 73.43 GHz), 0.4 GHz inside the window at each end. Twice
+  the free-running frequency moved as the winding scale to the power -0.39 between x1.10 and
+  x1.12, which set the scale. The window leaves no room to lower the tank for slow_hot's upper
+  lock edge, and none to raise it.

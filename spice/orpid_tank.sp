@@ -1,21 +1,21 @@
 .subckt orpid_tank CP CN CT SP SN ST
 
-* PRIMARY, 192 pH differential
-* Both windings are tuned on the drawn core, 12% above the first cut's, so that twice the
-* free-running frequency stays under 89 GHz at fast_cold. The compact core carries about half of
-* the older drawing's wiring and left the tank that much higher.
+* PRIMARY, 186 pH differential
+* Both windings are 8.5% larger than for the previous drawing, so that twice the
+* free-running frequency stays inside 70 to 89 GHz from slow_hot (about 70.4 GHz) to fast_cold
+* (about 88.6 GHz), a window that leaves only 0.4 GHz at each end.
 * Each centre-tapped winding is two halves coupled by 0.6, so the common mode at 2f sees
 * only (1 - 0.6) of a half. Halves are oriented so that differential current enters every dot.
-LPA CP PA 59.9p
-RPA PA CT 2.01          ; Q = 12 at 40 GHz
-RPB CT PB 2.01
-LPB PB CN 59.9p
+LPA CP PA 58.0p
+RPA PA CT 1.94          ; Q = 12 at 40 GHz
+RPB CT PB 1.94
+LPB PB CN 58.0p
 
-* SECONDARY, 153 pH differential
-LSA SP SA 47.9p
-RSA SA ST 1.60          ; Q = 12 at 40 GHz
-RSB ST SB 1.60
-LSB SB SN 47.9p
+* SECONDARY, 148 pH differential
+LSA SP SA 46.4p
+RSA SA ST 1.55          ; Q = 12 at 40 GHz
+RSB ST SB 1.55
+LSB SB SN 46.4p
 
 * HALF COUPLING
 KPP LPA LPB 0.6
