@@ -11,12 +11,14 @@ and a beta-helper mirror biases all three from one PTAT current.
 Every figure below says whether it comes from the extracted core (the drawn core's extraction with
 the tank and output buffer as schematics), the schematic, or the phase model, and names its run:
 
-- **CI run:** ``signoff run`` of ``signoff/orpid.toml``, whole, in the work tree on the commit
-  that this page describes (``make signoff``), at the four corners of the table below.
+- **CI run:** the clean-clone ``.ci/run`` of the commit that this page describes, which runs
+  ``signoff run`` of ``signoff/orpid.toml`` whole at the four corners of the table below.
 - **Sweep run:** ``make sweep`` on the same circuits, whose table is in the lock-range page
   (doc/sweep.rst).
 - **Budget run:** ``make budget`` on the same circuits, whose table is in doc/budget.rst.
-- **Scratch runs:** single benches started by hand on the extracted core (``--extracted``).
+- **Model check:** ``make model-check`` on the same circuits, whose table is in doc/model_check.rst.
+- **Scratch runs:** single benches started by hand on the extracted core of the same sources,
+  which is what the by-hand benches simulate unless told ``--schematic``.
 
 Operating conditions
 --------------------
@@ -77,10 +79,13 @@ Ports
      - 1.62 to 1.98 V
    * - INP, INN
      - input
-     - 100 ohm differential termination inside, AC-coupled
+     - AC-coupled, terminated inside by 100 ohm a side to the base line, so the input is not matched
+       to the 100 ohm source (about 33 - j70 ohm differential at 80 GHz, set by the bases)
    * - IBIAS
      - bias
-     - current sunk from the pin, which sits one VGS below the base line, 0.2 to 0.55 V above GND
+     - current sunk from the pin, which sits one VGS below the base line, 0.30 V above GND at
+       slow_hot and up to 0.51 V at fast_cold, so the sink must hold its current from 0.3 V. The pin
+       carries 0.12 pF from VCC that cancels the mirror's supply ripple, so it must stay light.
    * - OUTP, OUTN
      - output
      - half the input frequency, CML from 131 ohm loads, common mode about 0.34 V below VCC at tt
@@ -88,10 +93,11 @@ Ports
 Performance
 -----------
 
-Every figure in this table comes from the CI run, whole, on the extracted core (``make signoff``,
-last line ``SIGNOFF OPEN``: only rows of the pending list failed), except the K and pushing rows,
-which the model bench of the same run prints. Rows marked pending stand in the pending list with
-their reasons.
+Every figure in this table comes from the CI run, on the extracted core (last line ``SIGNOFF OPEN``:
+only rows and goals of the pending list failed), except where the source says otherwise. The K,
+loop-budget and pushing rows are printed by the model bench of the same run, the injection pair's
+voltages and the IBIAS figures by its lockpts and start-up benches. Rows marked pending stand in
+the pending list with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -106,21 +112,21 @@ their reasons.
    * - Lock edges at 0 dBm (GHz)
      - extracted
      - at most 70 and at least 89 at tt
-     - 65.9 to 89.0
+     - 63.5 to 95.0
      -
      -
      -
    * - Lock edges at 0 dBm (GHz)
      - model
      - at most 74 and at least 83 at tt
-     - 65.07 to 88.00
-     - 63.57 to 73.02
-     - 60.93 to 83.02
-     - 67.82 to 99.13
+     - 65.62 to 95.18
+     - 64.15 to 77.75
+     - 62.23 to 91.55
+     - 68.50 to 104.52
    * - Model error against the extracted edges (%)
      - model
      - at most 3
-     - 1.23 and 1.12
+     - 3.3 (pending) and 0.2
      -
      -
      -
@@ -142,7 +148,7 @@ their reasons.
      - model
      - 0
      - 0
-     - 91 (pending)
+     - 53 (pending)
      - 0
      - 0
    * - Unlocked inputs at -6 dBm, 76 to 81 GHz (stretch)
@@ -150,92 +156,120 @@ their reasons.
      - 0
      - 0
      - 51
-     - 30
+     - 0
      - 0
    * - Least-margin input of the model, held on transistors
      - extracted
      - held
-     - 83 GHz, held
+     - 74 GHz, held
      - 83 GHz, lost (pending)
      - 83 GHz, held
      - 74 GHz, held
    * - K at the fundamental, 74 / 78.5 / 83 GHz
      - model bench
      -
-     - 0.53 / 0.50 / 0.47
-     - 0.25 / 0.24 / 0.22
-     - 0.52 / 0.49 / 0.45
-     - 0.69 / 0.66 / 0.63
+     - 0.63 / 0.60 / 0.57
+     - 0.35 / 0.32 / 0.30
+     - 0.61 / 0.58 / 0.55
+     - 0.78 / 0.75 / 0.72
+   * - Loop budget at 83 GHz: limit, tank, offset, margin (deg)
+     - model bench
+     -
+     - 30.5, -8.9, +2.1, +23.7
+     - 16.8, -16.7, -8.7, -8.6
+     - 29.5, -12.1, -3.6, +13.8
+     - 37.7, +3.2, +8.9, +25.6
    * - Output swing, least of the three inputs (mVpp)
      - extracted
      - at least 400
-     - 809
-     - 694
-     - 418
-     - 655
+     - 899
+     - 693
+     - 557
+     - 648
    * - Output swing over mismatch, least (mVpp)
      - extracted
      - at least 400
-     - 677
+     - 793
      -
      -
      -
    * - Highest Vce locked / with ripple / during the ramp (V)
      - extracted
      - at most 1.5
-     - 1.07 / 1.07 / 1.31
-     - 0.91 / 0.92 / 1.24
-     - 1.08 / 1.07 / 1.40
-     - 1.22 / 1.22 / 1.37
+     - 1.09 / 1.09 / 1.32
+     - 0.93 / 0.94 / 1.27
+     - 1.09 / 1.08 / 1.41
+     - 1.24 / 1.26 / 1.41
+   * - Injection pair, least Vce / largest Vbc, locked (V)
+     - extracted
+     -
+     - 0.28 / +0.64
+     - 0.22 / +0.69
+     - 0.34 / +0.63
+     - 0.32 / +0.63
    * - Ripple spur, worse sideband at 100 MHz (dBc)
      - extracted
      - at most -40
-     - -38.1 (pending)
-     - +1.2, unlocked (pending)
-     - -32.4 (pending)
-     - -38.5 (pending)
+     - -54.6
+     - +1.5, unlocked (pending)
+     - -49.5
+     - -53.2
    * - Inputs held under ripple, 76 and 81 GHz
      - extracted
      - 2
      - 2
-     - 0 (pending)
+     - 1 (pending)
      - 2
      - 2
    * - Start-up to 90% of the core amplitude (ns)
      - extracted
      - at most 20
-     - 6.7
-     - 11.6
-     - 8.7
-     - 4.9
+     - 6.8
+     - 10.0
+     - 9.1
+     - 5.0
+   * - Divider tail settled within 2% (ns)
+     - extracted
+     - before the 30 ns amplitude window
+     - 15.9
+     - 21.8
+     - 20.7
+     - 13.1
    * - Twice the free-running frequency (GHz)
      - extracted
      - 70 to 89
-     - 77.9
-     - 70.7
-     - 73.2
-     - 86.2
+     - 78.9
+     - 70.4
+     - 73.4
+     - 88.6
    * - Supply pushing of the output (MHz/V)
      - model bench
      -
-     - 132
-     - 48
-     - 115
-     - 186
+     - 138
+     - 73
+     - 121
+     - 201
    * - Power, locked at 78.5 GHz (mW)
-     - extracted
+     - extracted (schematic)
      - at most 45
-     - 34.3
+     - 36.1 (37.5)
      -
      -
      -
-   * - Helper-loop phase margin (deg)
+   * - Current drawn from IBIAS (uA) and pin voltage (V)
+     - extracted
+     -
+     - 100.3 at 0.42
+     - 129.9 at 0.30
+     - 77.8 at 0.43
+     - 78.3 at 0.50
+   * - Helper-loop phase margin, whole / core alone (deg)
      - extracted
      - at least 60
-     - 75.9
-     - 116.8
-     - 69.3
-     - 69.0
+     - 66.9 / 66.9
+     - 100.4 / 100.1
+     - 66.4 / 66.5
+     - 65.7 / 65.8
 
 Lock range
 ----------
@@ -359,15 +393,14 @@ no row judges it, and the pending list carries it as a finding.
 Output swing and power
 ----------------------
 
-The output is a CML pair with 131 ohm rsil loads. It drives 809 mVpp differential at tt and at
-least 418 mVpp at slow_cold, where 83 GHz sits near the upper lock edge and the core's own swing
-is small (CI run). The common mode sits about 0.34 V below VCC at tt, so the receiving latch
-must AC-couple its clock inputs.
+The output is a CML pair with 131 ohm rsil loads. It drives 899 mVpp differential at tt and at
+least 557 mVpp at slow_cold (CI run). The common mode sits about 0.34 V below VCC at tt, so the
+receiving latch must AC-couple its clock inputs.
 
-The supply power while locked at 78.5 GHz at tt is 34.3 mW on the extracted core (CI run) and
-35.9 mW on the schematic core (``signoff sim signoff/orpid.toml power --corner tt --schematic``,
-on the sources before the model was added, whose circuits are the same). The latch load sits on
-its own supply and is not counted.
+The supply power while locked at 78.5 GHz at tt is 36.1 mW on the extracted core (CI run) and
+37.5 mW on the schematic core (``python3 benches/power.py --process tt --vdd 1.8 --temp 27
+--schematic``, scratch run of the same sources). The latch load sits on its own supply and is not
+counted.
 
 Supply ripple
 -------------
@@ -375,10 +408,13 @@ Supply ripple
 .. image:: ripple_spectrum.png
    :width: 450
 
-Output spectrum at 76 GHz input, tt, extracted core, with the supply ripple on (``make ripple
-CORNER=tt EXTRACTED=1``, scratch run). The sidebands at 100 MHz read -38.6 and -39.1 dBc at 76 GHz
-and -38.1 and -38.8 dBc at 81 GHz, against the -40 dBc of the specification. They come mostly from
-the output buffer's swing following its tail current, and the row is pending.
+Output spectrum at 76 GHz input, tt, extracted core, with the supply ripple on (``make ripple``,
+scratch run of the same sources). The worse sideband at 100 MHz reads -54.6 dBc at tt, -49.5 dBc at
+slow_cold and -53.2 dBc at fast_cold (CI run), against -40 dBc, and tt meets the -50 dBc stretch
+row. The bias feeds VCC forward into its held pin, which cancels the ripple that its mirror gates
+would otherwise copy into every bias current, and the quiet rail's follower sits behind an rppd
+and cap_cmim filter. At slow_hot lock at 81 GHz is lost under ripple, so no sideband is read
+there.
 
 Start-up
 --------
@@ -387,10 +423,12 @@ Start-up
    :width: 450
 
 Envelope of the core's differential voltage after a 2 ns supply ramp with no input, extracted core
-(``make startup CORNER=... EXTRACTED=1`` at the four corners, scratch runs). The core reaches 90% of
-its final amplitude in 6.7 ns at tt, 11.6 ns at slow_hot, 8.7 ns at slow_cold and 4.9 ns at
-fast_cold, against 20 ns. Each transient carries a seeded noise current across the tank, sized
-from the tank's .noise, because ngspice's devices are silent in transient.
+(``make startup CORNER=...`` at the four corners, scratch runs of the same sources). The core reaches
+90% of its final amplitude in 6.8 ns at tt, 10.0 ns at slow_hot, 9.1 ns at slow_cold and 5.0 ns at
+fast_cold, against 20 ns, and the divider tail's current has settled within 2% by 15.9, 21.8, 20.7
+and 13.1 ns, before the 30 ns window where the final amplitude is read (CI run). Each transient
+carries a seeded noise current across the tank, sized from the tank's .noise, because ngspice's
+devices are silent in transient.
 
 Phase noise (estimate)
 ----------------------
@@ -399,18 +437,20 @@ Phase noise is not simulated. ngspice has no periodic noise analysis and its dev
 in transient, so the figures below are estimates.
 
 - Inside the lock range the output follows the input, so its phase noise is the input's less
-  6 dB. The lock range is about 23 GHz wide at tt, so every offset of interest for the radar lies
+  6 dB. The lock range is about 31 GHz wide at tt, so every offset of interest for the radar lies
   inside it.
 - Far out, the output buffer adds a floor. A .noise run of the buffer at its operating point, fed
   from 110 ohm for the tank and loaded by the latch (``signoff sim signoff/orpid.toml outbuf_noise
-  --corner tt``), gives 4.14 nV/sqrt(Hz) at the output at 39.25 GHz, which against the 0.40 V peak
-  output at tt is a floor of -159.7 dBc/Hz. At fast_cold and slow_hot, against their own swings
-  (``--at carrier=0.3275`` and ``--at carrier=0.347``), it is -159.8 and -158.3 dBc/Hz. The floor
-  is L = Sv / A^2 for a one-sided density Sv against a carrier of amplitude A. The bench's bias
-  line lacks the core's base currents, which makes the slow_hot figure about 0.24 dB too low. At
-  tt the buffer's pair makes 66% of the output noise power, the 110 ohm that stands for the tank
-  20% and the rsil loads 9% (a scratch run of the deck with a noise summary). A lone rppd and rsil
-  give 4kT Re(Z) in .noise, and a lone npn13G2 gives 2qIc, so the estimate rests on noisy devices.
+  --corner tt --at carrier=0.4495``, scratch run of the same sources), gives 4.15 nV/sqrt(Hz) at
+  the output at 39.25 GHz, which against the 0.45 V peak output at tt (899 mVpp) is a floor of
+  -160.7 dBc/Hz. At slow_hot and fast_cold, against their own swings (``--at carrier=0.3464`` and
+  ``--at carrier=0.324``), it is -158.0 and -159.8 dBc/Hz. The floor is L = Sv / A^2 for a
+  one-sided density Sv against a carrier of amplitude A. The bench's bias line lacks the core's
+  base currents, which makes the slow_hot figure slightly low (0.24 dB on the earlier bias). On the
+  earlier sources, at tt the buffer's pair made 66% of the output noise power, the 110 ohm that
+  stands for the tank 20% and the rsil loads 9% (a scratch run of the deck with a noise summary).
+  A lone rppd and rsil give 4kT Re(Z) in .noise, and a lone npn13G2 gives 2qIc, so the estimate
+  rests on noisy devices.
 - The divider's own noise outside the lock range and any noise that the limiting buffer folds
   down are not in this estimate.
 
@@ -420,7 +460,8 @@ Layout
 .. image:: orpid_core.png
    :width: 300
 
-The drawn core is 191 x 357 um and contains the injection buffer, the divider pair and tail with
-the dummy, the resonator capacitors and the bias. It passes the kit's DRC with no errors and matches
-its schematic in LVS (CI run of ``signoff/orpid_core.toml``). The windings are kept outside the
-drawn core. The drawing is described in doc/layout.rst.
+The drawn core is 208 x 339 um and contains the injection buffer, the divider pair and tail with
+the dummy, the resonator capacitors and the bias. The RF devices form one cluster of two-row
+common-centroid quads on the matched axis. It passes the kit's DRC with no errors and matches its
+schematic in LVS (CI run of ``signoff/orpid_core.toml``). The windings are kept outside the drawn
+core. The drawing and its wiring table are described in doc/layout.rst.

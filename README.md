@@ -81,56 +81,54 @@ short or garbled file, and the bench fails when Icarus or any block simulation f
 
 ## Results
 
-The extracted figures below come from the whole `make signoff` in the work tree on the commit
-that added the model, which ran `signoff run` on `signoff/orpid_core.toml` (last line `SIGNOFF
-PASS orpid_core`) and on `signoff/orpid.toml` (last line `SIGNOFF OPEN`: the goals and both
-planted circuit faults passed, and every row that failed is on the pending list). The core is
-simulated from its extraction, and the tank and the output buffer, which are not drawn, from
-their schematics. The schematic figures come from `signoff sim BENCH --schematic` runs on the
-circuits of this commit before the model was added, where the core carries no wiring at all.
-They judge nothing. The datasheet (`doc/datasheet.rst`) has the model's figures at every corner,
-the lock range against input power and the lock-margin budget.
+The figures below come from the clean-clone `.ci/run` of commit 7324b93, which ran `signoff run`
+on `signoff/orpid_core.toml` (last line `SIGNOFF PASS orpid_core`) and on `signoff/orpid.toml`
+(last line `SIGNOFF OPEN`: both planted circuit faults passed, and every row and goal that failed
+is on the pending list). The core is simulated from its extraction, and the tank and the output
+buffer, which are not drawn, from their schematics. Power is judged on the schematic, so its
+schematic figure stands beside the extracted one. The datasheet (`doc/datasheet.rst`) has the
+per-corner detail, the lock range against input power and the lock-margin budget.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| Lower lock edge, extracted (schematic) (GHz) | at most 70 | 65.9 (67.1) | | | | met |
-| Upper lock edge, extracted (schematic) (GHz) | at least 89 | 89.0 (103.5) | | | | met, no margin |
-| Model lock edges at 0 dBm (GHz) | at most 74, at least 83 at tt | 65.07 to 88.00 | 63.57 to 73.02 | 60.93 to 83.02 | 67.82 to 99.13 | met at tt |
-| Model against extracted edges (%) | at most 3 | 1.23 and 1.12 | | | | met |
-| Model's unlocked inputs, 74 to 83 GHz | 0 | 0 | 91 | 0 | 0 | pending at slow_hot |
-| Lock at the model's least-margin input, extracted | held | 83 GHz held | 83 GHz lost | 83 GHz held | 74 GHz held | pending at slow_hot |
+| Lock edges at 0 dBm, extracted (GHz) | at most 70, at least 89 at tt | 63.5 to 95.0 | | | | met |
 | Lock points held, 74 / 78.5 / 83 GHz, extracted | 3 | 3 | 1 | 3 | 3 | pending at slow_hot |
-| Lock points held, schematic | 3 | 3 | 3 | 3 | 3 | |
 | Lock points held, 10 mismatch samples at tt, extracted | 3 | 3 in every sample | | | | met |
-| Output swing, extracted (mVpp) | at least 400 | 809 | 694 | 418 | 655 | met |
-| Output swing, schematic (mVpp) | at least 400 | 828 | 562 | 568 | 624 | |
-| Output swing over mismatch, least, extracted (mVpp) | at least 400 | 677 | | | | met |
-| Highest Vce, locked, extracted (V) | at most 1.5 | 1.07 | 0.91 | 1.08 | 1.22 | met |
-| Highest Vce, with ripple, extracted (V) | at most 1.5 | 1.07 | 0.92 | 1.07 | 1.22 | met |
-| Highest Vce, supply ramp, extracted (V) | at most 1.5 | 1.31 | 1.24 | 1.40 | 1.37 | met |
-| Ripple spur, worse sideband, extracted (dBc) | at most -40 | -38.1 | +1.2, unlocked | -32.4 | -38.5 | pending |
-| Ripple spur, schematic (dBc) | at most -40 | -43.2 | -41.0 | -38.8 | -43.4 | |
-| Lock held under ripple, 76 / 81 GHz, extracted | 2 | 2 | 0 | 2 | 2 | pending at slow_hot |
-| Start-up to 90% of the core amplitude, extracted (ns) | at most 20 | 6.7 | 11.6 | 8.7 | 4.9 | met |
-| Twice the free-running frequency, extracted (GHz) | 70 to 89 | 77.9 | 70.7 | 73.2 | 86.2 | met |
-| Power, extracted (schematic) (mW) | at most 45 | 34.3 (35.9) | | | | met |
-| Helper-loop phase margin, extracted (deg) | at least 60 | 75.9 | 116.8 | 69.3 | 69.0 | met |
-| Bias shift at the ripple trough (%, own row), extracted | at most 2 | | | 1.79 | | met |
-| Tank noise current from .noise (uA, own row), extracted | 4.15 to 16.6 | 7.6 | | | | met |
+| Model lock edges at 0 dBm (GHz) | at most 74, at least 83 at tt | 65.62 to 95.18 | 64.15 to 77.75 | 62.23 to 91.55 | 68.50 to 104.52 | met at tt |
+| Model against extracted edges at tt (%) | at most 3 | 3.3 and 0.2 | | | | lower edge pending |
+| Model's unlocked inputs, 74 to 83 GHz | 0 | 0 | 53 | 0 | 0 | pending at slow_hot |
+| Lock at the model's least-margin input, extracted | held | 74 GHz held | 83 GHz lost | 83 GHz held | 74 GHz held | pending at slow_hot |
+| Output swing, least of three inputs, extracted (mVpp) | at least 400 | 899 | 693 | 557 | 648 | met |
+| Output swing over mismatch, least, extracted (mVpp) | at least 400 | 793 | | | | met |
+| Highest Vce locked / ripple / ramp, extracted (V) | at most 1.5 | 1.09 / 1.09 / 1.32 | 0.93 / 0.94 / 1.27 | 1.09 / 1.08 / 1.41 | 1.24 / 1.26 / 1.41 | met |
+| Ripple spur, worse sideband, extracted (dBc) | at most -40 | -54.6 | +1.5, unlocked | -49.5 | -53.2 | pending at slow_hot |
+| Lock held under ripple, 76 / 81 GHz, extracted | 2 | 2 | 1 | 2 | 2 | pending at slow_hot |
+| Start-up to 90% of the core amplitude, extracted (ns) | at most 20 | 6.8 | 10.0 | 9.1 | 5.0 | met |
+| Twice the free-running frequency, extracted (GHz) | 70 to 89 | 78.9 | 70.4 | 73.4 | 88.6 | met |
+| Power at 78.5 GHz, extracted (schematic) (mW) | at most 45 | 36.1 (37.5) | | | | met |
+| Helper-loop phase margin, extracted (deg) | at least 60 | 66.9 | 100.4 | 66.4 | 65.7 | met |
+| Bias shift at the ripple trough (%, own row), extracted | at most 2 | | | 1.61 | | met |
+| Tank noise current from .noise (uA, own row), extracted | 4.15 to 16.6 | 7.3 | | | | met |
 | Tank phase zeros, 20 to 90 GHz (own row), extracted | 1 | 1 | 1 | 1 | 1 | met |
 
-The drawn core passes the kit's DRC with no errors, matches its schematic in LVS, and measures
-191 x 357 um (`doc/orpid_core.png`). Its extraction puts 16 to 25 fF of wiring on each RF net
-against none on the schematic, which costs the injection ratio at slow_hot, and lock is lost there
-(the design failures note). On the model the wiring costs 14.6 GHz of the upper edge at tt. The
-planted faults all fail their rows: the injection coupling capacitors left at a 3.3 um side (in the
-schematic and the drawing) take the model's upper edge at tt to 81.95 GHz, the helper-loop
-compensation capacitor moved onto the base line fails the helper-loop row at slow_cold (56.4
-degrees), and the dummy tail's collector left open in the drawing fails LVS.
+Lock at 78.5 and 83 GHz is lost at slow_hot, and with it the rows that depend on it there. Three
+attempts on the integrated core are recorded with their loop budgets at 83 GHz in the design
+failures note. K at slow_hot is 0.30 against 0.57 at tt, and twice the free-running frequency
+stands 1.258 times higher at fast_cold than at slow_hot against the 1.271 of the start-up mode
+row's window, so the tank cannot be moved up for slow_hot. These rows are proposed as out of
+reach. The model's lower edge at tt reads 3.3% above the transistors' once its phase offset was
+mended, and that goal is pending.
 
-Stretch rows, which gate nothing: the ripple spur at tt is -38.1 dBc against -50 dBc, and the
-model loses 51 and 30 inputs of 76 to 81 GHz at -6 dBm at slow_hot and slow_cold (none at tt and
-fast_cold).
+The drawn core passes the kit's DRC with no errors, matches its schematic in LVS, and measures
+208 x 339 um (`doc/orpid_core.png`). Its RF devices are one cluster of two-row common-centroid
+quads, and `make pex` prints the wiring on each RF net, 9.2 to 12.8 fF against a budget of 8 and
+10 fF (the layout notes). The planted faults all fail their rows: the injection coupling
+capacitors left at a 1.5 um side take the model's upper edge at tt to 81.09 GHz, the helper-loop
+compensation capacitor moved onto the base line fails the helper-loop row at tt, slow_cold and
+fast_cold, and the dummy tail's collector left unconnected in the drawing fails LVS.
+
+Stretch rows, which gate nothing: the ripple spur at tt is -54.6 dBc against -50 dBc (met), and
+the model loses 51 inputs of 76 to 81 GHz at -6 dBm at slow_hot (none at the other corners).
 
 ## Running it
 
@@ -197,18 +195,18 @@ These measured figures replace the plan's estimates. Each ngspice run uses one t
 | The same at 0.5 ps with the noise held 4 ps | 51 s of CPU |
 | The same on the extracted core with the MOS fingers as Magic writes them (0.25 ps step) | 517 s of CPU, against 122 s with the fingers merged |
 | The model bench at one corner, extracted core (tank AC, 24 held runs of 1.1 ns, two free runs, Icarus, one lock point) | 3.9 CPU-minutes at tt, 2.6 min wall |
-| Whole `make signoff` in the work tree on all 8 cores, the commit of the results above | 21.3 min wall, 128 CPU-minutes |
-| Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores, the commit before the TMPDIR fix | 17.3 min wall, 113 CPU-minutes, the same figures, last line `SIGNOFF FAIL` on faults (the PCell race in the design failures note) |
-| The same on the commit with the TMPDIR fix (later commits change docs only) | 20.8 min wall, 125 CPU-minutes, exit 0, the same figures, last line `SIGNOFF OPEN` |
+| Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores, commit a946fcb (windings x1.12) | 14.4 min wall, 77 CPU-minutes, last line `SIGNOFF FAIL` on the start-up mode row at slow_hot (design failures note) |
+| The same on commit 7324b93, the circuits of the results above | 15.4 min wall, 82 CPU-minutes (80.8 user, 1.1 system), exit 0, 208 unit tests passed, last line `SIGNOFF OPEN` |
 | `make sweep`, all 8 cores | 14.5 min wall, 71 CPU-minutes |
 
 The transient step is 0.5 ps, twice the first cut's, with the tank noise held for 4 ps at the
 same density. The first cut's breakpoint every picosecond set the step. On the first cut at tt
 the doubled step moved the lock edges from 72.1 and 93.9 GHz to 72.125 and 93.875 GHz and the
 spur from -35.0 to -35.2 dBc, inside their 0.5 GHz and 0.5 dB resolution (scratch lockrange and
-ripple runs). The whole run was not timed on 2 cores. By its 125 to 128 CPU-minutes a 2-core CI
-machine needs about 65 to 75 minutes, under the 120-minute limit, and the run stays inside 170
-CPU-minutes. The lock benches dominate: 14 lockpts runs of three points each (four corners and ten
+ripple runs). The whole run was not timed on 2 cores. By its 82 CPU-minutes a 2-core CI machine
+needs about 45 minutes, under the 120-minute limit, and the run stays inside 170 CPU-minutes. The
+earlier drawn core took 118 to 128 CPU-minutes for the same benches. What makes the difference was
+not measured. The lock benches dominate: 14 lockpts runs of three points each (four corners and ten
 mismatch samples), eight 40 ns ripple runs, the lock-range bisection and four 40 ns start-up
 runs. The model bench adds about 4 CPU-minutes a corner, and the injection-cap fault one more
 model run at tt.
