@@ -14,7 +14,7 @@ TAIL = "x1.xcore.xdiv.xqt"
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--noise", type=float, default=1.0, help="tank noise as a multiple of the sized current")
-    parser.add_argument("--ibias-rc", type=float, help="time constant of a slow IBIAS sink (s)")
+    parser.add_argument("--ibias-rc", type=float, help="time constant with which the IBIAS reference switches on (s)")
     args, corner = bench.corner_from_arguments(parser)
 
     variant = "" if args.noise == 1.0 and args.ibias_rc is None else f"_noise{args.noise:g}_rc{args.ibias_rc or 0:g}"

@@ -38,7 +38,7 @@ XMPQ quiet_gate mirror_gate VCC VCC sg13_lv_pmos w=48u l=0.5u ng=24    ; no casc
 * where it holds the reference npn13G2 under 1.5 V and charges the base line from XMPREF.
 XQREF ref VB ref_emitter GND npn13G2 Nx=1                        ; 0.5 mA, close to the loads' current density
 XRREF ref_emitter GND GND rppd w=2u l=0.9u                       ; 150 ohm, little degeneration so the loads do not amplify reference error
-XMH GND ref VB VB sg13_lv_pmos w=80u l=0.4u ng=20                ; own n-well on VB, wide so ref stays 0.3 V above the emitter at slow_hot
+XMH GND ref VB VB sg13_lv_pmos w=80u l=0.4u ng=20                ; own n-well on VB, wide so ref keeps 0.19 V over the emitter at slow_hot
 XMCL ref ref VB GND sg13_lv_nmos w=100u l=0.4u ng=10              ; wide, its VGS at the start-up surge keeps the reference under 1.5 V at fast_cold
 XRZ ref comp GND rppd w=1u l=19u                                 ; 5 kohm
 XCC comp GND cap_cmim w=12.5u l=12.5u                            ; 0.23 pF dominant pole
