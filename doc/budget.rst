@@ -1,7 +1,7 @@
 Lock-margin terms on the model
 ==============================
 
-This page is written by ``make budget`` (benches/budget.py). Run of 2026-12-20 09:08 UTC,
+This page is written by ``make budget`` (benches/budget.py). Run of 2026-12-20 17:40 UTC,
 model bench at 0 dBm with K measured at each condition, on the extracted core unless named.
 
 .. list-table::
@@ -15,58 +15,58 @@ model bench at 0 dBm with K measured at each condition, on the extracted core un
      - Pushing (MHz/V)
      - Note
    * - typical
-     - 65.07
-     - 88.00
-     - 8.93
-     - 5.00
-     - 132
+     - 65.62
+     - 95.18
+     - 8.38
+     - 12.18
+     - 138
      - 
    * - process ss
-     - 61.30
-     - 79.10
-     - 12.70
-     - -3.90
-     - 107
+     - 62.38
+     - 87.70
+     - 11.62
+     - 4.70
+     - 95
      - 
    * - process ff
-     - 68.28
-     - 96.08
-     - 5.72
-     - 13.08
-     - 172
+     - 68.77
+     - 101.88
+     - 5.23
+     - 18.88
+     - 178
      - 
    * - temperature -40 C
-     - 64.85
-     - 91.78
-     - 9.15
-     - 8.78
-     - 131
+     - 65.53
+     - 97.87
+     - 8.47
+     - 14.87
+     - 152
      - 
    * - temperature 125 C
-     - 66.88
-     - 80.70
-     - 7.12
-     - -2.30
-     - 57
+     - 67.05
+     - 87.87
+     - 6.95
+     - 4.87
+     - 78
      - 
    * - supply 1.62 V
-     - 65.08
-     - 87.85
-     - 8.92
-     - 4.85
-     - 142
+     - 65.67
+     - 95.07
+     - 8.33
+     - 12.07
+     - 143
      - 
    * - supply 1.98 V
-     - 65.07
-     - 88.08
-     - 8.93
-     - 5.08
-     - 123
+     - 65.60
+     - 95.25
+     - 8.40
+     - 12.25
+     - 133
      - 
    * - schematic core
-     - 65.03
-     - 102.58
-     - 8.97
-     - 19.58
-     - 118
+     - 65.35
+     - 101.13
+     - 8.65
+     - 18.13
+     - 114
      - 
