@@ -12,7 +12,7 @@ CORNER_ARGS = --process $(CORNER) --vdd $(VCC) --temp $(TEMP) --seed $(SEED) \
 
 # Crossings of process, supply, temperature and passives that the signed corners leave out
 CROSSED = "ss 1.62 -40 --res bcs --cap bcs" "ff 1.62 125" "tt 1.8 27 --hbt wcs --res bcs --cap bcs" \
-	"tt 1.8 27 --hbt bcs --res wcs --cap wcs"
+	"tt 1.8 27 --hbt bcs --res wcs --cap wcs" "ff 1.98 125"
 
 # By hand the benches simulate the extracted core, as signoff does, and build it when it is missing
 # or older than its sources; SCHEMATIC=1 simulates the schematic core instead.

@@ -170,7 +170,7 @@ runs of those two and of `make startup` and `make ripple`; it installs matplotli
 The datasheet is `doc/datasheet.rst`.
 
 Two targets record checks that CI does not run. `make crossed` runs the supply, lock and start-up
-benches on the extracted core at four crossings of process, supply, temperature and passives,
+benches on the extracted core at five crossings of process, supply, temperature and passives,
 one log a crossing in `build/crossed`. `make startup-checks` runs the start-up bench at one corner
 with three seeds, ten times the tank noise, no noise, and an IBIAS reference that switches on with
 an 8 ns time constant.
