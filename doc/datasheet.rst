@@ -274,16 +274,18 @@ the pending list with their reasons.
 Lock range
 ----------
 
-The lock range at 0 dBm on the extracted core at tt is 65.9 to 89.0 GHz (CI run, bisected to
-0.5 GHz). The model gives 65.07 to 88.00 GHz at the same corner, 1.2% and 1.1% below those.
+The lock range at 0 dBm on the extracted core at tt is 63.5 to 95.0 GHz (CI run, bisected to
+0.5 GHz). The model gives 65.62 to 95.18 GHz at the same corner, 3.3% above the lower edge and 0.2%
+above the upper one. The model's lower edges read high at every corner (design failures note), so
+it is pessimistic at the bottom of the band.
 
 .. image:: lock_range.png
    :width: 450
 
 The curves are the model's edges at -12 to +3 dBm at each corner, with K measured at each power,
 and the dots the extracted transistors at tt at -6, -3 and 0 dBm (sweep run). At -6 dBm the
-transistors hold 70.9 to 84.5 GHz and the model 68.65 to 83.15 GHz, so the model's error grows to
-3.1% at the lower edge as the power falls. At slow_hot the model holds no lock under -6 dBm.
+transistors hold 67.1 to 90.5 GHz and the model 68.72 to 91.03 GHz. At slow_hot the model holds
+64.15 to 77.75 GHz at 0 dBm and 66.36 to 74.67 GHz at -6 dBm.
 
 .. image:: phase_limit.png
    :width: 450
@@ -291,9 +293,9 @@ transistors hold 70.9 to 84.5 GHz and the model 68.65 to 83.15 GHz, so the model
 The solid curves are the phase round the loop at the core's amplitude, which is the tank phase of
 the AC sweep corrected by the held runs, and the dashed ones the lock limit,
 atan(K / sqrt(1 - K^2/4)), from K at the fundamental at 0 dBm (sweep run, model parameter files).
-Lock holds where the solid curve lies between its dashed pair. K at 78.5 GHz is 0.50 at tt, 0.49 at
-slow_cold, 0.66 at fast_cold and 0.24 at slow_hot, where the loop phase also crosses zero lowest,
-so the band there ends at 73 GHz on the model.
+Lock holds where the solid curve lies between its dashed pair. K at 83 GHz is 0.57 at tt, 0.55 at
+slow_cold, 0.72 at fast_cold and 0.30 at slow_hot, where the loop phase also sits lowest, so the
+band there ends at 77.75 GHz on the model.
 
 Lock-margin budget
 ------------------
@@ -314,62 +316,62 @@ the input.
      - Move of the upper edge (GHz)
      - Margin to 83 GHz
    * - Typical (tt, 1.8 V, 27 C)
-     - 65.07
+     - 65.62
      -
-     - 8.93
-     - 88.00
+     - 8.38
+     - 95.18
      -
-     - 5.00
+     - 12.18
    * - Process ss (wcs passives and HBT)
-     - 61.30
-     - -3.77
-     - 12.70
-     - 79.10
-     - -8.90
-     - -3.90
+     - 62.38
+     - -3.24
+     - 11.62
+     - 87.70
+     - -7.48
+     - 4.70
    * - Process ff (bcs passives and HBT)
-     - 68.28
-     - +3.21
-     - 5.72
-     - 96.08
-     - +8.08
-     - 13.08
+     - 68.77
+     - +3.15
+     - 5.23
+     - 101.88
+     - +6.70
+     - 18.88
    * - Temperature -40 C
-     - 64.85
-     - -0.22
-     - 9.15
-     - 91.78
-     - +3.78
-     - 8.78
+     - 65.53
+     - -0.09
+     - 8.47
+     - 97.87
+     - +2.69
+     - 14.87
    * - Temperature 125 C
-     - 66.88
-     - +1.81
-     - 7.12
-     - 80.70
-     - -7.30
-     - -2.30
+     - 67.05
+     - +1.43
+     - 6.95
+     - 87.87
+     - -7.31
+     - 4.87
    * - Supply 1.62 V
-     - 65.08
-     - +0.01
-     - 8.92
-     - 87.85
-     - -0.15
-     - 4.85
+     - 65.67
+     - +0.05
+     - 8.33
+     - 95.07
+     - -0.11
+     - 12.07
    * - Supply 1.98 V
-     - 65.07
-     - +0.00
-     - 8.93
-     - 88.08
-     - +0.08
-     - 5.08
-   * - Extraction (schematic core 65.03 to 102.58 GHz)
-     - 65.07
-     - +0.04
-     - 8.93
-     - 88.00
-     - -14.58
-     - 5.00
-   * - Ripple, 132 MHz/V of pushing at tt times 25 mV, at the input
+     - 65.60
+     - -0.02
+     - 8.40
+     - 95.25
+     - +0.07
+     - 12.25
+   * - Extraction (schematic core 65.35 to 101.13 GHz)
+     - 65.62
+     - +0.27
+     - 8.38
+     - 95.18
+     - -5.95
+     - 12.18
+   * - Ripple, 138 MHz/V of pushing at tt times 25 mV, at the input
      -
      - +-0.007
      -
@@ -377,18 +379,41 @@ the input.
      - +-0.007
      -
 
-The terms do not add. The signed corners combine them, and there the model gives 63.6 to 73.0 GHz
-at slow_hot, 60.9 to 83.0 GHz at slow_cold and 67.8 to 99.1 GHz at fast_cold (sweep run). The
-extracted transistors, bisected to 0.5 GHz by hand on the same circuits (scratch lockrange runs),
-gave 65.5 to under 78.5 GHz, 63.5 to 83.4 GHz and 68.1 to 101.0 GHz there. The
-process and temperature terms both take the upper edge below 83 GHz on their own, and the drawn
-core's wiring costs 14.6 GHz at the top. That is why lock at 78.5 and 83 GHz is lost at slow_hot on
-the extracted core, as the pending list records.
+The terms do not add. The signed corners combine them, and the table below sets the model's edges
+(sweep run) against the extracted transistors' (lockrange, bisected to 0.5 GHz: the CI run at tt,
+the model check at slow_hot and slow_cold, and a scratch run at fast_cold).
 
-The transistors agree with these two terms. On the extracted core at tt, 1.8 V and 125 C, lock
-holds at 80 GHz and is lost at 83 GHz (10 slips), and at ss, 1.8 V and 27 C it holds at 78.5 GHz
-and is lost at 83 GHz (23 slips) (scratch lockpts runs). Neither condition is a signed corner, so
-no row judges it, and the pending list carries it as a finding.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (GHz)
+     - Transistors (GHz)
+     - Margin of the transistors to 74 and 83 GHz
+   * - tt
+     - 65.62 to 95.18
+     - 63.5 to 95.0
+     - 10.5 and 12.0
+   * - slow_hot
+     - 64.15 to 77.75
+     - 63.0 to under 78.5 (74 GHz held, 78.5 lost)
+     - 11.0 and lost (pending)
+   * - slow_cold
+     - 62.23 to 91.55
+     - 61.0 to 90.5
+     - 13.0 and 7.5
+   * - fast_cold
+     - 68.50 to 104.52
+     - 64.9 to 104.5
+     - 9.1 and 21.5
+
+Process ss and 125 C each take the upper edge to 87.7 GHz on their own, and together at slow_hot
+to 77.75 GHz, so lock at 78.5 and 83 GHz is lost there, as the pending list records. The tank
+cannot move up to help, because twice the free-running frequency already sits 0.4 GHz inside
+both ends of the 70 to 89 GHz start-up mode row (70.4 GHz at slow_hot and 88.6 GHz at fast_cold).
+
+The transistors hold 74, 78.5 and 83 GHz at tt, 1.8 V, 125 C and at ss, 1.8 V, 27 C (scratch
+lockpts runs), which are not signed corners.
 
 Output swing and power
 ----------------------
