@@ -85,7 +85,8 @@ Ports
      - bias
      - current sunk from the pin, which sits one VGS below the base line, 0.30 V above GND at
        slow_hot and up to 0.51 V at fast_cold, so the sink must hold its current from 0.3 V. The pin
-       carries 0.12 pF from VCC that cancels the mirror's supply ripple, so it must stay light.
+       carries 0.12 pF from VCC that cancels the mirror's supply ripple, so the sink and its wiring
+       may add at most about 0.4 pF to it (design review, DB1).
    * - OUTP, OUTN
      - output
      - half the input frequency, CML from 131 ohm loads, common mode about 0.34 V below VCC at tt

@@ -68,8 +68,11 @@ First review of the plan
      - serious
      - t90 and amplitude on v(CP) - v(CN), frequency at the output.
      - startup (run). IBIAS through an 8 ns RC (scratch, first drawn core as in DR5, tt): t90 stays at 6.7 ns
-       and the tail's 90% time too, against about 15 ns of delay expected. The rebuilt bias does
-       not wait for IBIAS at power-up, and why was not found yet.
+       and the tail's 90% time too, against about 15 ns of delay expected. The reason was found
+       later: the RC sat behind a reference that is on at t = 0, so the operating point precharged
+       it. The bench sink now switches its reference on as 1 - exp(-t / 8 ns), and at slow_cold on
+       the final sources t90 grows from 9.1 to 14.1 ns and the tail settles within 2% by 29.9 ns
+       (scratch startup run).
    * - DR7
      - Helper loop slews, bias late.
      - serious
@@ -416,3 +419,53 @@ hand on the extracted core of the final sources unless an entry names a copy.
      - Quads and coupling capacitors drawn and extracted alone first, then the core. Every RF net
        still misses its budget by 1.2 to 4.8 fF, part of which the kit's cell carries itself.
      - the wiring table that ``make pex`` prints, kept in the layout notes.
+
+A fresh reviewer, given the specification, the plan and the as-built netlists, then worked cases
+through the quiet bias, the wider helper follower, the 100 ohm termination and the re-centred tank.
+Its findings are DB1 to DB5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DB1
+     - Capacitance on the IBIAS pin undoes the feed-forward. At slow_cold, 81 GHz, the spur is
+       -49.4 dBc with none, -41.7 dBc with 0.5 pF and -35.9 dBc with 1 pF, so the row fails near
+       0.65 pF and the plan's -43 dBc near 0.4 pF.
+     - serious
+     - Not fixed. The port table states the limit. Feeding the mirror gates' charge from a node
+       that the sink cannot load is the next step. XCFF on XMNC's drain was tried by the reviewer
+       and left 2.7% of AM.
+     - the reviewer's ripple runs at slow_cold with a pin capacitor (scratch). No CI run loads the
+       pin.
+   * - DB2
+     - During the 2 ns ramp at 1.98 V and 125 C the divider tail reaches 1.62 V collector to
+       emitter at ss, tt and ff, because E floats about 0.38 V under VCC until the base line
+       rises. No signed corner combines 1.98 V with 125 C (fast_cold reads 1.41 V).
+     - serious
+     - Not fixed, listed as the own pending key crossed_ramp_vce. A bleed from E to ground or a
+       faster base line must be priced on the start-up bench.
+     - the reviewer's start-up runs (scratch); ``make crossed`` now includes ff at 1.98 V and
+       125 C.
+   * - DB3
+     - The injection pair saturates when hot, and the 100 ohm termination drives it harder
+       (largest Vbc 0.69 V at slow_hot against 0.67 V with 50 ohm).
+     - serious
+     - Not fixed (DC9), listed as the own pending key injection_pair_saturation.
+     - injbuf_vbc_max_v and injbuf_vce_min_v of lockpts and ripple (CI run).
+   * - DB4
+     - The wider XMH leaves XQREF 0.19 V over its emitter at slow_hot, not 0.3 V as its comment
+       said, and its soft saturation takes about 3% off the bias currents there.
+     - minor
+     - Comment corrected. A cascode on XQREF's collector would remove the error and was not built.
+     - the reviewer's operating points (scratch); the mirror bench at every corner (CI run).
+   * - DB5
+     - The slow-IBIAS start-up check did nothing, because the operating point precharged its RC.
+     - minor
+     - The bench sink switches its reference on from zero (DR6).
+     - ``make startup-checks``; a scratch startup run at slow_cold with 8 ns.

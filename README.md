@@ -76,7 +76,7 @@ short or garbled file, and the bench fails when Icarus or any block simulation f
 |---|---|---|
 | VCC, GND | supply | 1.62 to 1.98 V |
 | INP, INN | input | 74 to 83 GHz, 0 dBm differential from 100 ohm, AC-coupled and terminated inside |
-| IBIAS | bias | 100 uA at 27 C, PTAT, sunk from the pin. The pin is held one VGS below TB, 0.30 V above GND at slow_hot and up to 0.51 V at fast_cold, so the sink must hold its current from 0.3 V. The bench's cascode sink draws 2.1% under its reference at slow_hot and within 0.9% elsewhere (supply bench, extracted). A 0.12 pF capacitor from VCC feeds the pin to cancel the mirror's supply ripple, so the pin must stay light: 0.1 pF more on it raises the tail's ripple at slow_cold from 0.33% to 0.50% |
+| IBIAS | bias | 100 uA at 27 C, PTAT, sunk from the pin. The pin is held one VGS below TB, 0.30 V above GND at slow_hot and up to 0.51 V at fast_cold, so the sink must hold its current from 0.3 V. The bench's cascode sink draws 2.1% under its reference at slow_hot and within 0.9% elsewhere (supply bench, extracted). A 0.12 pF capacitor from VCC feeds the pin to cancel the mirror's supply ripple, so the pin must stay light: the spur at slow_cold reaches -41.7 dBc with 0.5 pF on the pin and -35.9 dBc with 1 pF, so the sink and its wiring may add at most about 0.4 pF |
 | OUTP, OUTN | output | 37 to 41.5 GHz CML, common mode about 0.34 V below VCC at tt (5.2 mA into two 131 ohm loads, by hand); the receiver must AC-couple its clock inputs and bias them itself |
 
 ## Results
