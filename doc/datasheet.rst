@@ -229,9 +229,9 @@ the pending list with their reasons.
      - 10.0
      - 9.1
      - 5.0
-   * - Divider tail settled within 2% (ns)
+   * - Divider tail settled within 2% (ns, own row)
      - extracted
-     - before the 30 ns amplitude window
+     - at most 30, where the final amplitude is read
      - 15.9
      - 21.8
      - 20.7

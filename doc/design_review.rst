@@ -363,7 +363,7 @@ hand on the extracted core of the final sources unless an entry names a copy.
      - The upper edge at tt had no margin (89.0 GHz).
      - serious
      - The compact core and the re-centred tank.
-     - lockrange at tt (whole run; 93.5 GHz in a scratch run of the final sources).
+     - lockrange at tt (whole run: 63.5 to 95.0 GHz).
    * - DC6
      - The IBIAS pin left the bench's sink 0.22 V at slow_hot.
      - minor
@@ -388,7 +388,8 @@ hand on the extracted core of the final sources unless an entry names a copy.
      - Every lever priced with its cost on the tt and fast_cold lower edges and its power, the
        combination chosen before the redraw.
      - the lever table in the design failures note (entry "Lock at slow_hot priced on the wiring
-       budget"); lockrange at tt and fast_cold (scratch: 62.5 to 93.5 and 64.0 to 102.5 GHz).
+       budget"); lockrange at tt (whole run: 63.5 to 95.0 GHz) and fast_cold (scratch: 64.9 to
+       104.5 GHz).
    * - DC9
      - The injection pair is forward-biased at the collector when hot.
      - serious
@@ -403,14 +404,15 @@ hand on the extracted core of the final sources unless an entry names a copy.
      - serious
      - No gate capacitors. The start-up bench prints the divider tail's settling into a 2% band
        (tail_settle_ns), which must fall before its 30 ns amplitude window.
-     - startup at every corner (whole run); unit tests of the settling measurement.
+     - the own row bias_settled_startup at every corner (whole run: 15.9, 21.8, 20.7 and 13.1 ns
+       at tt, slow_hot, slow_cold and fast_cold); unit tests of the settling measurement.
    * - DC11
      - The model's continuity row had no margin, and the model read 1 to 5 GHz low at slow_hot.
      - serious
      - ``make model-check`` records the model's edges against the transistors' at slow_hot and
        slow_cold. The model's phase offset now takes the tank's phase where the tank was held,
-       which moved the upper edges to within 1.3% of the transistors. The lower edges read up to
-       5.7% high, and the tt lower-edge goal is pending.
+       which put the upper edges within 0.2% at tt and 1.2% at slow_cold of the transistors. The
+       lower edges read 1.8 to 5.5% high, and the tt lower-edge goal (3.3%) is pending.
      - ``doc/model_check.rst``; model bench at every corner (whole run); unit tests of the
        offset and the loop budget.
    * - DC12

@@ -1135,12 +1135,14 @@ Model lower edges off the transistors
   above half the input, and the tank's phase at half the input. Below the band the tank turns by
   several degrees over that step, and the offset carried it.
 - **Fix:** the tank phase is taken at the held frequency (``phase_offsets`` in the model's
-  measurement code, with unit tests). The model bench on the final sources then gives 64.88 to
+  measurement code, with unit tests). With the windings at x1.12 the model bench then gave 64.88 to
   93.73 GHz at tt against 62.5 to 93.5 GHz on the transistors, 63.02 to 77.00 at slow_hot (62.0 and
   under 78.5), 60.80 to 90.12 at slow_cold (60.0 to 89.0) and 67.67 to 102.53 at fast_cold (64.0 to
-  102.5). The upper edges agree within 1.3%.
-- **Status:** the lower edges now read 1.3 to 5.7% high, and 3.8% at tt, so the tt lower-edge goal
-  is pending. The error is on the safe side for the model's continuity row. A second term is left
+  102.5). On the final windings (x1.085) it gives 65.62 to 95.18 GHz at tt against 63.5 to 95.0
+  (CI run), 64.15 to 77.75 at slow_hot (63.0 and under 78.5), 62.23 to 91.55 at slow_cold (61.0 to
+  90.5, model check) and 68.50 to 104.52 at fast_cold (64.9 to 104.5, scratch lockrange).
+- **Status:** the upper edges agree within 1.2%, but the lower edges read 1.8 to 5.5% high, and
+  3.3% at tt, so the tt lower-edge goal is pending. The error is on the safe side for the model's continuity row. A second term is left
   at the lower edge. Held runs at the locked amplitude moved the lower edges by 0.1 to 0.7 GHz
   (entry "Lock at slow_hot priced on the wiring budget"), which may be part of it, but the model
   bench does not measure the locked amplitude at each drive frequency.

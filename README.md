@@ -105,6 +105,7 @@ per-corner detail, the lock range against input power and the lock-margin budget
 | Lock held under ripple, 76 / 81 GHz, extracted | 2 | 2 | 1 | 2 | 2 | pending at slow_hot |
 | Start-up to 90% of the core amplitude, extracted (ns) | at most 20 | 6.8 | 10.0 | 9.1 | 5.0 | met |
 | Twice the free-running frequency, extracted (GHz) | 70 to 89 | 78.9 | 70.4 | 73.4 | 88.6 | met |
+| Divider tail within 2% of its final current after the ramp (ns, own row), extracted | at most 30 | 15.9 | 21.8 | 20.7 | 13.1 | met |
 | Power at 78.5 GHz, extracted (schematic) (mW) | at most 45 | 36.1 (37.5) | | | | met |
 | Helper-loop phase margin, extracted (deg) | at least 60 | 66.9 | 100.4 | 66.4 | 65.7 | met |
 | Bias shift at the ripple trough (%, own row), extracted | at most 2 | | | 1.61 | | met |
