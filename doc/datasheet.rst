@@ -11,7 +11,7 @@ and a beta-helper mirror biases all three from one PTAT current.
 Every figure below says whether it comes from the extracted core (the drawn core's extraction with
 the tank and output buffer as schematics), the schematic, or the phase model, and names its run:
 
-- **CI run:** the clean-clone ``.ci/run`` of commit 16b3e88, which runs
+- **CI run:** the clean-clone ``.ci/run`` of commit f7410f6, which runs
   ``signoff run`` of ``signoff/orpid.toml`` whole at the four corners of the table below.
 - **Sweep run:** ``make sweep`` on the same circuits, whose table is in the lock-range page
   (doc/sweep.rst).
@@ -414,7 +414,11 @@ cannot move up to help, because twice the free-running frequency already sits 0.
 both ends of the 70 to 89 GHz start-up mode row (70.4 GHz at slow_hot and 88.6 GHz at fast_cold).
 
 The transistors hold 74, 78.5 and 83 GHz at tt, 1.8 V, 125 C and at ss, 1.8 V, 27 C (scratch
-lockpts runs), which are not signed corners.
+lockpts runs), and at the five crossings of ``make crossed`` (ss, 1.62 V, -40 C with bcs passives;
+ff, 1.62 V, 125 C; tt with wcs HBT against bcs passives and the reverse; ff, 1.98 V, 125 C), none of
+which is a signed corner. The last of these takes the divider tail to 1.62 V collector to emitter
+during the supply ramp, which the pending list carries, and the bias shift at the ripple trough is
+2.28% at ff, 1.62 V, 125 C.
 
 Output swing and power
 ----------------------
