@@ -112,16 +112,27 @@ class Cluster:
             tracks = [rows[0][index], rows[1][index]] + exits[index:index + 1]
             self.router.link(rows[0][index].net, x, tracks, width=WIDTH)
 
+    def checkerboard(self, y, nets):
+        """Place a quad's cells, A and B alternating along each row and between the rows, and give
+        each column as (column, x, upper device, lower device) for its wiring."""
+        for column, x in enumerate(self.columns):
+            top, bottom = ("A", "B") if column % 2 == 0 else ("B", "A")
+            self.npn(x, y, nets[top])
+            self.npn(x, y - ROW, nets[bottom])
+            yield column, x, top, bottom
+
+    def emitter_rows(self, y, first, second):
+        """The two emitter tracks over each row of a quad."""
+        return [(self.track(first, row + EMITTER_TRACKS[0]), self.track(second, row + EMITTER_TRACKS[1]))
+                for row in (y, y - ROW)]
+
     # SWITCHING PAIR
 
     def pair(self):
         y = self.y
         nets = {"A": ("CP", "CN", "E"), "B": ("CN", "CP", "E")}
         self.bars = {net: self.track(net, y + height) for net, height in PAIR_BARS.items()}
-        for column, x in enumerate(self.columns):
-            top, bottom = ("A", "B") if column % 2 == 0 else ("B", "A")
-            self.npn(x, y, nets[top])
-            self.npn(x, y - ROW, nets[bottom])
+        for column, x, top, bottom in self.checkerboard(y, nets):
 
             # The upper base and the lower collector are one net, joined straight down the cell.
             outer_net, inner_net = nets[top][0], nets[top][1]
@@ -151,12 +162,8 @@ class Cluster:
         strap = y + ROW
         nets = {"A": ("E", "INJ", "ET"), "B": ("DC", "DUM", "ED")}
         tracks = {net: self.track(net, y + height) for net, height in TAIL_TRACKS.items()}
-        rows = [(self.track("ET", row + EMITTER_TRACKS[0]), self.track("ED", row + EMITTER_TRACKS[1]))
-                for row in (y, y - ROW)]
-        for column, x in enumerate(self.columns):
-            top, bottom = ("A", "B") if column % 2 == 0 else ("B", "A")
-            self.npn(x, y, nets[top])
-            self.npn(x, y - ROW, nets[bottom])
+        rows = self.emitter_rows(y, "ET", "ED")
+        for column, x, top, bottom in self.checkerboard(y, nets):
             link, inward = self.lane(column, LINK), self.lane(column, INWARD)
 
             # PAIR EMITTERS DOWN TO THE TAIL COLLECTORS
@@ -197,12 +204,8 @@ class Cluster:
         y = self.y - 2 * QUAD
         nets = {"A": ("xcp", "BP", "EP"), "B": ("xcn", "BN", "EN")}
         tracks = {net: self.track(net, y + height) for net, height in INJECTION_TRACKS.items()}
-        rows = [(self.track("EP", row + EMITTER_TRACKS[0]), self.track("EN", row + EMITTER_TRACKS[1]))
-                for row in (y, y - ROW)]
-        for column, x in enumerate(self.columns):
-            top, bottom = ("A", "B") if column % 2 == 0 else ("B", "A")
-            self.npn(x, y, nets[top])
-            self.npn(x, y - ROW, nets[bottom])
+        rows = self.emitter_rows(y, "EP", "EN")
+        for column, x, top, bottom in self.checkerboard(y, nets):
             link, inward = self.lane(column, LINK), self.lane(column, INWARD)
 
             # COLLECTORS, BOTH ROWS TO THE TRACKS ABOVE THE QUAD
