@@ -11,7 +11,7 @@ and a beta-helper mirror biases all three from one PTAT current.
 Every figure below says whether it comes from the extracted core (the drawn core's extraction with
 the tank and output buffer as schematics), the schematic, or the phase model, and names its run:
 
-- **CI run:** the clean-clone ``.ci/run`` of commit f7410f6, which runs
+- **CI run:** the clean-clone ``.ci/run`` of commit 4740746, which runs
   ``signoff run`` of ``signoff/orpid.toml`` whole at the four corners of the table below.
 - **Sweep run:** ``make sweep`` on the same circuits, whose table is in the lock-range page
   (doc/sweep.rst).

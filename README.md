@@ -81,7 +81,7 @@ short or garbled file, and the bench fails when Icarus or any block simulation f
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit f7410f6, which ran `signoff run`
+The figures below come from the clean-clone `.ci/run` of commit 4740746, which ran `signoff run`
 on `signoff/orpid_core.toml` (last line `SIGNOFF PASS orpid_core`) and on `signoff/orpid.toml`
 (last line `SIGNOFF OPEN`: both planted circuit faults passed, and every row and goal that failed
 is on the pending list). The core is simulated from its extraction, and the tank and the output
@@ -200,7 +200,8 @@ These measured figures replace the plan's estimates. Each ngspice run uses one t
 | Whole `.ci/run` on a clean clone with an empty HOME, all 8 cores, commit a946fcb (windings x1.12) | 14.4 min wall, 77 CPU-minutes, last line `SIGNOFF FAIL` on the start-up mode row at slow_hot (design failures note) |
 | The same on commit 7324b93, with the final windings | 15.4 min wall, 82 CPU-minutes (80.8 user, 1.1 system), exit 0, 208 unit tests passed, last line `SIGNOFF OPEN` |
 | The same on commit 16b3e88, the bench sink's slow option changed since 7324b93 | 13.5 min wall, 77 CPU-minutes (76.2 user, 1.0 system), exit 0, 208 unit tests passed, last line `SIGNOFF OPEN`, every figure of the results table equal to the 7324b93 run's |
-| The same on commit f7410f6, the sources of the results above (the own start-up settling row added), while `make crossed` ran beside it | 15.9 min wall, 84 CPU-minutes (82.6 user, 1.1 system), exit 0, 208 unit tests passed, last line `SIGNOFF OPEN`, the same figures |
+| The same on commit f7410f6 (the own start-up settling row added), while `make crossed` ran beside it | 15.9 min wall, 84 CPU-minutes (82.6 user, 1.1 system), exit 0, 208 unit tests passed, last line `SIGNOFF OPEN`, the same figures |
+| The same on commit 4740746, the sources of the results above (two layout helpers re-factored, the drawing unchanged) | 13.5 min wall, 79 CPU-minutes (77.6 user, 1.0 system), exit 0, 208 unit tests passed, last line `SIGNOFF OPEN`, the same figures |
 | `make sweep`, all 8 cores | 14.5 min wall, 71 CPU-minutes |
 
 The transient step is 0.5 ps, twice the first cut's, with the tank noise held for 4 ps at the
