@@ -80,7 +80,10 @@ Ports
    * - INP, INN
      - input
      - AC-coupled, terminated inside by 100 ohm a side to the base line, so the input is not matched
-       to the 100 ohm source (about 33 - j70 ohm differential at 80 GHz, set by the bases)
+       to the 100 ohm source: 41.5 - j72.0 ohm differential at 80 GHz at tt, 37.3 - j63.5 to
+       45.3 - j73.5 ohm at the other corners, set by the bases (scratch AC runs of the testbench at
+       its operating point with no input, a differential test current into INP and INN in place of
+       the source, extracted core)
    * - IBIAS
      - bias
      - current sunk from the pin, which sits one VGS below the base line, 0.30 V above GND at
@@ -222,7 +225,7 @@ the pending list with their reasons.
      - 1 (pending)
      - 2
      - 2
-   * - Start-up to 90% of the core amplitude (ns)
+   * - Start-up to 90% of the core amplitude, IBIAS on at the ramp's start (ns)
      - extracted
      - at most 20
      - 6.8
@@ -453,10 +456,14 @@ Start-up
    :width: 450
 
 Envelope of the core's differential voltage after a 2 ns supply ramp with no input, extracted core
-(``make startup CORNER=...`` at the four corners, scratch runs of the same sources). The core reaches
-90% of its final amplitude in 6.8 ns at tt, 10.0 ns at slow_hot, 9.1 ns at slow_cold and 5.0 ns at
-fast_cold, against 20 ns, and the divider tail's current has settled within 2% by 15.9, 21.8, 20.7
-and 13.1 ns, before the 30 ns window where the final amplitude is read (CI run). Each transient
+(``make startup CORNER=...`` at the four corners, scratch runs of the same sources). The IBIAS
+reference is at full current from the start of the ramp. The core reaches 90% of its final
+amplitude in 6.8 ns at tt, 10.0 ns at slow_hot, 9.1 ns at slow_cold and 5.0 ns at fast_cold,
+against 20 ns, and the divider tail's current has settled within 2% by 15.9, 21.8, 20.7 and
+13.1 ns, before the 30 ns window where the final amplitude is read (CI run). A reference that
+switches on as 1 - exp(-t / 8 ns) takes slow_cold to 14.1 ns, with the tail settled by 29.9 ns
+(the slow-IBIAS run of ``make startup-checks CORNER=ss VCC=1.62 TEMP=-40``, scratch run of the same
+sources). Each transient
 carries a seeded noise current across the tank, sized from the tank's .noise, because ngspice's
 devices are silent in transient.
 

@@ -103,7 +103,7 @@ per-corner detail, the lock range against input power and the lock-margin budget
 | Highest Vce locked / ripple / ramp, extracted (V) | at most 1.5 | 1.09 / 1.09 / 1.32 | 0.93 / 0.94 / 1.27 | 1.09 / 1.08 / 1.41 | 1.24 / 1.26 / 1.41 | met |
 | Ripple spur, worse sideband, extracted (dBc) | at most -40 | -54.6 | +1.5, unlocked | -49.5 | -53.2 | pending at slow_hot |
 | Lock held under ripple, 76 / 81 GHz, extracted | 2 | 2 | 1 | 2 | 2 | pending at slow_hot |
-| Start-up to 90% of the core amplitude, extracted (ns) | at most 20 | 6.8 | 10.0 | 9.1 | 5.0 | met |
+| Start-up to 90% of the core amplitude, IBIAS on at the ramp's start, extracted (ns) | at most 20 | 6.8 | 10.0 | 9.1 | 5.0 | met |
 | Twice the free-running frequency, extracted (GHz) | 70 to 89 | 78.9 | 70.4 | 73.4 | 88.6 | met |
 | Divider tail within 2% of its final current after the ramp (ns, own row), extracted | at most 30 | 15.9 | 21.8 | 20.7 | 13.1 | met |
 | Power at 78.5 GHz, extracted (schematic) (mW) | at most 45 | 36.1 (37.5) | | | | met |
