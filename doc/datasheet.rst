@@ -83,7 +83,7 @@ Ports
        to the 100 ohm source: 41.5 - j72.0 ohm differential at 80 GHz at tt, 37.3 - j63.5 to
        45.3 - j73.5 ohm at the other corners, set by the bases (scratch AC runs of the testbench at
        its operating point with no input, a differential test current into INP and INN in place of
-       the source, extracted core)
+       the source, extracted core; the deck is not kept in the project)
    * - IBIAS
      - bias
      - current sunk from the pin, which sits one VGS below the base line, 0.30 V above GND at
@@ -462,10 +462,10 @@ amplitude in 6.8 ns at tt, 10.0 ns at slow_hot, 9.1 ns at slow_cold and 5.0 ns a
 against 20 ns, and the divider tail's current has settled within 2% by 15.9, 21.8, 20.7 and
 13.1 ns, before the 30 ns window where the final amplitude is read (CI run). A reference that
 switches on as 1 - exp(-t / 8 ns) takes slow_cold to 14.1 ns, with the tail settled by 29.9 ns
-(the slow-IBIAS run of ``make startup-checks CORNER=ss VCC=1.62 TEMP=-40``, scratch run of the same
-sources). Each transient
-carries a seeded noise current across the tank, sized from the tank's .noise, because ngspice's
-devices are silent in transient.
+(``benches/startup.py --process ss --vdd 1.62 --temp -40 --ibias-rc 8e-9``, the slow-IBIAS line of
+``make startup-checks``, scratch run of the same sources). Each transient carries a seeded noise
+current across the tank, sized from the tank's .noise, because ngspice's devices are silent in
+transient.
 
 Phase noise (estimate)
 ----------------------
